@@ -1,0 +1,210 @@
+# Stoicell: Magic procedures shared by every cell.
+# All coordinates are in um; Magic's internal grid is 0.005 um (magscale 1 2).
+# A cell's own .tcl reads like its schematic: place columns of generated
+# devices (sc::nfet / sc::pfet), give each gate a poly pad (sc::gate), join
+# nodes with li1 (sc::li, sc::strip) and met1 (sc::m1, sc::via), then
+# sc::finish draws rails, wells, implants, pins and the outline.
+#
+# Row geometry (y, um), fixed for every cell so that cells abut:
+#   VGND met1 rail -0.24..0.24, li1 -0.085..0.085     VPWR met1 2.48..2.96, li1 2.635..2.805
+#   nfet diffusion top at YNT, pfet diffusion bottom at YPB
+#   gate pads (poly contact + li1) centred at YPAD in the band between them
+#   nwell from 1.305 up, pwell below (as the kit's hd cells)
+
+namespace eval sc {
+    variable H 2.72
+    variable SITE 0.46
+    variable YNT 0.965
+    variable YPB 1.685
+    variable YPAD 1.33
+    variable WNMAX 0.68
+    variable WPMAX 0.755
+    variable cell ""
+    variable width 0
+    variable ninst 0
+    variable devices {}
+}
+
+proc sc::u {v} { return [expr {int(round($v * 200.0))}] }
+
+proc sc::rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    box values [sc::u $x1] [sc::u $y1] [sc::u $x2] [sc::u $y2]
+    paint $layer
+}
+
+# li1 rectangle, and a vertical li1 strip 0.17 wide centred on x
+proc sc::li {x1 y1 x2 y2} { sc::rect locali $x1 $y1 $x2 $y2 }
+proc sc::strip {x y1 y2} { sc::rect locali [expr {$x-0.085}] $y1 [expr {$x+0.085}] $y2 }
+# horizontal li1 bar 0.17 tall centred on y
+proc sc::hbar {y x1 x2} { sc::rect locali $x1 [expr {$y-0.085}] $x2 [expr {$y+0.085}] }
+# met1 wires 0.14 wide; m1v / m1h centred lines
+proc sc::m1 {x1 y1 x2 y2} { sc::rect metal1 $x1 $y1 $x2 $y2 }
+proc sc::m1h {y x1 x2 {w 0.23}} { sc::rect metal1 $x1 [expr {$y-$w/2.0}] $x2 [expr {$y+$w/2.0}] }
+proc sc::m1v {x y1 y2 {w 0.23}} { sc::rect metal1 [expr {$x-$w/2.0}] $y1 [expr {$x+$w/2.0}] $y2 }
+
+# li1-to-met1 contact (mcon 0.17) with li1 under it and a met1 pad
+# (0.03 / 0.06 enclosure). dir h: the 0.06 sides left/right, v: top/bottom.
+proc sc::via {x y {dir h}} {
+    sc::rect locali [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
+    if {$dir eq "h"} {
+        sc::rect metal1 [expr {$x-0.145}] [expr {$y-0.115}] [expr {$x+0.145}] [expr {$y+0.115}]
+    } else {
+        sc::rect metal1 [expr {$x-0.115}] [expr {$y-0.145}] [expr {$x+0.115}] [expr {$y+0.145}]
+    }
+    sc::rect mcon [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
+}
+
+proc sc::begin {name sites} {
+    variable cell; variable width; variable SITE; variable ninst; variable devices
+    if {![string match stoicell__* $name]} { error "cell name $name lacks the stoicell__ prefix" }
+    if {$sites < 1} { error "cell $name: sites must be >= 1" }
+    set cell $name
+    set width [expr {$sites * $SITE}]
+    set ninst 0
+    set devices {}
+    catch {cellname delete ${name}_tmp}
+    load ${name}_tmp -force
+    snap internal
+    box values 0 0 0 0
+}
+
+# Generated device with its gate centre at x; w in um. kind nfet|pfet|pfethvt.
+# The nfet diffusion hangs below YNT, the pfet diffusion stands on YPB.
+# Returns a dict: xl xr (contact strip centres), yc (device centre), y1 y2 (diffusion).
+proc sc::device {kind x w {l 0.15}} {
+    variable YNT; variable YPB; variable WNMAX; variable WPMAX; variable ninst; variable devices; variable cell
+    switch -- $kind {
+        nfet    { set model sky130_fd_pr__nfet_01v8;     set gt scnfet;    set wmax $WNMAX }
+        pfet    { set model sky130_fd_pr__pfet_01v8;     set gt scpfet;    set wmax $WPMAX }
+        pfethvt { set model sky130_fd_pr__pfet_01v8_hvt; set gt scpfethvt; set wmax $WPMAX }
+        default { error "unknown device kind $kind" }
+    }
+    if {$w < 0.42 || $w > $wmax} { error "$cell: $kind w=$w outside 0.42..$wmax" }
+    if {abs($w*100 - round($w*100)) > 1e-6} { error "$cell: w=$w not on a 0.01 um grid" }
+    set dev [magic::gencell_makecell sky130::$model w $w l $l nf 1 guard 0 topc 0 botc 0 \
+                 viasrc 0 viadrn 0 viagate 0 gate_type $gt]
+    if {$kind eq "nfet"} {
+        set yc [expr {$YNT - $w/2.0}]
+    } else {
+        set yc [expr {$YPB + $w/2.0}]
+    }
+    load ${cell}_tmp
+    getcell $dev child 0 0 parent [sc::u $x]i [sc::u $yc]i
+    incr ninst
+    lappend devices [list $kind $x $w $l]
+    set hl [expr {$l/2.0 + 0.145}]
+    return [dict create xl [expr {$x-$hl}] xr [expr {$x+$hl}] yc $yc \
+                y1 [expr {$yc-$w/2.0}] y2 [expr {$yc+$w/2.0}] x $x l $l w $w]
+}
+proc sc::nfet {x w {l 0.15}} { return [sc::device nfet $x $w $l] }
+proc sc::pfet {x w {l 0.15}} { return [sc::device pfet $x $w $l] }
+proc sc::pfethvt {x w {l 0.15}} { return [sc::device pfethvt $x $w $l] }
+
+# Gate pad for the poly column at xg: poly from ylo to yhi through the band, a
+# poly contact beside the gate (side L, R or C) at y (default YPAD), li1 pad.
+# Returns the x of the li1 pad centre.
+proc sc::gate {xg side {ylo ""} {yhi ""} {y ""} {l 0.15}} {
+    variable YPAD
+    if {$y eq ""} { set y $YPAD }
+    switch -- $side {
+        L { set xp [expr {$xg - 0.12}] }
+        R { set xp [expr {$xg + 0.12}] }
+        C { set xp $xg }
+        default { error "gate side $side" }
+    }
+    if {$ylo eq ""} { set ylo [expr {$y - 0.165}] }
+    if {$yhi eq ""} { set yhi [expr {$y + 0.165}] }
+    sc::rect poly [expr {$xg-$l/2.0}] $ylo [expr {$xg+$l/2.0}] $yhi
+    sc::rect poly [expr {$xp-0.135}] [expr {$y-0.165}] [expr {$xp+0.135}] [expr {$y+0.165}]
+    sc::rect locali [expr {$xp-0.085}] [expr {$y-0.165}] [expr {$xp+0.085}] [expr {$y+0.165}]
+    sc::rect polycont [expr {$xp-0.085}] [expr {$y-0.085}] [expr {$xp+0.085}] [expr {$y+0.085}]
+    return $xp
+}
+# poly column joining an nfet and a pfet gate (same gate net), with a pad
+proc sc::gate2 {n p side} {
+    return [sc::gate [dict get $n x] $side [dict get $n yc] [dict get $p yc] "" [dict get $n l]]
+}
+proc sc::gaten {n side} { variable YPAD; return [sc::gate [dict get $n x] $side [dict get $n yc] [expr {$YPAD+0.165}] "" [dict get $n l]] }
+proc sc::gatep {p side} { variable YPAD; return [sc::gate [dict get $p x] $side [expr {$YPAD-0.165}] [dict get $p yc] "" [dict get $p l]] }
+
+# contact strip of a device (side l|r) extended to y (a rail: 0 or H)
+proc sc::tie {d side y} {
+    set x [dict get $d x$side]
+    if {$y < [dict get $d yc]} {
+        sc::strip $x $y [dict get $d y2]
+    } else {
+        sc::strip $x [dict get $d y1] $y
+    }
+}
+
+# Internal node label (kept by extraction) on a li1 point
+proc sc::node {name x y} {
+    box values [sc::u [expr {$x-0.005}]] [sc::u [expr {$y-0.005}]] [sc::u [expr {$x+0.005}]] [sc::u [expr {$y+0.005}]]
+    label $name c locali
+}
+
+# ---- finish: flatten, rails, wells, implants, outline, pins ----
+variable sc::pins {}
+proc sc::pin {name cls x1 y1 x2 y2 {use signal}} {
+    variable pins
+    lappend pins [list $name $cls $use $x1 $y1 $x2 $y2]
+}
+
+proc sc::finish {} {
+    variable cell; variable width; variable H; variable pins
+    load ${cell}_tmp
+    # li1 and met1 rails with mcons on the 0.46 site grid, as the hd cells
+    sc::rect locali 0 -0.085 $width 0.085
+    sc::rect locali 0 [expr {$H-0.085}] $width [expr {$H+0.085}]
+    sc::rect metal1 0 -0.24 $width 0.24
+    sc::rect metal1 0 [expr {$H-0.24}] $width [expr {$H+0.24}]
+    for {set x 0.23} {$x < $width} {set x [expr {$x+0.46}]} {
+        sc::rect mcon [expr {$x-0.085}] -0.085 [expr {$x+0.085}] 0.085
+        sc::rect mcon [expr {$x-0.085}] [expr {$H-0.085}] [expr {$x+0.085}] [expr {$H+0.085}]
+    }
+    # wells: nwell over the upper half (past the edges as the kit), pwell below
+    sc::rect nwell -0.19 1.305 [expr {$width+0.19}] 2.91
+    sc::rect pwell 0 -0.085 $width 1.305
+    # flatten into the final cell
+    catch {cellname delete $cell}
+    select top cell
+    flatten $cell
+    load $cell
+    cellname delete ${cell}_tmp
+    snap internal
+    set W [sc::u $width]; set HH [sc::u $H]
+    property FIXED_BBOX "0 0 $W $HH"
+    property MASKHINTS_NSDM 0 -38 $W [sc::u 1.125]
+    property MASKHINTS_PSDM 0 [sc::u 1.56] $W [expr {$HH+38}]
+    property LEFclass CORE
+    property LEFsite unithd
+    property LEFsymmetry "X Y"
+    # power pins
+    set idx 1
+    foreach {nm cls use lay x1 y1 x2 y2} [list \
+        VGND inout ground metal1 0 -0.24 $width 0.24 \
+        VPWR inout power metal1 0 [expr {$H-0.24}] $width [expr {$H+0.24}] \
+        VNB inout ground pwell 0.1 0 [expr {$width-0.1}] 0.1 \
+        VPB inout power nwell 0.1 [expr {$H-0.1}] [expr {$width-0.1}] $H] {
+        box values [sc::u $x1] [sc::u $y1] [sc::u $x2] [sc::u $y2]
+        label $nm c $lay
+        port make $idx
+        port class $cls
+        port use $use
+        incr idx
+    }
+    foreach p $pins {
+        lassign $p nm cls use x1 y1 x2 y2
+        box values [sc::u $x1] [sc::u $y1] [sc::u $x2] [sc::u $y2]
+        label $nm c locali
+        port make $idx
+        port class $cls
+        port use $use
+        incr idx
+    }
+    set pins {}
+    box values 0 0 $W $HH
+    select top cell
+}
