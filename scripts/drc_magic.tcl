@@ -1,22 +1,15 @@
-# Magic full DRC of an arrangement. env: TOP (name of the wrapper cell),
-# PLACE (Tcl list of {cell x y orient} rows), PATHS (dirs holding built .mag),
-# REPORT (file). Writes "DRC_COUNT n" and each error to REPORT.
+# Magic full DRC of a cell or of an arrangement written as a .mag file.
+# env: TOP (cell to check, TOP.mag in the current directory or on PATHS),
+#      PATHS (dirs holding built .mag), REPORT (file), GDS (optional: write it).
+# Writes each error and a final "DRC_COUNT n" line to REPORT.
 set top $::env(TOP); set report $::env(REPORT)
 if {[catch {
     foreach p $::env(PATHS) { addpath $p }
-    cellname writeable sky130_fd_sc_hd__tapvpwrvgnd_1 false
-    load $top -force
-    snap internal
-    set i 0
-    foreach row $::env(PLACE) {
-        lassign $row c x y orient
-        load $c
-        cellname writeable $c false
-        load $top
-        box values [expr {int(round($x*200))}] [expr {int(round($y*200))}] [expr {int(round($x*200))}] [expr {int(round($y*200))}]
-        if {$orient eq ""} { getcell $c } else { getcell $c $orient }
-        incr i
+    foreach c {sky130_fd_sc_hd__tapvpwrvgnd_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__fill_1} {
+        catch {cellname writeable $c false}
     }
+    load $top
+    foreach c [cellname list allcells] { catch {cellname writeable $c false} }
     select top cell
     expand
     drc style drc(full)
@@ -30,7 +23,6 @@ if {[catch {
     puts $f "DRC_COUNT $n"
     close $f
     puts "DRC_COUNT $n"
-    if {[info exists ::env(GDS)]} { gds write $::env(GDS) }
-    puts "CELLS [cellname list children $top]"
+    if {[info exists ::env(GDS)]} { gds write $::env(GDS); puts "GDS_OK" }
 } err]} { puts "DRC_ERROR $err" }
 quit -noprompt

@@ -3,11 +3,11 @@
 #   0.50 A    : MP1 VPWR-p1, MN1 VGND-n1        (pad left)
 #   0.94 B    : MP2 p1-YN,   MN2 n1-YN          (pad right; shares p1/n1 with A)
 #   1.94 YN   : output inverter MP3/MN3 rail-Y  (pad left; Y strip crosses the band)
-#   3.04 Y    : keeper MPK/MNK L=0.35 YN-rail   (pad centre)
+#   3.265 Y   : keeper MPK/MNK L=0.8 YN-rail   (pad centre)
 proc stoicell__celem2_1 {} {
-    set wn 0.50; set wp 0.75; set wk 0.42; set lk 0.35
+    set wn 0.50; set wp 0.75; set wk 0.42; set lk 0.8
     set yh 2.72
-    sc::begin stoicell__celem2_1 8
+    sc::begin stoicell__celem2_1 9
     # core stack
     set n1 [sc::nfet 0.50 $wn]; set p1 [sc::pfet 0.50 $wp]
     set n2 [sc::nfet 0.94 $wn]; set p2 [sc::pfet 0.94 $wp]
@@ -21,7 +21,7 @@ proc stoicell__celem2_1 {} {
     set xy [dict get $n3 xr]
     sc::strip $xy [dict get $n3 y1] [dict get $p3 y2]
     # keeper, weak (long channel)
-    set nk [sc::nfet 3.04 $wk $lk]; set pk [sc::pfet 3.04 $wk $lk]
+    set nk [sc::nfet 3.265 $wk $lk]; set pk [sc::pfet 3.265 $wk $lk]
     set xk [sc::gate2 $nk $pk C]
     sc::tie $nk r 0; sc::tie $pk r $yh
     # YN on met1: stack output (x0), keeper drain (x1), inverter gate (xi)

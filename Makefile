@@ -1,0 +1,68 @@
+# Stoicell: radiation-hardened flip-flop standard cells for SKY130 (sky130_fd_sc_hd row).
+#   make        build every cell from source and write reports/cells.md
+#   make test   the full check: rebuild every cell, DRC (Magic + KLayout), LVS, extracted R+C
+#               simulation against the Verilog model at tt and ss, abutment array, damaged copies
+SHELL  := /bin/bash
+PY     ?= python3
+FLOW   := $(PY) scripts/flow.py
+CELLS  := $(sort $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/*.tcl)))))
+JOBS   ?= $(shell nproc 2>/dev/null || echo 2)
+SRC_COMMON := tcl/stoicell.tcl scripts/build_cell.tcl
+
+.PHONY: all cells report test checks array damaged refs clean check-env list help
+.DELETE_ON_ERROR:
+
+all: report
+
+help:
+	@sed -n '1,/^SHELL/p' Makefile | grep '^#'
+
+list:
+	@echo $(CELLS)
+
+check-env:
+	@$(FLOW) check-env
+
+# ---- main job
+build/cells/%/built.ok: cells/%/%.tcl $(SRC_COMMON) | check-env
+	@$(FLOW) build $* && touch $@
+
+cells: $(foreach c,$(CELLS),build/cells/$(c)/built.ok)
+
+report: cells
+	@$(FLOW) report
+
+# ---- full check (every cell rebuilt from source)
+build/test/%.ok: | check-env
+	@mkdir -p build/test
+	@$(FLOW) build $*
+	@$(FLOW) drc $*
+	@$(FLOW) lvs $*
+	@$(FLOW) sim $* tt
+	@$(FLOW) sim $* ss
+	@touch $@
+
+build/test/array.ok: $(foreach c,$(CELLS),build/test/$(c).ok)
+	@$(FLOW) array && touch $@
+
+build/test/damaged.ok: $(foreach c,$(CELLS),build/test/$(c).ok)
+	@$(FLOW) damaged && touch $@
+
+checks: build/test/array.ok build/test/damaged.ok
+	@$(FLOW) report
+
+test:
+	@start=$$(date +%s); rm -rf build/test build/cells build/damaged build/array; \
+	$(MAKE) --no-print-directory -j$(JOBS) checks || { echo "make test: FAILED after $$(( $$(date +%s) - start )) s"; exit 1; }; \
+	n=$$(ls build/test/*.ok | wc -l); \
+	echo "[time] make test: $$(( $$(date +%s) - start )) s"; \
+	echo "$$n passed, 0 failed"
+
+# ---- references: the papers, copied (never retyped)
+refs:
+	@test -d ../shared/references || { echo "ERROR: ../shared/references not found"; exit 1; }
+	mkdir -p docs/references
+	cp ../shared/references/* docs/references/
+
+clean:
+	rm -rf build

@@ -1,0 +1,614 @@
+#!/usr/bin/env python3
+"""Stoicell cell flow: build, DRC (Magic + KLayout), LVS (netgen), extracted
+simulation against the Verilog model, abutment array, damaged copies, report.
+
+Every step reads the tools' verdicts from their output files (Magic and netgen
+exit 0 on failure) and stops with one clear line on a missing tool or file.
+
+usage: flow.py check-env
+       flow.py build CELL | drc CELL | lvs CELL | sim CELL CORNER
+       flow.py array | damaged | report | cells
+"""
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BUILD = os.path.join(ROOT, "build")
+PDK_ROOT = os.environ.get("PDK_ROOT", "")
+PDK = os.path.join(PDK_ROOT, "sky130A")
+MAGICRC = os.path.join(PDK, "libs.tech/magic/sky130A.magicrc")
+NETGEN_SETUP = os.path.join(PDK, "libs.tech/netgen/sky130A_setup.tcl")
+KL_DECK = os.path.join(PDK, "libs.tech/klayout/drc/sky130A_mr.drc")
+SPICE_LIB = os.path.join(PDK, "libs.tech/combined/sky130.lib.spice")
+SPINIT = os.path.join(PDK, "libs.tech/ngspice/spinit")
+KIT_MAG = os.path.join(PDK, "libs.ref/sky130_fd_sc_hd/mag")
+KIT_SPICE = os.path.join(PDK, "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
+H = 2.72
+SITE = 0.46
+DFXTP_AREA = 20.02  # sky130_fd_sc_hd__dfxtp_1, 7.36 x 2.72 um
+
+CORNERS = {
+    "tt": dict(lib="tt", temp=25, vdd=1.8),
+    "ss": dict(lib="ss", temp=100, vdd=1.6),
+    "ff": dict(lib="ff", temp=-40, vdd=1.95),
+}
+SWING = 0.10     # every sampled output within 10 % of VDD of a rail
+LOAD_FF = 5.0    # fF on every output
+SLEW_PS = 50.0   # input edge time
+
+
+class FlowError(Exception):
+    pass
+
+
+def die(msg):
+    print("ERROR: " + msg, flush=True)
+    sys.exit(1)
+
+
+def need_env():
+    if not PDK_ROOT or not os.path.isdir(PDK):
+        raise FlowError("PDK_ROOT is not set or has no sky130A (PDK_ROOT=%r)" % PDK_ROOT)
+    for tool in ("magic", "netgen", "ngspice", "klayout", "iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise FlowError("tool not found on PATH: %s" % tool)
+    for f in (MAGICRC, NETGEN_SETUP, KL_DECK, SPICE_LIB, SPINIT, KIT_SPICE,
+              os.path.join(KIT_MAG, TAP + ".mag")):
+        if not os.path.isfile(f):
+            raise FlowError("kit file missing: %s" % f)
+
+
+def cells():
+    d = os.path.join(ROOT, "cells")
+    out = []
+    for c in sorted(os.listdir(d)):
+        if os.path.isfile(os.path.join(d, c, c + ".tcl")):
+            out.append(c)
+    return out
+
+
+def celldir(cell):
+    return os.path.join(BUILD, "cells", cell)
+
+
+def run(cmd, cwd, log, env=None, timeout=1800, stdin=subprocess.DEVNULL):
+    e = dict(os.environ)
+    if env:
+        e.update(env)
+    with open(log, "w") as f:
+        try:
+            p = subprocess.run(cmd, cwd=cwd, env=e, stdout=f, stderr=subprocess.STDOUT,
+                               stdin=stdin, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise FlowError("%s timed out after %d s (log %s)" % (cmd[0], timeout, log))
+    with open(log) as f:
+        return p.returncode, f.read()
+
+
+def magic(script, cwd, log, env):
+    return run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC,
+                os.path.join(ROOT, "scripts", script)], cwd, log, env)
+
+
+def need_file(path, newer_than=None, what="output"):
+    if not os.path.isfile(path) or os.path.getsize(path) == 0:
+        raise FlowError("%s missing: %s" % (what, path))
+    if newer_than is not None and os.path.getmtime(path) < newer_than:
+        raise FlowError("%s is stale (older than this run): %s" % (what, path))
+
+
+# ---------------------------------------------------------------- build
+def build(cell, out=None, root=ROOT):
+    out = out or celldir(cell)
+    os.makedirs(out, exist_ok=True)
+    for ext in (".mag", ".gds"):
+        p = os.path.join(out, cell + ext)
+        if os.path.exists(p):
+            os.remove(p)
+    t0 = time.time() - 1
+    rc, txt = magic("build_cell.tcl", out, os.path.join(out, "build.log"),
+                    dict(CELL=cell, OUT=out, ROOT=root))
+    if "BUILD_OK " + cell not in txt:
+        m = re.search(r"BUILD_ERROR.*", txt)
+        raise FlowError("build of %s failed: %s" % (cell, m.group(0) if m else "no BUILD_OK in log"))
+    need_file(os.path.join(out, cell + ".mag"), t0)
+    need_file(os.path.join(out, cell + ".gds"), t0)
+    return out
+
+
+def mag_bbox(path):
+    with open(path) as f:
+        for line in f:
+            if line.startswith("string FIXED_BBOX"):
+                v = [int(x) for x in line.split()[2:6]]
+                return v
+    raise FlowError("no FIXED_BBOX in %s" % path)
+
+
+def cell_width(cell, d=None):
+    if cell.startswith("sky130_fd_sc_hd__"):
+        b = mag_bbox(os.path.join(KIT_MAG, cell + ".mag"))
+    else:
+        b = mag_bbox(os.path.join(d or celldir(cell), cell + ".mag"))
+    return (b[2] - b[0]) / 200.0
+
+
+# ---------------------------------------------------------------- DRC
+def write_arrangement(path, top, rows):
+    """rows: list of (y0, flipped, [cellnames or (cell, 'FN')]) placed left to right.
+    Written as a Magic .mag of uses with explicit transforms (internal units 5 nm)."""
+    lines = ["magic", "tech sky130A", "magscale 1 2", "timestamp 0"]
+    k = 0
+    width = 0
+    for y0, flipped, seq, widths in rows:
+        x = 0
+        for item, w in zip(seq, widths):
+            cell, orient = (item if isinstance(item, tuple) else (item, "N"))
+            wu = int(round(w * 200))
+            xu = int(round(x * 200))
+            yu = int(round(y0 * 200))
+            a, c = (1, xu) if orient == "N" else (-1, xu + wu)
+            e, f = (1, yu) if not flipped else (-1, yu + int(round(H * 200)))
+            lines += ["use %s u%d" % (cell, k), "timestamp 0",
+                      "transform %d 0 %d 0 %d %d" % (a, c, e, f),
+                      "box 0 0 %d %d" % (wu, int(round(H * 200)))]
+            k += 1
+            x += w
+        width = max(width, x)
+    lines += ["<< end >>"]
+    with open(path, "w") as fh:
+        fh.write("\n".join(lines) + "\n")
+    return width
+
+
+def klayout_drc(gds, top, d, tag):
+    rpt = os.path.join(d, tag + ".lyrdb")
+    if os.path.exists(rpt):
+        os.remove(rpt)
+    rc, txt = run(["klayout", "-b", "-r", KL_DECK, "-rd", "input=" + gds, "-rd", "top_cell=" + top,
+                   "-rd", "report=" + rpt, "-rd", "feol=true", "-rd", "beol=true",
+                   "-rd", "offgrid=true", "-rd", "thr=2"], d, os.path.join(d, tag + ".klayout.log"))
+    need_file(rpt, what="KLayout report")
+    t = open(rpt).read()
+    if "<report-database>" not in t:
+        raise FlowError("KLayout report unreadable: %s" % rpt)
+    items = re.findall(r"<item>.*?</item>", t, re.S)
+    cats = []
+    for it in items:
+        m = re.search(r"<category>(.*?)</category>", it)
+        cats.append(m.group(1) if m else "?")
+    return cats
+
+
+def magic_drc(top, d, paths, tag, gds=None):
+    rpt = os.path.join(d, tag + ".magic_drc.txt")
+    if os.path.exists(rpt):
+        os.remove(rpt)
+    env = dict(TOP=top, PATHS=" ".join(paths), REPORT=rpt)
+    if gds:
+        env["GDS"] = gds
+        if os.path.exists(gds):
+            os.remove(gds)
+    rc, txt = magic("drc_magic.tcl", d, os.path.join(d, tag + ".magic_drc.log"), env)
+    if "DRC_ERROR" in txt:
+        raise FlowError("Magic DRC script failed: %s" % re.search(r"DRC_ERROR.*", txt).group(0))
+    need_file(rpt, what="Magic DRC report")
+    lines = open(rpt).read().splitlines()
+    m = re.match(r"DRC_COUNT (\d+)$", lines[-1]) if lines else None
+    if not m:
+        raise FlowError("Magic DRC report has no count: %s" % rpt)
+    if gds:
+        need_file(gds, what="arrangement GDS")
+    return int(m.group(1)), lines[:-1]
+
+
+def drc_between_taps(cell, d):
+    w = cell_width(cell, d)
+    top = "drc_" + cell
+    write_arrangement(os.path.join(d, top + ".mag"), top,
+                      [(0, False, [TAP, cell, TAP], [SITE, w, SITE])])
+    gds = os.path.join(d, top + ".gds")
+    n, errs = magic_drc(top, d, [d], "taps", gds)
+    cats = klayout_drc(gds, top, d, "taps")
+    return n, errs, cats
+
+
+def drc(cell):
+    d = celldir(cell)
+    n, errs, cats = drc_between_taps(cell, d)
+    msg = "%s: Magic drc(full) %d, KLayout sky130A_mr %d" % (cell, n, len(cats))
+    with open(os.path.join(d, "drc.txt"), "w") as f:
+        f.write(msg + "\n" + "\n".join(errs[:50]) + "\n" + "\n".join(cats[:50]) + "\n")
+    if n or cats:
+        print("\n".join(errs[:10] + cats[:10]))
+        raise FlowError("DRC FAIL " + msg)
+    print("DRC PASS " + msg)
+
+
+# ---------------------------------------------------------------- LVS
+def lvs_verdict(text):
+    """Pass only on a unique match, no property errors and equivalent pin lists."""
+    if "Final result: Circuits match uniquely." not in text:
+        return False
+    if "Property errors were found" in text:
+        return False
+    pins = re.findall(r"Cell pin lists (are equivalent|.*altered to match|.*do not match)", text)
+    return bool(pins) and all(p == "are equivalent" for p in pins)
+
+
+def lvs(cell, d=None, ref=None, tag="lvs"):
+    d = d or celldir(cell)
+    ref = ref or os.path.join(ROOT, "cells", cell, cell + ".spice")
+    need_file(ref, what="reference netlist")
+    ext = os.path.join(d, cell + ".lvs.spice")
+    if os.path.exists(ext):
+        os.remove(ext)
+    rc, txt = magic("extract.tcl", d, os.path.join(d, tag + ".extract.log"),
+                    dict(CELL=cell, DIR=d, MODE="lvs"))
+    if "EXTRACT_OK" not in txt:
+        raise FlowError("extraction of %s failed (log %s)" % (cell, os.path.join(d, tag + ".extract.log")))
+    need_file(ext, what="extracted netlist")
+    out = os.path.join(d, tag + ".out")
+    if os.path.exists(out):
+        os.remove(out)
+    rc, txt = run(["netgen", "-batch", "lvs", "%s %s" % (ext, cell), "%s %s" % (ref, cell),
+                   NETGEN_SETUP, out], d, os.path.join(d, tag + ".netgen.log"))
+    need_file(out, what="netgen report")
+    text = open(out).read()
+    return lvs_verdict(text), out
+
+
+def lvs_cmd(cell):
+    ok, out = lvs(cell)
+    if not ok:
+        raise FlowError("LVS FAIL %s (see %s)" % (cell, out))
+    print("LVS PASS %s: Circuits match uniquely, pins equivalent, no property errors" % cell)
+
+
+# ---------------------------------------------------------------- simulation
+def read_stim(cell):
+    p = os.path.join(ROOT, "tests", "cases", cell + ".stim")
+    need_file(p, what="stimulus")
+    ins = outs = None
+    period = 2.0
+    rows = []
+    for n, line in enumerate(open(p), 1):
+        line = line.split("#")[0].strip()
+        if not line:
+            continue
+        if line.startswith("inputs:"):
+            ins = line.split(":", 1)[1].split()
+        elif line.startswith("outputs:"):
+            outs = line.split(":", 1)[1].split()
+        elif line.startswith("period:"):
+            period = float(line.split(":", 1)[1])
+        else:
+            v = line.split()
+            if ins is None or len(v) != len(ins) or any(x not in "01" for x in v):
+                raise FlowError("%s:%d: bad vector %r (inputs %s)" % (p, n, line, ins))
+            rows.append([int(x) for x in v])
+    if not ins or not outs or len(rows) < 2:
+        raise FlowError("%s: needs inputs:, outputs: and at least two vectors" % p)
+    return ins, outs, period, rows
+
+
+def subckt_ports(netlist, cell):
+    txt = open(netlist).read().replace("\n+", " ")
+    m = re.search(r"^\.subckt\s+%s\s+(.*)$" % re.escape(cell), txt, re.M | re.I)
+    if not m:
+        raise FlowError("no .subckt %s in %s" % (cell, netlist))
+    return m.group(1).split()
+
+
+def rc_extract(cell, d):
+    net = os.path.join(d, cell + ".rc.spice")
+    mag = os.path.join(d, cell + ".mag")
+    if os.path.exists(net) and os.path.getmtime(net) > os.path.getmtime(mag):
+        return net
+    if os.path.exists(net):
+        os.remove(net)
+    rc, txt = magic("extract.tcl", d, os.path.join(d, "rc.extract.log"),
+                    dict(CELL=cell, DIR=d, MODE="rc"))
+    if "EXTRACT_OK" not in txt:
+        raise FlowError("R+C extraction of %s failed" % cell)
+    need_file(net, what="R+C extracted netlist")
+    return net
+
+
+def pwl(bits, period, vdd, t_extra=0.0):
+    pts = ["0 %g" % (bits[0] * vdd)]
+    s = SLEW_PS * 1e-12
+    for k in range(1, len(bits)):
+        if bits[k] != bits[k - 1]:
+            t = k * period * 1e-9
+            pts.append("%.6g %g" % (t, bits[k - 1] * vdd))
+            pts.append("%.6g %g" % (t + s, bits[k] * vdd))
+    return "PWL(" + " ".join(pts) + ")"
+
+
+def spice_sim(cell, corner, netlist, ins, outs, period, rows, d, tag):
+    cfg = CORNERS[corner]
+    vdd = cfg["vdd"]
+    ports = subckt_ports(netlist, cell)
+    supply = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
+    conn = []
+    for p in ports:
+        if p in supply:
+            conn.append(supply[p])
+        elif p in ins or p in outs:
+            conn.append(p.lower())
+        else:
+            raise FlowError("%s port %s is neither supply, stimulus input nor output" % (cell, p))
+    for p in ins + outs:
+        if p not in ports:
+            raise FlowError("%s: stimulus pin %s is not a port of %s" % (cell, p, netlist))
+    tstop = len(rows) * period
+    L = ["* %s %s" % (cell, corner),
+         ".lib %s %s" % (SPICE_LIB, cfg["lib"]),
+         ".include %s" % netlist,
+         ".temp %g" % cfg["temp"],
+         ".option method=gear",
+         "Vdd vpwr 0 %g" % vdd]
+    for i, p in enumerate(ins):
+        L.append("V%s %s 0 %s" % (p.lower(), p.lower(), pwl([r[i] for r in rows], period, vdd)))
+    L.append("Xdut " + " ".join(conn) + " " + cell)
+    for o in outs:
+        L.append("C%s %s 0 %gf" % (o.lower(), o.lower(), LOAD_FF))
+    samples = []
+    for k in range(len(rows)):
+        t = (k + 0.9) * period
+        for o in outs:
+            name = "s%d_%s" % (k, o.lower())
+            L.append(".meas tran %s FIND v(%s) AT=%.6gn" % (name, o.lower(), t))
+            samples.append((k, o, name))
+    L += [".tran 5p %gn" % tstop, ".end"]
+    deck = os.path.join(d, "%s.cir" % tag)
+    with open(deck, "w") as f:
+        f.write("\n".join(L) + "\n")
+    shutil.copy(SPINIT, os.path.join(d, ".spiceinit"))
+    log = os.path.join(d, "%s.ngspice.log" % tag)
+    rc, txt = run(["ngspice", "-b", deck], d, log)
+    vals = {}
+    for m in re.finditer(r"^(s\d+_\w+)\s*=\s*([-+0-9.eE]+)", txt, re.M):
+        vals[m.group(1)] = float(m.group(2))
+    missing = [n for _, _, n in samples if n not in vals]
+    if missing:
+        raise FlowError("ngspice gave no value for %d samples (%s; log %s)" % (len(missing), missing[:3], log))
+    res = {}
+    for k, o, n in samples:
+        res[(k, o)] = vals[n]
+    return res, vdd
+
+
+def verilog_sim(cell, ins, outs, period, rows, d, tag, model=None):
+    model = model or os.path.join(ROOT, "cells", cell, cell + ".v")
+    need_file(model, what="Verilog model")
+    tb = os.path.join(d, "%s_tb.v" % tag)
+    L = ["`timescale 1ns/1ps", "module tb;"]
+    L += ["  reg %s;" % p for p in ins]
+    L += ["  wire %s;" % p for p in outs]
+    L.append("  %s dut (%s);" % (cell, ", ".join(".%s(%s)" % (p, p) for p in ins + outs)))
+    L.append("  initial begin")
+    for k, r in enumerate(rows):
+        L.append("    " + " ".join("%s = 1'b%d;" % (p, v) for p, v in zip(ins, r)))
+        L.append("    #%g;" % (0.9 * period))
+        L.append('    $display("S %d %s", %s);' % (k, " ".join(["%b"] * len(outs)), ", ".join(outs)))
+        L.append("    #%g;" % (0.1 * period))
+    L += ["    $finish;", "  end", "endmodule"]
+    with open(tb, "w") as f:
+        f.write("\n".join(L) + "\n")
+    exe = os.path.join(d, "%s.vvp" % tag)
+    if os.path.exists(exe):
+        os.remove(exe)
+    rc, txt = run(["iverilog", "-g2012", "-o", exe, tb, model], d, os.path.join(d, tag + ".iverilog.log"))
+    if rc != 0 or not os.path.isfile(exe):
+        raise FlowError("iverilog failed on %s: %s" % (model, txt.strip()[:300]))
+    rc, txt = run(["vvp", "-n", exe], d, os.path.join(d, tag + ".vvp.log"))
+    res = {}
+    for m in re.finditer(r"^S (\d+) (.*)$", txt, re.M):
+        for o, v in zip(outs, m.group(2).split()):
+            res[(int(m.group(1)), o)] = v
+    if len(res) != len(rows) * len(outs):
+        raise FlowError("Verilog model gave %d of %d samples" % (len(res), len(rows) * len(outs)))
+    return res
+
+
+def compare(cell, corner, outs, rows, vs, vdd, model):
+    """Return a list of problems: logic mismatch, swing violation, X after a defined value."""
+    bad = []
+    known = {o: False for o in outs}
+    for k in range(len(rows)):
+        for o in outs:
+            v = vs[(k, o)]
+            m = model[(k, o)].lower()
+            if m not in ("0", "1"):
+                if known[o]:
+                    bad.append("row %d %s: model gives %s after a defined value" % (k, o, m))
+                continue
+            known[o] = True
+            logic = 1 if v > vdd / 2 else 0
+            if logic != int(m):
+                bad.append("row %d %s: extracted %.3f V, model %s" % (k, o, v, m))
+            elif not (v < SWING * vdd or v > (1 - SWING) * vdd):
+                bad.append("row %d %s: %.3f V outside %d %% of a rail" % (k, o, v, SWING * 100))
+    for o in outs:
+        if not known[o]:
+            bad.append("%s never defined by the model" % o)
+    return bad
+
+
+def sim(cell, corner, d=None, netlist=None, model=None, tag=None):
+    d = d or celldir(cell)
+    tag = tag or "sim_" + corner
+    ins, outs, period, rows = read_stim(cell)
+    netlist = netlist or rc_extract(cell, d)
+    vs, vdd = spice_sim(cell, corner, netlist, ins, outs, period, rows, d, tag)
+    mv = verilog_sim(cell, ins, outs, period, rows, d, tag, model)
+    bad = compare(cell, corner, outs, rows, vs, vdd, mv)
+    return bad, len(rows)
+
+
+def sim_cmd(cell, corner):
+    if corner not in CORNERS:
+        raise FlowError("unknown corner %s (have %s)" % (corner, " ".join(CORNERS)))
+    bad, n = sim(cell, corner)
+    if bad:
+        print("\n".join(bad[:20]))
+        raise FlowError("SIM FAIL %s %s: %d problems" % (cell, corner, len(bad)))
+    print("SIM PASS %s %s: %d vectors, extracted R+C equals the Verilog model, swing within %d %%"
+          % (cell, corner, n, SWING * 100))
+
+
+# ---------------------------------------------------------------- abutment array
+def euler_sequence(names):
+    """A walk in which every unordered pair of names is adjacent at least once."""
+    n = len(names)
+    if n == 1:
+        return list(names)
+    adj = {i: set(j for j in range(n) if j != i) for i in range(n)}
+    odd = [i for i in range(n) if len(adj[i]) % 2]
+    extra = []
+    for a, b in zip(odd[2::2], odd[3::2]):   # pair up odd vertices but two (path ends)
+        extra.append((a, b))
+    multi = {i: list(adj[i]) for i in range(n)}
+    for a, b in extra:
+        multi[a].append(b)
+        multi[b].append(a)
+    start = odd[0] if odd else 0
+    stack, path = [start], []
+    while stack:
+        v = stack[-1]
+        if multi[v]:
+            u = multi[v].pop()
+            multi[u].remove(v)
+            stack.append(u)
+        else:
+            path.append(stack.pop())
+    return [names[i] for i in path[::-1]]
+
+
+def array():
+    cl = cells()
+    d = os.path.join(BUILD, "array")
+    os.makedirs(d, exist_ok=True)
+    for c in cl:
+        need_file(os.path.join(celldir(c), c + ".mag"), what="built cell (run make first)")
+    kit = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__dfxtp_1"]
+    w = {c: cell_width(c) for c in cl + kit + [TAP]}
+    # row 1: each cell beside itself and mirrored, then a walk with every pair adjacent
+    seq1 = [TAP]
+    for c in cl:
+        seq1 += [c, (c, "FN"), c]
+    seq1 += euler_sequence(cl + kit) + [TAP]
+    wid1 = sum(w[s if isinstance(s, str) else s[0]] for s in seq1)
+    # row 2, flipped to share VPWR: taps at most 12 um apart (they also serve row 1),
+    # the cells mirrored, and kit cells, each between taps
+    seq2 = [TAP]
+    x = SITE
+    since = 0.0
+    pool = [(c, "FN") for c in cl] + kit
+    i = 0
+    while x < wid1 - 1e-6 or i < len(pool):
+        item = pool[i % len(pool)]
+        cw = w[item if isinstance(item, str) else item[0]]
+        if since + cw > 12.0 and since > 0:
+            seq2.append(TAP); x += SITE; since = 0.0
+            continue
+        if since + cw > 12.0:   # a cell wider than the tap pitch: taps on both sides
+            pass
+        seq2.append(item); x += cw; since += cw; i += 1
+        if i >= len(pool) and x >= wid1:
+            break
+    seq2.append(TAP)
+    top = "abut_array"
+    rows = [(0, False, seq1, [w[s if isinstance(s, str) else s[0]] for s in seq1]),
+            (H, True, seq2, [w[s if isinstance(s, str) else s[0]] for s in seq2])]
+    write_arrangement(os.path.join(d, top + ".mag"), top, rows)
+    gds = os.path.join(d, top + ".gds")
+    paths = [celldir(c) for c in cl]
+    n, errs = magic_drc(top, d, paths, "array", gds)
+    cats = klayout_drc(gds, top, d, "array")
+    msg = "abutment array (%d + %d instances, %.2f um): Magic drc(full) %d, KLayout %d" % (
+        len(seq1), len(seq2), max(wid1, x), n, len(cats))
+    with open(os.path.join(d, "array.txt"), "w") as f:
+        f.write(msg + "\n" + "\n".join(errs[:100]) + "\n" + "\n".join(cats[:100]) + "\n")
+    if n or cats:
+        print("\n".join(errs[:10] + cats[:10]))
+        raise FlowError("ARRAY FAIL " + msg)
+    print("ARRAY PASS " + msg)
+
+
+# ---------------------------------------------------------------- report
+def transistor_count(cell):
+    n = 0
+    for line in open(os.path.join(ROOT, "cells", cell, cell + ".spice")):
+        if re.match(r"^\s*[XxMm]\S*\s.*sky130_fd_pr__[np]fet", line):
+            n += 1
+    return n
+
+
+def report():
+    rows = []
+    for c in cells():
+        mag = os.path.join(celldir(c), c + ".mag")
+        need_file(mag, what="built cell (run make first)")
+        w = cell_width(c)
+        a = w * H
+        rows.append("| %s | %.2f | %.2f | %d | %d | %.2f |" % (
+            c, w, a, round(w / SITE), transistor_count(c), a / DFXTP_AREA))
+    out = os.path.join(ROOT, "reports", "cells.md")
+    with open(out, "w") as f:
+        f.write("# Stoicell cells: area\n\nMeasured on the cells built from source by `make` "
+                "(FIXED_BBOX of the Magic layout). Height 2.72 um; site 0.46 um. Ratio to "
+                "sky130_fd_sc_hd__dfxtp_1 (7.36 x 2.72 = 20.02 um2). Transistors counted in the "
+                "hand reference netlist (equal to the layout: LVS).\n\n"
+                "| cell | width (um) | area (um2) | sites | transistors | area / dfxtp_1 |\n"
+                "|---|---|---|---|---|---|\n" + "\n".join(rows) + "\n")
+    print("wrote %s (%d cells)" % (out, len(rows)))
+
+
+# ---------------------------------------------------------------- main
+def main(argv):
+    if len(argv) < 2:
+        print(__doc__)
+        return 2
+    cmd = argv[1]
+    t0 = time.time()
+    try:
+        need_env()
+        if cmd == "check-env":
+            print("environment OK: magic, netgen, ngspice, klayout, iverilog, %s" % PDK)
+        elif cmd == "cells":
+            print(" ".join(cells()))
+        elif cmd == "build":
+            build(argv[2]); print("BUILD OK %s (%.2f um wide)" % (argv[2], cell_width(argv[2])))
+        elif cmd == "drc":
+            drc(argv[2])
+        elif cmd == "lvs":
+            lvs_cmd(argv[2])
+        elif cmd == "sim":
+            sim_cmd(argv[2], argv[3])
+        elif cmd == "array":
+            array()
+        elif cmd == "damaged":
+            sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+            import damaged
+            damaged.main()
+        elif cmd == "report":
+            report()
+        else:
+            print(__doc__)
+            return 2
+    except FlowError as e:
+        die(str(e))
+    print("[time] %s %s: %.1f s" % (cmd, " ".join(argv[2:]), time.time() - t0), flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
