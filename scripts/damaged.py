@@ -42,14 +42,14 @@ def make_copy(name, cell, ops):
     swaps = [o for o in ops if o[0] == "swap"]
     if len(geo) + len(swaps) != len(ops):
         raise FlowError("%s: unknown operation in %s" % (name, ops))
+    # work on a private copy: Magic locks the files another job (the array) has open
+    shutil.copy(os.path.join(src, cell + ".mag"), d)
     if geo:
         tcl = " ".join("{%s}" % " ".join(o) for o in geo)
         rc, txt = flow.magic("damage.tcl", d, os.path.join(d, "damage.log"),
-                             dict(CELL=cell, SRC=src, OUT=d, OPS=tcl))
+                             dict(CELL=cell, SRC=d, OUT=d, OPS=tcl))
         if "DAMAGE_OK" not in txt:
             raise FlowError("%s: could not make the damaged copy (%s)" % (name, d))
-    else:
-        shutil.copy(os.path.join(src, cell + ".mag"), d)
     mag = os.path.join(d, cell + ".mag")
     before = open(os.path.join(src, cell + ".mag")).read()
     text = open(mag).read()

@@ -8,6 +8,9 @@ if {[catch {
     foreach c {sky130_fd_sc_hd__tapvpwrvgnd_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__fill_1} {
         catch {cellname writeable $c false}
     }
+    set found 0
+    foreach p [concat [list [pwd]] $::env(PATHS)] { if {[file exists $p/$top.mag]} { set found 1 } }
+    if {!$found} { error "no $top.mag in the current directory or PATHS" }
     load $top
     foreach c [cellname list allcells] { catch {cellname writeable $c false} }
     select top cell

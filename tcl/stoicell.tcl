@@ -8,16 +8,20 @@
 # Row geometry (y, um), fixed for every cell so that cells abut:
 #   VGND met1 rail -0.24..0.24, li1 -0.085..0.085     VPWR met1 2.48..2.96, li1 2.635..2.805
 #   nfet diffusion top at YNT, pfet diffusion bottom at YPB
+#   nsdm below y=1.015 and psdm above 1.56, as the kit: the tap cell's nsdm starts at 1.395, so
+#   our nsdm must stop 0.38 (nsdm.2) below it; poly contacts keep 0.455 from the cell edges so
+#   their npc stays 0.27 (npc.2) from a kit neighbour's npc, which runs to its edge
 #   gate pads (poly contact + li1) centred at YPAD in the band between them
 #   nwell from 1.305 up, pwell below (as the kit's hd cells)
 
 namespace eval sc {
     variable H 2.72
     variable SITE 0.46
-    variable YNT 0.965
+    variable YNT 0.89
     variable YPB 1.685
     variable YPAD 1.33
-    variable WNMAX 0.68
+    variable WNMAX 0.605
+    variable pads {}
     variable WPMAX 0.755
     variable cell ""
     variable width 0
@@ -64,6 +68,7 @@ proc sc::begin {name sites} {
     set width [expr {$sites * $SITE}]
     set ninst 0
     set devices {}
+    variable pads {}
     catch {cellname delete ${name}_tmp}
     load ${name}_tmp -force
     snap internal
@@ -83,6 +88,11 @@ proc sc::device {kind x w {l 0.15}} {
     }
     if {$w < 0.42 || $w > $wmax} { error "$cell: $kind w=$w outside 0.42..$wmax" }
     if {abs($w*100 - round($w*100)) > 1e-6} { error "$cell: w=$w not on a 0.01 um grid" }
+    variable width
+    set he [expr {$l/2.0 + 0.29}]
+    if {$x - $he < 0.135 - 1e-6 || $x + $he > $width - 0.135 + 1e-6} {
+        error "$cell: $kind at x=$x has diffusion closer than 0.135 um to a cell edge (difftap.3 against a neighbour)"
+    }
     set dev [magic::gencell_makecell sky130::$model w $w l $l nf 1 guard 0 topc 0 botc 0 \
                  viasrc 0 viadrn 0 viagate 0 gate_type $gt]
     if {$kind eq "nfet"} {
@@ -120,6 +130,8 @@ proc sc::gate {xg side {ylo ""} {yhi ""} {y ""} {l 0.15}} {
     sc::rect poly [expr {$xp-0.135}] [expr {$y-0.165}] [expr {$xp+0.135}] [expr {$y+0.165}]
     sc::rect locali [expr {$xp-0.085}] [expr {$y-0.165}] [expr {$xp+0.085}] [expr {$y+0.165}]
     sc::rect polycont [expr {$xp-0.085}] [expr {$y-0.085}] [expr {$xp+0.085}] [expr {$y+0.085}]
+    variable pads
+    lappend pads $xp
     return $xp
 }
 # poly column joining an nfet and a pfet gate (same gate net), with a pad
@@ -153,7 +165,12 @@ proc sc::pin {name cls x1 y1 x2 y2 {use signal}} {
 }
 
 proc sc::finish {} {
-    variable cell; variable width; variable H; variable pins
+    variable cell; variable width; variable H; variable pins; variable pads
+    foreach xp $pads {
+        if {$xp < 0.455 - 1e-6 || $xp > $width - 0.455 + 1e-6} {
+            error "$cell: poly contact at x=$xp is closer than 0.455 um to a cell edge (npc.2 against a kit neighbour)"
+        }
+    }
     load ${cell}_tmp
     # li1 and met1 rails with mcons on the 0.46 site grid, as the hd cells
     sc::rect locali 0 -0.085 $width 0.085
@@ -176,7 +193,7 @@ proc sc::finish {} {
     snap internal
     set W [sc::u $width]; set HH [sc::u $H]
     property FIXED_BBOX "0 0 $W $HH"
-    property MASKHINTS_NSDM 0 -38 $W [sc::u 1.125]
+    property MASKHINTS_NSDM 0 -38 $W [sc::u 1.015]
     property MASKHINTS_PSDM 0 [sc::u 1.56] $W [expr {$HH+38}]
     property LEFclass CORE
     property LEFsite unithd

@@ -12,12 +12,16 @@ Every cell lives in `cells/<cell>/` (name prefix `stoicell__`, never `sky130_fd_
 
 ## Row template (tcl/stoicell.tcl)
 - 2.72 um tall, width a whole number of 0.46 um sites (`sc::begin name sites`).
-- nfet diffusion hangs below y=0.965 (`sc::nfet x w ?l?`, w 0.42..0.68), pfet diffusion stands on
+- nfet diffusion hangs below y=0.89 (`sc::nfet x w ?l?`, w 0.42..0.605), pfet diffusion stands on
   y=1.685 (`sc::pfet x w ?l?`, `sc::pfethvt`, w 0.42..0.755). x is the gate centre. Each returns a dict:
   `x`, `xl`/`xr` (centres of the left/right contact strips, x -/+ (l/2+0.145)), `yc`, `y1`/`y2` (diffusion).
 - Two devices may share a contact strip: place the second so its `xl` equals the first's `xr`
   (pitch 0.44 for l=0.15) AND give them the same w (different w makes poly touch diffusion).
   Separate diffusions: diffusion edges are at x +/- (l/2+0.29); keep 0.27 between them.
+- Keep diffusion at least 0.135 um from both cell edges (sc::nfet/pfet stop with an error).
+- Keep every poly contact (gate pad centre) at least 0.455 um from both cell edges (npc.2 against a
+  kit neighbour, whose npc runs to its edge); sc::finish stops with an error otherwise. The nsdm/psdm
+  hints follow the kit (nsdm below 1.015: the tap's nsdm starts at 1.395, nsdm.2 is 0.38).
 - Gate pads sit in the band between the rows at y=1.33: `sc::gate2 n p side` (one poly joining an
   nfet and a pfet, same gate net), `sc::gaten n side`, `sc::gatep p side`; side L/R puts the pad
   0.12 left/right of the gate, C on it. The li1 pad is 0.17 x 0.33 (y 1.165..1.495). Poly pads need
