@@ -5,7 +5,7 @@
 set top $::env(TOP); set report $::env(REPORT)
 if {[catch {
     foreach p $::env(PATHS) { addpath $p }
-    foreach c {sky130_fd_sc_hd__tapvpwrvgnd_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__fill_1} {
+    foreach c {sky130_fd_sc_hd__tapvpwrvgnd_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__fill_8} {
         catch {cellname writeable $c false}
     }
     set found 0

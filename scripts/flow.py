@@ -28,6 +28,7 @@ SPINIT = os.path.join(PDK, "libs.tech/ngspice/spinit")
 KIT_MAG = os.path.join(PDK, "libs.ref/sky130_fd_sc_hd/mag")
 KIT_SPICE = os.path.join(PDK, "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
+FILL = "sky130_fd_sc_hd__fill_8"
 H = 2.72
 SITE = 0.46
 DFXTP_AREA = 20.02  # sky130_fd_sc_hd__dfxtp_1, 7.36 x 2.72 um
@@ -492,49 +493,51 @@ def euler_sequence(names):
     return [names[i] for i in path[::-1]]
 
 
+def tap_row(pool, w, min_width):
+    """A row of kit taps with one item between each pair (every point of the row within half an item
+    of a tap), padded with kit fill_8 until it is at least min_width long."""
+    seq = [TAP]
+    x = SITE
+    for item in pool:
+        seq += [item, TAP]
+        x += w[item if isinstance(item, str) else item[0]] + SITE
+    while x < min_width:
+        seq += [FILL, TAP]
+        x += w[FILL] + SITE
+    return seq
+
+
 def array():
+    """Abutment array. Middle row: every cell beside itself and mirrored in X, then a walk in which
+    every pair of cells (ours and the kit's inv_1 and dfxtp_1) is adjacent, taps only at the ends.
+    Above it a row flipped to share VPWR, below it a row flipped to share VGND: taps with one cell
+    (ours mirrored or not, kit cells) between each pair. Magic's latch-up rules (LU.2/LU.3) take the
+    taps of a row that shares the well, so the outer rows' taps serve the middle row, whose pairs of
+    wide cells could not sit between taps of their own 14 um apart."""
     cl = cells()
     d = os.path.join(BUILD, "array")
     os.makedirs(d, exist_ok=True)
     for c in cl:
         need_file(os.path.join(celldir(c), c + ".mag"), what="built cell (run make first)")
     kit = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__dfxtp_1"]
-    w = {c: cell_width(c) for c in cl + kit + [TAP]}
-    # row 1: each cell beside itself and mirrored, then a walk with every pair adjacent
-    seq1 = [TAP]
+    w = {c: cell_width(c) for c in cl + kit + [TAP, FILL]}
+    wid = lambda seq: [w[s if isinstance(s, str) else s[0]] for s in seq]
+    mid = [TAP]
     for c in cl:
-        seq1 += [c, (c, "FN"), c]
-    seq1 += euler_sequence(cl + kit) + [TAP]
-    wid1 = sum(w[s if isinstance(s, str) else s[0]] for s in seq1)
-    # row 2, flipped to share VPWR: taps at most 12 um apart (they also serve row 1),
-    # the cells mirrored, and kit cells, each between taps
-    seq2 = [TAP]
-    x = SITE
-    since = 0.0
-    pool = [(c, "FN") for c in cl] + kit
-    i = 0
-    while x < wid1 - 1e-6 or i < len(pool):
-        item = pool[i % len(pool)]
-        cw = w[item if isinstance(item, str) else item[0]]
-        if since + cw > 12.0 and since > 0:
-            seq2.append(TAP); x += SITE; since = 0.0
-            continue
-        if since + cw > 12.0:   # a cell wider than the tap pitch: taps on both sides
-            pass
-        seq2.append(item); x += cw; since += cw; i += 1
-        if i >= len(pool) and x >= wid1:
-            break
-    seq2.append(TAP)
+        mid += [c, (c, "FN"), c]
+    mid += euler_sequence(cl + kit) + [TAP]
+    width = sum(wid(mid))
+    top_row = tap_row([(c, "FN") for c in cl] + kit, w, width)
+    bot_row = tap_row(cl + kit + [(c, "FN") for c in cl], w, width)
     top = "abut_array"
-    rows = [(0, False, seq1, [w[s if isinstance(s, str) else s[0]] for s in seq1]),
-            (H, True, seq2, [w[s if isinstance(s, str) else s[0]] for s in seq2])]
+    rows = [(0, False, mid, wid(mid)), (H, True, top_row, wid(top_row)), (-H, True, bot_row, wid(bot_row))]
     write_arrangement(os.path.join(d, top + ".mag"), top, rows)
     gds = os.path.join(d, top + ".gds")
     paths = [celldir(c) for c in cl]
     n, errs = magic_drc(top, d, paths, "array", gds)
     cats = klayout_drc(gds, top, d, "array")
-    msg = "abutment array (%d + %d instances, %.2f um): Magic drc(full) %d, KLayout %d" % (
-        len(seq1), len(seq2), max(wid1, x), n, len(cats))
+    msg = "abutment array (%d + %d + %d instances, %.2f um): Magic drc(full) %d, KLayout %d" % (
+        len(mid), len(top_row), len(bot_row), width, n, len(cats))
     with open(os.path.join(d, "array.txt"), "w") as f:
         f.write(msg + "\n" + "\n".join(errs[:100]) + "\n" + "\n".join(cats[:100]) + "\n")
     if n or cats:

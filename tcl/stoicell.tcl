@@ -8,7 +8,10 @@
 # Row geometry (y, um), fixed for every cell so that cells abut:
 #   VGND met1 rail -0.24..0.24, li1 -0.085..0.085     VPWR met1 2.48..2.96, li1 2.635..2.805
 #   nfet diffusion top at YNT, pfet diffusion bottom at YPB
-#   nsdm below y=1.015 and psdm above 1.56, as the kit: the tap cell's nsdm starts at 1.395, so
+#   pfets are sky130_fd_pr__pfet_01v8_hvt, as in sky130_fd_sc_hd: every hd cell (taps and fills too)
+#   carries hvtp over x 0..w, y 1.25..2.72, so a cell without it leaves hvtp corner-touches between
+#   rows (hvtp.1/.2). Implant hints as the kit: nsdm -0.19..1.015, psdm 1.355..2.91, hvtp 1.25..2.72.
+#   nsdm below y=1.015 and psdm above 1.355, as the kit: the tap cell's nsdm starts at 1.395, so
 #   our nsdm must stop 0.38 (nsdm.2) below it; poly contacts keep 0.455 from the cell edges so
 #   their npc stays 0.27 (npc.2) from a kit neighbour's npc, which runs to its edge
 #   gate pads (poly contact + li1) centred at YPAD in the band between them
@@ -82,7 +85,8 @@ proc sc::device {kind x w {l 0.15}} {
     variable YNT; variable YPB; variable WNMAX; variable WPMAX; variable ninst; variable devices; variable cell
     switch -- $kind {
         nfet    { set model sky130_fd_pr__nfet_01v8;     set gt scnfet;    set wmax $WNMAX }
-        pfet    { set model sky130_fd_pr__pfet_01v8;     set gt scpfet;    set wmax $WPMAX }
+        pfet    { set model sky130_fd_pr__pfet_01v8_hvt; set gt scpfethvt; set wmax $WPMAX }
+        pfetsvt { set model sky130_fd_pr__pfet_01v8;     set gt scpfet;    set wmax $WPMAX }
         pfethvt { set model sky130_fd_pr__pfet_01v8_hvt; set gt scpfethvt; set wmax $WPMAX }
         default { error "unknown device kind $kind" }
     }
@@ -194,7 +198,8 @@ proc sc::finish {} {
     set W [sc::u $width]; set HH [sc::u $H]
     property FIXED_BBOX "0 0 $W $HH"
     property MASKHINTS_NSDM 0 -38 $W [sc::u 1.015]
-    property MASKHINTS_PSDM 0 [sc::u 1.56] $W [expr {$HH+38}]
+    property MASKHINTS_PSDM 0 [sc::u 1.355] $W [expr {$HH+38}]
+    property MASKHINTS_HVTP 0 [sc::u 1.25] $W $HH
     property LEFclass CORE
     property LEFsite unithd
     property LEFsymmetry "X Y"

@@ -12,6 +12,9 @@ Every cell lives in `cells/<cell>/` (name prefix `stoicell__`, never `sky130_fd_
 
 ## Row template (tcl/stoicell.tcl)
 - 2.72 um tall, width a whole number of 0.46 um sites (`sc::begin name sites`).
+- `sc::pfet` places sky130_fd_pr__pfet_01v8_hvt (as every sky130_fd_sc_hd cell: the hd row carries
+  hvtp over the whole pfet half, and a cell without it breaks hvtp at row corners). Reference
+  netlists must name `sky130_fd_pr__pfet_01v8_hvt`.
 - nfet diffusion hangs below y=0.89 (`sc::nfet x w ?l?`, w 0.42..0.605), pfet diffusion stands on
   y=1.685 (`sc::pfet x w ?l?`, `sc::pfethvt`, w 0.42..0.755). x is the gate centre. Each returns a dict:
   `x`, `xl`/`xr` (centres of the left/right contact strips, x -/+ (l/2+0.145)), `yc`, `y1`/`y2` (diffusion).
