@@ -14,6 +14,7 @@ if {[catch {
     }
     cd $::env(OUT)
     save $cell
+    gds write $cell.gds
     puts "DAMAGE_OK $cell"
 } err]} { puts "DAMAGE_ERROR $err" }
 quit -noprompt

@@ -50,6 +50,8 @@ def make_copy(name, cell, ops):
                              dict(CELL=cell, SRC=d, OUT=d, OPS=tcl))
         if "DAMAGE_OK" not in txt:
             raise FlowError("%s: could not make the damaged copy (%s)" % (name, d))
+    else:
+        shutil.copy(os.path.join(src, cell + ".gds"), d)
     mag = os.path.join(d, cell + ".mag")
     before = open(os.path.join(src, cell + ".mag")).read()
     text = open(mag).read()

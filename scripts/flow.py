@@ -29,6 +29,7 @@ KIT_MAG = os.path.join(PDK, "libs.ref/sky130_fd_sc_hd/mag")
 KIT_SPICE = os.path.join(PDK, "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
 FILL = "sky130_fd_sc_hd__fill_8"
+KIT_GDS = os.path.join(PDK, "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds")
 H = 2.72
 SITE = 0.46
 DFXTP_AREA = 20.02  # sky130_fd_sc_hd__dfxtp_1, 7.36 x 2.72 um
@@ -167,6 +168,60 @@ def write_arrangement(path, top, rows):
     return width
 
 
+def write_arrangement_gds(path, top, rows, dirs):
+    """The same arrangement as write_arrangement, as a GDS merged the way a block is (KLayout):
+    our cells from the GDS that Magic wrote for each, kit cells from the kit's GDS library."""
+    import klayout.db as kdb
+    lay = kdb.Layout()
+    lay.dbu = 0.001
+    topc = lay.create_cell(top)
+    kit = None
+    got = {}
+
+    def cell_index(name):
+        if name in got:
+            return got[name]
+        nonlocal kit
+        if name.startswith("sky130_fd_sc_hd__"):
+            if kit is None:
+                kit = kdb.Layout()
+                kit.read(KIT_GDS)
+            src = kit.cell(name)
+        else:
+            src = None
+            for dd in dirs:
+                g = os.path.join(dd, name + ".gds")
+                if os.path.isfile(g):
+                    one = kdb.Layout()
+                    one.read(g)
+                    src = one.cell(name)
+                    break
+        if src is None:
+            raise FlowError("no GDS for cell %s" % name)
+        c = lay.create_cell(name)
+        c.copy_tree(src)
+        got[name] = c.cell_index()
+        return got[name]
+
+    for y0, flipped, seq, widths in rows:
+        x = 0.0
+        for item, w in zip(seq, widths):
+            cell, orient = (item if isinstance(item, tuple) else (item, "N"))
+            ci = cell_index(cell)
+            xm = orient != "N"
+            if not xm and not flipped:
+                t = kdb.DCplxTrans(1, 0, False, x, y0)
+            elif xm and not flipped:
+                t = kdb.DCplxTrans(1, 180, True, x + w, y0)      # mirror in X (x -> -x)
+            elif not xm and flipped:
+                t = kdb.DCplxTrans(1, 0, True, x, y0 + H)        # y -> -y
+            else:
+                t = kdb.DCplxTrans(1, 180, False, x + w, y0 + H)
+            topc.insert(kdb.DCellInstArray(ci, t))
+            x += w
+    lay.write(path)
+
+
 def klayout_drc(gds, top, d, tag):
     rpt = os.path.join(d, tag + ".lyrdb")
     if os.path.exists(rpt):
@@ -211,10 +266,11 @@ def magic_drc(top, d, paths, tag, gds=None):
 def drc_between_taps(cell, d):
     w = cell_width(cell, d)
     top = "drc_" + cell
-    write_arrangement(os.path.join(d, top + ".mag"), top,
-                      [(0, False, [TAP, cell, TAP], [SITE, w, SITE])])
+    rows = [(0, False, [TAP, cell, TAP], [SITE, w, SITE])]
+    write_arrangement(os.path.join(d, top + ".mag"), top, rows)
     gds = os.path.join(d, top + ".gds")
-    n, errs = magic_drc(top, d, [d], "taps", gds)
+    n, errs = magic_drc(top, d, [d], "taps")
+    write_arrangement_gds(gds, top, rows, [d])
     cats = klayout_drc(gds, top, d, "taps")
     return n, errs, cats
 
@@ -534,7 +590,8 @@ def array():
     write_arrangement(os.path.join(d, top + ".mag"), top, rows)
     gds = os.path.join(d, top + ".gds")
     paths = [celldir(c) for c in cl]
-    n, errs = magic_drc(top, d, paths, "array", gds)
+    n, errs = magic_drc(top, d, paths, "array")
+    write_arrangement_gds(gds, top, rows, paths)
     cats = klayout_drc(gds, top, d, "array")
     msg = "abutment array (%d + %d + %d instances, %.2f um): Magic drc(full) %d, KLayout %d" % (
         len(mid), len(top_row), len(bot_row), width, n, len(cats))
