@@ -621,6 +621,7 @@ def report():
         a = w * H
         rows.append("| %s | %.2f | %.2f | %d | %d | %.2f |" % (
             c, w, a, round(w / SITE), transistor_count(c), a / DFXTP_AREA))
+    os.makedirs(os.path.join(ROOT, "reports"), exist_ok=True)
     out = os.path.join(ROOT, "reports", "cells.md")
     with open(out, "w") as f:
         f.write("# Stoicell cells: area\n\nMeasured on the cells built from source by `make` "
