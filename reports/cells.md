@@ -1,0 +1,7 @@
+# Stoicell cells: area
+
+Measured on the cells built from source by `make` (FIXED_BBOX of the Magic layout). Height 2.72 um; site 0.46 um. Ratio to sky130_fd_sc_hd__dfxtp_1 (7.36 x 2.72 = 20.02 um2). Transistors counted in the hand reference netlist (equal to the layout: LVS).
+
+| cell | width (um) | area (um2) | sites | transistors | area / dfxtp_1 |
+|---|---|---|---|---|---|
+| stoicell__celem2_1 | 5.06 | 13.76 | 11 | 12 | 0.69 |
