@@ -1,0 +1,78 @@
+# stoicell__maj3_1: 3-input majority, X = AB + BC + AC.
+# Mirror inverting majority MJN = !(AB + C(A+B)) (10 devices) and an output inverter.
+# Both rows carry the same gate order, so every column is one poly (P over N):
+#   n row: nc -B'- VGND -A'- nc -C- MJN -B- na -A- VGND -INV- X
+#   p row: pc -B'- VPWR -A'- pc -C- MJN -B- pa -A- VPWR -INV- X
+#   gate x : 0.58 B'  1.02 A'  1.46 C | 2.24 B  2.68 A | 3.46 INV
+#   pads   :  L        C        R     |  L       R     |  L
+# A run of gates 0.44 apart holds at most three band pads (they need 0.48 between
+# centres), so two contacts are doubled into 0.78 gaps, merged on diffusion and li:
+# MJN (1.68 + 2.02) and VGND/VPWR (2.90 + 3.24). X crosses the band on li at 3.68.
+# met1: nc link (y 0.55) and pc link (y 2.225) over the middle rail tie;
+#       B' pad -> y 1.71 -> B pad;  A' pad -> y 0.95 -> A pad;
+#       MJN: n strip (y 0.55) -> x 3.34 (inverter pad) -> p strip (y 2.225), a loop
+#       around the A/B links, so MJN needs no band crossing of its own.
+namespace eval stoicell__maj3_1 {}
+# fill diffusion and li between two devices whose facing contacts are the same net
+proc stoicell__maj3_1::merge {d1 d2 layer} {
+    set x1 [dict get $d1 xr]; set x2 [dict get $d2 xl]
+    sc::rect $layer $x1 [dict get $d1 y1] $x2 [dict get $d1 y2]
+    sc::li [expr {$x1-0.085}] [dict get $d1 y1] [expr {$x2+0.085}] [dict get $d1 y2]
+}
+# met1 path through points (x y x y ...), 0.23 wide, ends squared 0.115 past the point
+proc stoicell__maj3_1::path {pts} {
+    foreach {x1 y1} [lrange $pts 0 end-2] {x2 y2} [lrange $pts 2 end] {
+        if {$x2 eq ""} break
+        sc::m1 [expr {min($x1,$x2)-0.115}] [expr {min($y1,$y2)-0.115}] \
+               [expr {max($x1,$x2)+0.115}] [expr {max($y1,$y2)+0.115}]
+    }
+}
+proc stoicell__maj3_1 {} {
+    set wn 0.50; set wp 0.75
+    set yh 2.72
+    sc::begin stoicell__maj3_1 9
+    set xs    {0.58 1.02 1.46 2.24 2.68 3.46}
+    set sides {L    C    R    L    R    L}
+    set n {}; set p {}; set pad {}
+    foreach x $xs s $sides {
+        set dn [sc::nfet $x $wn]; set dp [sc::pfet $x $wp]
+        lappend n $dn; lappend p $dp
+        lappend pad [sc::gate2 $dn $dp $s]
+    }
+    lassign $n nB2 nA2 nC nB nA nI
+    lassign $p pB2 pA2 pC pB pA pI
+    lassign $pad xB2 xA2 xC xB xA xI
+    # rail ties: between B' and A'; the merged A / INV contacts
+    sc::tie $nB2 r 0; sc::tie $pB2 r $yh
+    stoicell__maj3_1::merge $nA $nI ndiff
+    stoicell__maj3_1::merge $pA $pI pdiff
+    sc::tie $nA r 0; sc::tie $pA r $yh; sc::tie $nI l 0; sc::tie $pI l $yh
+    # MJN: merged C / B contacts
+    stoicell__maj3_1::merge $nC $nB ndiff
+    stoicell__maj3_1::merge $pC $pB pdiff
+    set xm [expr {([dict get $nC xr] + [dict get $nB xl]) / 2.0}]
+    # X: inverter output strip crosses the band
+    set xx [dict get $nI xr]
+    sc::strip $xx [dict get $nI y1] [dict get $pI y2]
+    # nc / pc links over the middle rail tie
+    set x0 [dict get $nB2 xl]; set x2 [dict get $nA2 xr]
+    set yn 0.55; set yp 2.225
+    foreach y [list $yn $yp] { sc::via $x0 $y; sc::via $x2 $y; sc::m1h $y $x0 $x2 }
+    # B' -> B (y 1.71), A' -> A (y 0.95)
+    foreach x [list $xB2 $xA2 $xB $xA $xI] { sc::via $x 1.33 }
+    stoicell__maj3_1::path [list $xB2 1.33 $xB2 1.71 $xB 1.71 $xB 1.33]
+    stoicell__maj3_1::path [list $xA2 1.33 $xA2 0.95 $xA 0.95 $xA 1.33]
+    # MJN loop: n strip -> inverter pad -> p strip
+    sc::via $xm $yn; sc::via $xm $yp
+    stoicell__maj3_1::path [list $xm $yn $xI $yn $xI $yp $xm $yp]
+    sc::node MJN $xm 0.75
+    sc::node na [dict get $nB xr] 0.70
+    sc::node pa [dict get $pB xr] 2.00
+    sc::node nc $x2 0.75
+    sc::node pc $x2 2.00
+    sc::pin A input [expr {$xA-0.085}] 1.165 [expr {$xA+0.085}] 1.495
+    sc::pin B input [expr {$xB-0.085}] 1.165 [expr {$xB+0.085}] 1.495
+    sc::pin C input [expr {$xC-0.085}] 1.165 [expr {$xC+0.085}] 1.495
+    sc::pin X output [expr {$xx-0.085}] [dict get $nI y1] [expr {$xx+0.085}] [dict get $pI y2]
+    sc::finish
+}

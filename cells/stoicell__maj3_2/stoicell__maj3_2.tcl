@@ -1,0 +1,85 @@
+# stoicell__maj3_2: 3-input majority, X = AB + BC + AC, double output drive.
+# Mirror inverting majority MJN = !(AB + C(A+B)) (10 devices) and an output inverter
+# of two parallel fingers (INV1, INV2) sharing the X contact.
+# Both rows carry the same gate order, so every column is one poly (P over N):
+#   n row: nc -B'- VGND -A'- nc -C- MJN -B- na -A- VGND -INV1- X -INV2- VGND
+#   p row: pc -B'- VPWR -A'- pc -C- MJN -B- pa -A- VPWR -INV1- X -INV2- VPWR
+#   gate x : 0.58 B'  1.02 A'  1.46 C | 2.24 B  2.68 A  3.12 INV1  3.56 INV2
+#   pads   :  L        C        R     |  L       C      (bridged)   R
+# INV1 and INV2 are joined by a poly bridge across the band (y 1.255..1.405) and
+# share the one pad right of INV2; the X strip (3.34) crosses the band on li over
+# the bridge. MJN is a doubled contact (1.68 + 2.02, a 0.78 gap) merged on
+# diffusion and li, because a run of gates 0.44 apart holds at most three pads.
+# met1: nc link (y 0.55) and pc link (y 2.225) over the middle rail tie;
+#       B' pad -> y 1.71 -> B pad;  A' pad -> y 0.95 -> A pad;
+#       MJN: n strip (y 0.55) -> x 3.68 (inverter pad) -> p strip (y 2.225).
+namespace eval stoicell__maj3_2 {}
+proc stoicell__maj3_2::merge {d1 d2 layer} {
+    set x1 [dict get $d1 xr]; set x2 [dict get $d2 xl]
+    sc::rect $layer $x1 [dict get $d1 y1] $x2 [dict get $d1 y2]
+    sc::li [expr {$x1-0.085}] [dict get $d1 y1] [expr {$x2+0.085}] [dict get $d1 y2]
+}
+proc stoicell__maj3_2::path {pts} {
+    foreach {x1 y1} [lrange $pts 0 end-2] {x2 y2} [lrange $pts 2 end] {
+        if {$x2 eq ""} break
+        sc::m1 [expr {min($x1,$x2)-0.115}] [expr {min($y1,$y2)-0.115}] \
+               [expr {max($x1,$x2)+0.115}] [expr {max($y1,$y2)+0.115}]
+    }
+}
+proc stoicell__maj3_2 {} {
+    set wn 0.50; set wp 0.75
+    set yh 2.72
+    sc::begin stoicell__maj3_2 9
+    set xs    {0.58 1.02 1.46 2.24 2.68}
+    set sides {L    C    R    L    C}
+    set n {}; set p {}; set pad {}
+    foreach x $xs s $sides {
+        set dn [sc::nfet $x $wn]; set dp [sc::pfet $x $wp]
+        lappend n $dn; lappend p $dp
+        lappend pad [sc::gate2 $dn $dp $s]
+    }
+    lassign $n nB2 nA2 nC nB nA
+    lassign $p pB2 pA2 pC pB pA
+    lassign $pad xB2 xA2 xC xB xA
+    # output inverter, two fingers, one bridged gate
+    set nI1 [sc::nfet 3.12 $wn]; set pI1 [sc::pfet 3.12 $wp]
+    set nI2 [sc::nfet 3.56 $wn]; set pI2 [sc::pfet 3.56 $wp]
+    foreach {dn dp} [list $nI1 $pI1 $nI2 $pI2] {
+        set x [dict get $dn x]
+        sc::rect poly [expr {$x-0.075}] [dict get $dn yc] [expr {$x+0.075}] [dict get $dp yc]
+    }
+    sc::rect poly [expr {[dict get $nI1 x]-0.075}] 1.255 [expr {[dict get $nI2 x]+0.075}] 1.405
+    set xI [sc::gate [dict get $nI2 x] R]
+    # rail ties: between B' and A'; A / INV1; right of INV2
+    sc::tie $nB2 r 0; sc::tie $pB2 r $yh
+    sc::tie $nA r 0;  sc::tie $pA r $yh
+    sc::tie $nI2 r 0; sc::tie $pI2 r $yh
+    # MJN: merged C / B contacts
+    stoicell__maj3_2::merge $nC $nB ndiff
+    stoicell__maj3_2::merge $pC $pB pdiff
+    set xm [expr {([dict get $nC xr] + [dict get $nB xl]) / 2.0}]
+    # X: shared INV1/INV2 contact crosses the band
+    set xx [dict get $nI1 xr]
+    sc::strip $xx [dict get $nI1 y1] [dict get $pI1 y2]
+    # nc / pc links over the middle rail tie
+    set x0 [dict get $nB2 xl]; set x2 [dict get $nA2 xr]
+    set yn 0.55; set yp 2.225
+    foreach y [list $yn $yp] { sc::via $x0 $y; sc::via $x2 $y; sc::m1h $y $x0 $x2 }
+    # B' -> B (y 1.71), A' -> A (y 0.95)
+    foreach x [list $xB2 $xA2 $xB $xA $xI] { sc::via $x 1.33 }
+    stoicell__maj3_2::path [list $xB2 1.33 $xB2 1.71 $xB 1.71 $xB 1.33]
+    stoicell__maj3_2::path [list $xA2 1.33 $xA2 0.95 $xA 0.95 $xA 1.33]
+    # MJN loop: n strip -> inverter pad -> p strip
+    sc::via $xm $yn; sc::via $xm $yp
+    stoicell__maj3_2::path [list $xm $yn $xI $yn $xI $yp $xm $yp]
+    sc::node MJN $xm 0.75
+    sc::node na [dict get $nB xr] 0.70
+    sc::node pa [dict get $pB xr] 2.00
+    sc::node nc $x2 0.75
+    sc::node pc $x2 2.00
+    sc::pin A input [expr {$xA-0.085}] 1.165 [expr {$xA+0.085}] 1.495
+    sc::pin B input [expr {$xB-0.085}] 1.165 [expr {$xB+0.085}] 1.495
+    sc::pin C input [expr {$xC-0.085}] 1.165 [expr {$xC+0.085}] 1.495
+    sc::pin X output [expr {$xx-0.085}] [dict get $nI1 y1] [expr {$xx+0.085}] [dict get $pI1 y2]
+    sc::finish
+}
