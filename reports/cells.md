@@ -5,3 +5,6 @@ Measured on the cells built from source by `make` (FIXED_BBOX of the Magic layou
 | cell | width (um) | area (um2) | sites | transistors | area / dfxtp_1 |
 |---|---|---|---|---|---|
 | stoicell__celem2_1 | 5.06 | 13.76 | 11 | 12 | 0.69 |
+| stoicell__cgcelem2_1 | 2.76 | 7.51 | 6 | 6 | 0.37 |
+| stoicell__maj3_1 | 4.14 | 11.26 | 9 | 12 | 0.56 |
+| stoicell__maj3_2 | 4.14 | 11.26 | 9 | 14 | 0.56 |
