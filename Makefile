@@ -9,7 +9,7 @@ CELLS  := $(sort $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/*.tcl)))))
 JOBS   ?= $(shell nproc 2>/dev/null || echo 2)
 SRC_COMMON := tcl/stoicell.tcl scripts/build_cell.tcl
 
-.PHONY: all cells report test checks array damaged refs clean check-env list help
+.PHONY: all cells report test checks array damaged refs clean check-env list help seu
 .DELETE_ON_ERROR:
 
 all: report
@@ -48,7 +48,10 @@ build/test/array.ok: $(foreach c,$(CELLS),build/test/$(c).ok)
 build/test/damaged.ok: $(foreach c,$(CELLS),build/test/$(c).ok)
 	@$(FLOW) damaged && touch $@
 
-checks: build/test/array.ok build/test/damaged.ok
+build/test/seu.ok: build/test/damaged.ok
+	@$(PY) seu/campaign.py accept tt && touch $@
+
+checks: build/test/array.ok build/test/damaged.ok build/test/seu.ok
 	@$(FLOW) report
 
 test:
@@ -57,6 +60,14 @@ test:
 	n=$$(ls build/test/*.ok | wc -l); \
 	echo "[time] make test: $$(( $$(date +%s) - start )) s"; \
 	echo "$$n passed, 0 failed"
+
+# ---- upset campaign: every storage node and node pair of every flip-flop, Qcrit by bisection,
+#      one ngspice session per corner (the corners run in parallel)
+seu: cells
+	@start=$$(date +%s); \
+	$(PY) seu/campaign.py full tt & p1=$$!; $(PY) seu/campaign.py full ss & p2=$$!; \
+	wait $$p1 && wait $$p2 || { echo "make seu: FAILED"; exit 1; }; \
+	echo "[time] make seu: $$(( $$(date +%s) - start )) s"
 
 # ---- references: the papers, copied (never retyped)
 refs:

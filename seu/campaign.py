@@ -137,8 +137,9 @@ def ff_cells(names, extra=()):
 
 
 class Bench:
-    def __init__(self, cells, corner, d):
+    def __init__(self, cells, corner, d, tolerate=()):
         self.cells = cells
+        self.golden_fail = {}
         self.corner = corner
         cfg = flow.CORNERS[corner]
         self.vdd = cfg["vdd"]
@@ -292,8 +293,9 @@ class Bench:
 
 
 class Campaign:
-    def __init__(self, cells, corner, d):
+    def __init__(self, cells, corner, d, tolerate=()):
         self.cells = cells
+        self.golden_fail = {}
         self.bench = Bench(cells, corner, d)
         self.vdd = self.bench.vdd
         q = self.bench.charge_check()
@@ -305,7 +307,9 @@ class Campaign:
         for v in (0, 1):
             res = self.bench.run({i: (1.5e-9, [], v) for i in range(len(cells))}, value_of=True)
             for i, c in enumerate(cells):
-                if res[i]["fail"]:
+                if res[i]["fail"] and i in tolerate:
+                    self.golden_fail[i] = True      # a damaged copy may fail with no strike at all
+                elif res[i]["fail"]:
                     raise FlowError("%s: the strike-free bench fails for D=%d (Q %.2f / %.2f V)"
                                     % (c.alias, v, res[i]["q_sample"], res[i]["q_after"]))
                 self.values[(i, v)] = res[i]["nodes"]
@@ -405,18 +409,22 @@ def fmt_nodes(nodes):
     return "<%s>" % ", ".join(nodes) if len(nodes) > 1 else nodes[0]
 
 
+PAPER_NAME = {"stoicell__tgff_1": "TUFF", "stoicell__drrhff_1": "DRRH-FF", "stoicell__diceff_1": "DICE-FF",
+              "stoicell__tmrff_1": "TMR-FF", "stoicell__hrlpff_1": "HRLPFF", "stoicell__hrlpffb_1": "HRLPFF"}
+
+
 def read_table1():
-    """The paper's Table I is not numeric per node; the comparison column lists what the paper
-    reports (tests/fixtures/hrlpff_table1.txt), 22 nm, not a target."""
-    p = os.path.join(ROOT, "tests", "fixtures", "hrlpff_table1.txt")
-    out = {}
-    if os.path.isfile(p):
-        for line in open(p):
-            line = line.strip()
-            if line and not line.startswith("#") and "|" in line:
-                f = [x.strip() for x in line.split("|")]
-                out[f[0]] = f[1]
-    return out
+    """Qcrit of the paper's Table I (22 nm; shown for comparison only), from the fixture that was
+    extracted from the paper's text by command: tests/fixtures/hrlpff_table1.tsv."""
+    p = os.path.join(ROOT, "tests", "fixtures", "hrlpff_table1.tsv")
+    flow.need_file(p, what="Table I fixture")
+    rows = {}
+    for line in open(p):
+        f = line.rstrip("\n").split("\t")
+        if line.startswith("#") or len(f) < 6 or f[0] == "Flip-Flops":
+            continue
+        rows[f[0]] = f[5]
+    return {cell: "%s: %s fC" % (name, rows[name]) for cell, name in PAPER_NAME.items() if name in rows}
 
 
 def full(corner, names):

@@ -1,0 +1,95 @@
+"""Acceptance strikes of the upset campaign (run by make test).
+
+tests/cases/seu_acceptance.txt, one rule a line:
+    survive   | CELL | strike ; strike ; ...     every strike, both phases, both stored values: no failure
+    some-fail | CELL | strike ; ... | all-pairs  at least one failure
+A strike is one node or several nodes hit at once (space separated). CELL may be
+CELL@DAMAGED: the copy of CELL made by the damaged-copy list (build/damaged/DAMAGED/).
+"""
+import os
+import itertools
+
+import campaign
+import flow
+from flow import FlowError, ROOT
+
+
+def parse():
+    p = os.path.join(ROOT, "tests", "cases", "seu_acceptance.txt")
+    flow.need_file(p, what="acceptance list")
+    rules = []
+    for n, line in enumerate(open(p), 1):
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        f = [x.strip() for x in line.split("|")]
+        if len(f) != 3 or f[0] not in ("survive", "some-fail"):
+            raise FlowError("%s:%d: want 'survive|some-fail | cell | strikes'" % (p, n))
+        rules.append((f[0], f[1], f[2]))
+    return rules
+
+
+def main(corner):
+    rules = parse()
+    cells, index = [], {}
+    for kind, ref, strikes in rules:
+        if ref in index:
+            continue
+        base, _, dmg = ref.partition("@")
+        seu = os.path.join(ROOT, "tests", "cases", base + ".seu")
+        if dmg:
+            d = os.path.join(flow.BUILD, "damaged", dmg)
+            flow.need_file(os.path.join(d, base + ".mag"), what="damaged copy (make test builds it)")
+            net = flow.rc_extract(base, d)
+            cell = campaign.Cell(base, net, base, seu, alias=base + "_" + dmg)
+        elif base == campaign.KIT_DFF:
+            cell = campaign.Cell(base, flow.KIT_SPICE, base, seu)
+        else:
+            cell = campaign.Cell(base, flow.rc_extract(base, flow.celldir(base)), base, seu)
+        index[ref] = len(cells)
+        cells.append(cell)
+    d = os.path.join(flow.BUILD, "seu", "accept_" + corner)
+    expect_broken = {index[r] for k, r, s in rules if k == "some-fail"}
+    camp = campaign.Campaign(cells, corner, d, tolerate=expect_broken)
+    plan = {}
+    for kind, ref, strikes in rules:
+        i = index[ref]
+        c = cells[i]
+        if strikes == "all-pairs":
+            sets = []
+            for nodes in c.latches.values():
+                sets += [list(p) for p in itertools.combinations(nodes, 2)]
+        else:
+            sets = [s.split() for s in strikes.split(";") if s.strip()]
+        for s in sets:
+            for nd in s:
+                if nd not in c.nodes():
+                    raise FlowError("%s: %s is not a storage node in its .seu list" % (ref, nd))
+        plan.setdefault(i, []).extend(camp.strike_list(i, sets))
+    res = camp.run_strikes(plan)
+    bad = []
+    for kind, ref, strikes in rules:
+        i = index[ref]
+        c = cells[i]
+        fails = [x for x in res.get(i, []) if x[3]["fail"]]
+        golden = camp.golden_fail.get(i)
+        n = len(res.get(i, []))
+        names = sorted({"%s %s D=%d" % (campaign.fmt_nodes(x[1]), campaign.phase_name(c, x[0]), x[2])
+                        for x in fails})
+        if kind == "survive":
+            ok = not fails and not golden
+            msg = "%s survives %d strikes" % (ref, n) if ok else \
+                "%s FAILS: %s" % (ref, "; ".join((["strike-free bench"] if golden else []) + names[:8]))
+        else:
+            ok = bool(fails) or bool(golden)
+            msg = "%s fails as expected: %d of %d strikes%s (e.g. %s)" % (
+                ref, len(fails), n, ", and the strike-free bench" if golden else "",
+                "; ".join(names[:3])) if ok else "%s: NO failure in %d strikes (expected some)" % (ref, n)
+        print("%-6s %s" % ("PASS" if ok else "FAIL", msg), flush=True)
+        if not ok:
+            bad.append(ref)
+    camp.bench.close()
+    print("[seu accept %s] %d runs, %.0f s of transient" % (corner, camp.bench.runs, camp.bench.t_sim))
+    if bad:
+        raise FlowError("SEU ACCEPT FAIL: %s" % " ".join(bad))
+    print("SEU ACCEPT PASS (%s): %d rules" % (corner, len(rules)))
