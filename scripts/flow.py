@@ -665,7 +665,9 @@ def main(argv):
         else:
             print(__doc__)
             return 2
-    except FlowError as e:
+    except Exception as e:          # FlowError, also as raised through 'import flow' (damaged.py)
+        if type(e).__name__ != "FlowError":
+            raise
         die(str(e))
     print("[time] %s %s: %.1f s" % (cmd, " ".join(argv[2:]), time.time() - t0), flush=True)
     return 0
