@@ -112,10 +112,14 @@ class Cell:
         return out
 
     def hold_time(self, latch):
-        """Strike time at which the latch holds: master holds while the clock is at its
-        active-edge level (after the capture), slave holds in the other phase."""
-        first = list(self.latches)[0]
-        return 1.5e-9 if latch == first else 2.5e-9
+        """Strike time at which the latch holds. Latch names say master or slave: the master
+        holds right after the active edge (1.5 ns), the slave in the other phase (2.5 ns)."""
+        low = latch.lower()
+        if "master" in low:
+            return 1.5e-9
+        if "slave" in low:
+            return 2.5e-9
+        raise FlowError("%s: latch %s is neither master nor slave" % (self.alias, latch))
 
     def clk_level(self, t0):
         lvl = 1 if t0 == 1.5e-9 else 0
