@@ -20,6 +20,7 @@ A missing tool or kit file stops with one `ERROR:` line.
 | `make` / `make report` | build every cell (build/cells/<cell>/), write `reports/cells.md` (area, sites, transistors, ratio to dfxtp_1) |
 | `make test` | rebuild every cell from source; per cell: Magic drc(full) between two kit tap cells and the kit KLayout deck `sky130A_mr.drc` (feol, beol, offgrid) on the same GDS, both 0; netgen LVS of the Magic extraction against `cells/<cell>/<cell>.spice` (pass only on "Circuits match uniquely", no property errors, equivalent pins); ngspice on the R+C extraction at tt 25 C 1.8 V and ss 100 C 1.6 V against iverilog on `<cell>.v` with one stimulus (`tests/cases/<cell>.stim`), outputs within 10 % of a rail; then the abutment array and the damaged copies. Prints wall time per stage and `N passed, 0 failed` |
 | `make cells` | build only |
+| `make seu` | upset campaign on the R+C extractions of every flip-flop and the kit's dfxtp_1 netlist: Eq. 1 of the HRLPFF paper (20 fC, 0.1/3 ps), every storage node singly and every node pair of a latch, both clock phases, both stored values; Qcrit per node by bisection to 0.05 fC; one ngspice session (libngspice) per corner, tt and ss in parallel; writes `reports/seu_tt.md`, `reports/seu_ss.md`. Storage nodes per cell are written by hand in `tests/cases/<cell>.seu`; a name missing from the extraction stops the run |
 | `make refs` | copy ../shared/references (papers, INDEX.md) into docs/references with cp |
 | `make list` | list the cells |
 | `make clean` | remove build/ |
@@ -36,6 +37,13 @@ Everything generated goes to `build/` (git-ignored): GDS, .mag, extracted netlis
 - `scripts/`: the flow (Python glue around magic, netgen, klayout, ngspice, iverilog).
 - `tests/cases/`: stimuli and the list of damaged copies; `tests/fixtures/`: data taken from elsewhere.
 - `docs/references/`: the source papers (copied by `make refs`).
+
+## Upset campaign (seu/)
+`seu/campaign.py` drives ngspice through libngspice (`seu/ngshared.py`): models load once, then
+every strike is an `alter` of the strike sources and a transient. All flip-flops sit in one bench
+and are struck in the same run. `make test` runs the acceptance rules of
+`tests/cases/seu_acceptance.txt` at tt (e.g. the kit flip-flop and the unhardened TG flip-flop must
+be upset by a slave-node strike; the hardened ones must survive the paper's node lists).
 
 ## The checks can fail
 `make test` builds damaged copies listed in `tests/cases/damaged.txt` and requires each check to
