@@ -7,7 +7,7 @@ exit 0 on failure) and stops with one clear line on a missing tool or file.
 
 usage: flow.py check-env
        flow.py build CELL | drc CELL | lvs CELL | sim CELL CORNER
-       flow.py array | damaged | report | cells
+       flow.py array | damaged | report | cells | pinaccess [CELLS]
 """
 import os
 import re
@@ -66,6 +66,9 @@ def need_env():
 
 
 def cells():
+    only = os.environ.get("STOICELL_CELLS")      # developer override: a subset of the cells
+    if only:
+        return only.split()
     d = os.path.join(ROOT, "cells")
     out = []
     for c in sorted(os.listdir(d)):
@@ -273,6 +276,60 @@ def drc_between_taps(cell, d):
     write_arrangement_gds(gds, top, rows, [d])
     cats = klayout_drc(gds, top, d, "taps")
     return n, errs, cats
+
+
+def pin_access(lefs, tag="pins"):
+    """OpenROAD's own pin access (the detailed router's DRT-0073 check) on every cell, placed once
+    as drawn and once flipped (FS, as in every other row), with every signal pin on a net.
+    lefs: {cell: LEF path}. Returns the list of 'instance/pin' without an access point."""
+    d = os.path.join(BUILD, "pinaccess")
+    os.makedirs(d, exist_ok=True)
+    plat = os.path.join(os.environ.get("FLOW_HOME", "/opt/orfs/flow"), "platforms", "sky130hd", "lef")
+    tlef = os.path.join(plat, "sky130_fd_sc_hd.tlef")
+    klef = os.path.join(plat, "sky130_fd_sc_hd_merged.lef")
+    for f in (tlef, klef):
+        need_file(f, what="sky130hd platform LEF (FLOW_HOME)")
+    if shutil.which("openroad") is None:
+        raise FlowError("tool not found on PATH: openroad")
+    ports, body, places = [], [], []
+    x = 5.52
+    for k, (cell, lef) in enumerate(sorted(lefs.items())):
+        lef = os.path.abspath(lef)
+        lefs[cell] = lef
+        need_file(lef, what="LEF")
+        txt = open(lef).read()
+        pins = [m for m in re.findall(r"^\s*PIN (\S+)\s*$", txt, re.M) if m not in ("VPWR", "VGND", "VPB", "VNB")]
+        w = float(re.search(r"SIZE ([0-9.]+) BY", txt).group(1))
+        for o, orient in enumerate(("R0", "MX")):
+            inst = "u%d_%d" % (k, o)
+            conn = []
+            for p in pins:
+                net = "%s_%s" % (inst, p)
+                ports.append(net)
+                conn.append(".%s(%s)" % (p, net))
+            body.append("  %s %s (%s);" % (cell, inst, ", ".join(conn)))
+            y = 5.44 if orient == "R0" else 10.88
+            places.append("place_inst -name %s -location {%.2f %.2f} -orientation %s -status PLACED"
+                          % (inst, x, y, orient))
+        x += round((w + 2.76) / 0.46) * 0.46
+    v = ["module pa_top (%s);" % ", ".join(ports)] + ["  inout %s;" % p for p in ports] + body + ["endmodule"]
+    open(os.path.join(d, tag + ".v"), "w").write("\n".join(v) + "\n")
+    die_w = x + 5.52
+    tcl = ["read_lef " + tlef, "read_lef " + klef] + ["read_lef " + l for l in sorted(lefs.values())] + [
+        "read_verilog %s" % os.path.join(d, tag + ".v"), "link_design pa_top",
+        "initialize_floorplan -die_area {0 0 %.2f 19.04} -core_area {2.76 2.72 %.2f 16.32} -site unithd"
+        % (die_w, die_w - 2.76),
+        "make_tracks"] + places + [
+        "place_pins -hor_layers met3 -ver_layers met2",
+        "set_routing_layers -signal met1-met5",
+        "pin_access",
+        "puts PINACCESS_DONE"]
+    open(os.path.join(d, tag + ".tcl"), "w").write("\n".join(tcl) + "\n")
+    rc, txt = run(["openroad", "-exit", "-no_init", tag + ".tcl"], d, os.path.join(d, tag + ".log"))
+    bad = re.findall(r"DRT-0073\] No access point for (\S+) \((\S+)\)", txt)
+    if "PINACCESS_DONE" not in txt and not bad:
+        raise FlowError("OpenROAD pin access did not finish (log %s)" % os.path.join(d, tag + ".log"))
+    return ["%s of %s" % (a, c) for a, c in bad]
 
 
 def drc(cell):
@@ -656,6 +713,26 @@ def main(argv):
             sim_cmd(argv[2], argv[3])
         elif cmd == "array":
             array()
+        elif cmd == "pinaccess":
+            cl = argv[2:] or cells()
+            bad = pin_access({c: os.path.join(ROOT, "cells", c, c + ".lef") for c in cl})
+            if bad:
+                raise FlowError("PIN ACCESS FAIL: OpenROAD finds no access point for %s" % ", ".join(bad))
+            print("PIN ACCESS PASS: OpenROAD reaches every signal pin of %d cells, as drawn and flipped" % len(cl))
+            # the check must be able to fail: the same LEF of celem2_1 with met1 OBS laid over pin A
+            src = os.path.join(ROOT, "cells", "stoicell__celem2_1", "stoicell__celem2_1.lef")
+            dmg = os.path.join(BUILD, "pinaccess", "damaged", "stoicell__celem2_1.lef")
+            os.makedirs(os.path.dirname(dmg), exist_ok=True)
+            txt = open(src).read()
+            m = re.search(r"PIN A\n(.*?)END A\n", txt, re.S)
+            rects = re.findall(r"RECT ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ;", m.group(1))
+            cover = "".join("      RECT %s %s %s %s ;\n" % r for r in rects)
+            txt = txt.replace("  OBS\n", "  OBS\n      LAYER met1 ;\n" + cover, 1)
+            open(dmg, "w").write(txt)
+            bad = pin_access({"stoicell__celem2_1": dmg}, tag="pins_damaged")
+            if not any("/A of" in b for b in bad):
+                raise FlowError("pin access check missed met1 OBS laid over pin A (damaged LEF %s)" % dmg)
+            print("PIN ACCESS damaged LEF (met1 OBS over celem2_1/A) CAUGHT: %s" % ", ".join(bad))
         elif cmd == "damaged":
             sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
             import damaged
