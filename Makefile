@@ -51,7 +51,12 @@ build/test/damaged.ok: $(foreach c,$(CELLS),build/test/$(c).ok)
 build/test/seu.ok: build/test/damaged.ok
 	@$(PY) seu/campaign.py accept tt && touch $@
 
-checks: build/test/array.ok build/test/damaged.ok build/test/seu.ok
+# committed LEF equals the one regenerated from the layout; OpenROAD reaches every pin
+build/test/views.ok: $(foreach c,$(CELLS),build/test/$(c).ok)
+	@$(PY) char/lef.py compare
+	@$(FLOW) pinaccess && touch $@
+
+checks: build/test/array.ok build/test/damaged.ok build/test/seu.ok build/test/views.ok
 	@$(FLOW) report
 
 test:

@@ -3,15 +3,17 @@
 # Both rows carry the same gate order, so every column is one poly (P over N):
 #   n row: nc -B'- VGND -A'- nc -C- MJN -B- na -A- VGND -INV- X
 #   p row: pc -B'- VPWR -A'- pc -C- MJN -B- pa -A- VPWR -INV- X
-#   gate x : 0.58 B'  1.02 A'  1.46 C | 2.24 B  2.68 A | 3.46 INV
+#   gate x : 0.58 B'  1.02 A'  1.46 C | 2.24 B  2.68 A | 3.64 INV
 #   pads   :  L        C        R     |  L       R     |  L
 # A run of gates 0.44 apart holds at most three band pads (they need 0.48 between
-# centres), so two contacts are doubled into 0.78 gaps, merged on diffusion and li:
-# MJN (1.68 + 2.02) and VGND/VPWR (2.90 + 3.24). X crosses the band on li at 3.68.
+# centres), so two contacts are doubled into wider gaps, merged on diffusion and li:
+# MJN (1.68 + 2.02) and VGND/VPWR (2.90 + 3.42). X crosses the band on li at 3.86.
 # met1: nc link (y 0.55) and pc link (y 2.225) over the middle rail tie;
-#       B' pad -> y 1.71 -> B pad;  A' pad -> y 0.95 -> A pad;
-#       MJN: n strip (y 0.55) -> x 3.34 (inverter pad) -> p strip (y 2.225), a loop
+#       B' -> y 1.76 -> B;  A' -> y 0.92 -> A  (mcons on widened band li, see below);
+#       MJN: n strip (y 0.55) -> x 3.52 (inverter pad) -> p strip (y 2.225), a loop
 #       around the A/B links, so MJN needs no band crossing of its own.
+# Pin access: every pin keeps a band spot free of met1 (mcon + pad + a met1 exit
+# with 0.14 spacing) for the router: A 3.06, B 1.92, C 1.36..1.40, X 3.91.
 namespace eval stoicell__maj3_1 {}
 # fill diffusion and li between two devices whose facing contacts are the same net
 proc stoicell__maj3_1::merge {d1 d2 layer} {
@@ -31,7 +33,7 @@ proc stoicell__maj3_1 {} {
     set wn 0.50; set wp 0.75
     set yh 2.72
     sc::begin stoicell__maj3_1 9
-    set xs    {0.58 1.02 1.46 2.24 2.68 3.46}
+    set xs    {0.58 1.02 1.46 2.24 2.68 3.64}
     set sides {L    C    R    L    R    L}
     set n {}; set p {}; set pad {}
     foreach x $xs s $sides {
@@ -54,14 +56,28 @@ proc stoicell__maj3_1 {} {
     # X: inverter output strip crosses the band
     set xx [dict get $nI xr]
     sc::strip $xx [dict get $nI y1] [dict get $pI y2]
+    sc::li [expr {$xx-0.085}] 1.165 4.00 1.495
     # nc / pc links over the middle rail tie
     set x0 [dict get $nB2 xl]; set x2 [dict get $nA2 xr]
     set yn 0.55; set yp 2.225
     foreach y [list $yn $yp] { sc::via $x0 $y; sc::via $x2 $y; sc::m1h $y $x0 $x2 }
-    # B' -> B (y 1.71), A' -> A (y 0.95)
-    foreach x [list $xB2 $xA2 $xB $xA $xI] { sc::via $x 1.33 }
-    stoicell__maj3_1::path [list $xB2 1.33 $xB2 1.71 $xB 1.71 $xB 1.33]
-    stoicell__maj3_1::path [list $xA2 1.33 $xA2 0.95 $xA 0.95 $xA 1.33]
+    # Band li: every pad is widened along the band so that each input carries a
+    # free spot for the router's mcon (no met1 within 0.14 and a free met1 exit)
+    # besides the mcon of its own link:
+    #   B' 0.215..0.545 (link mcon 0.30)   A' 0.715..1.105 (link mcon 0.80)
+    #   C  1.275..1.665 (free)              B  1.835..2.40  (free 1.92, link 2.30)
+    #   A  2.57..3.145  (link 2.67, free 3.06)   X widened right to 4.00 (free 3.91)
+    set yb1 1.165; set yb2 1.495
+    sc::li 0.215 $yb1 0.545 $yb2
+    sc::li 0.715 $yb1 1.105 $yb2
+    sc::li 1.275 $yb1 1.665 $yb2
+    sc::li 1.835 $yb1 2.40  $yb2
+    sc::li 2.57  $yb1 3.145 $yb2
+    set xB2v 0.30; set xA2v 0.80; set xBv 2.30; set xAv 2.67
+    foreach x [list $xB2v $xA2v $xBv $xAv $xI] { sc::via $x 1.33 v }
+    # B' -> B along y 1.76, A' -> A along y 0.92
+    stoicell__maj3_1::path [list $xB2v 1.33 $xB2v 1.76 $xBv 1.76 $xBv 1.33]
+    stoicell__maj3_1::path [list $xA2v 1.33 $xA2v 0.92 $xAv 0.92 $xAv 1.33]
     # MJN loop: n strip -> inverter pad -> p strip
     sc::via $xm $yn; sc::via $xm $yp
     stoicell__maj3_1::path [list $xm $yn $xI $yn $xI $yp $xm $yp]
@@ -70,9 +86,9 @@ proc stoicell__maj3_1 {} {
     sc::node pa [dict get $pB xr] 2.00
     sc::node nc $x2 0.75
     sc::node pc $x2 2.00
-    sc::pin A input [expr {$xA-0.085}] 1.165 [expr {$xA+0.085}] 1.495
-    sc::pin B input [expr {$xB-0.085}] 1.165 [expr {$xB+0.085}] 1.495
-    sc::pin C input [expr {$xC-0.085}] 1.165 [expr {$xC+0.085}] 1.495
+    sc::pin A input 2.57 1.165 3.145 1.495
+    sc::pin B input 1.835 1.165 2.40 1.495
+    sc::pin C input 1.275 1.165 1.665 1.495
     sc::pin X output [expr {$xx-0.085}] [dict get $nI y1] [expr {$xx+0.085}] [dict get $pI y2]
     sc::finish
 }

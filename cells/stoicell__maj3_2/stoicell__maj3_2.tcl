@@ -11,8 +11,10 @@
 # the bridge. MJN is a doubled contact (1.68 + 2.02, a 0.78 gap) merged on
 # diffusion and li, because a run of gates 0.44 apart holds at most three pads.
 # met1: nc link (y 0.55) and pc link (y 2.225) over the middle rail tie;
-#       B' pad -> y 1.71 -> B pad;  A' pad -> y 0.95 -> A pad;
-#       MJN: n strip (y 0.55) -> x 3.68 (inverter pad) -> p strip (y 2.225).
+#       B' -> y 1.76 -> B;  A' -> y 0.92 -> A  (mcons on widened band li, see below);
+#       MJN: n strip (y 0.55) -> x 3.785 (widened inverter pad li) -> p strip (y 2.225).
+# Pin access: every pin keeps a band spot free of met1 (mcon + pad + a met1 exit
+# with 0.14 spacing) for the router: A 2.89, B 0.23, C 1.40, X 3.34.
 namespace eval stoicell__maj3_2 {}
 proc stoicell__maj3_2::merge {d1 d2 layer} {
     set x1 [dict get $d1 xr]; set x2 [dict get $d2 xl]
@@ -65,10 +67,25 @@ proc stoicell__maj3_2 {} {
     set x0 [dict get $nB2 xl]; set x2 [dict get $nA2 xr]
     set yn 0.55; set yp 2.225
     foreach y [list $yn $yp] { sc::via $x0 $y; sc::via $x2 $y; sc::m1h $y $x0 $x2 }
-    # B' -> B (y 1.71), A' -> A (y 0.95)
-    foreach x [list $xB2 $xA2 $xB $xA $xI] { sc::via $x 1.33 }
-    stoicell__maj3_2::path [list $xB2 1.33 $xB2 1.71 $xB 1.71 $xB 1.33]
-    stoicell__maj3_2::path [list $xA2 1.33 $xA2 0.95 $xA 0.95 $xA 1.33]
+    # Band li: the pads are widened along the band so that every pin carries a
+    # free spot for the router's mcon (no met1 within 0.14, a free met1 exit)
+    # besides the mcon of its own link:
+    #   B' 0.17..0.765  (free 0.23, link mcon 0.60)   A' 0.935..1.145 (link 1.03)
+    #   C  1.315..1.665 (free 1.40, exit east)         B  2.035..2.235 (link 2.15)
+    #   A  2.435..2.975 (link 2.52, free 2.89)         X  strip 3.34 (free in the band)
+    #   inverter pad li widened right to 3.87, its mcon at 3.785, away from X
+    set yb1 1.165; set yb2 1.495
+    sc::li 0.17  $yb1 0.765 $yb2
+    sc::li 0.935 $yb1 1.145 $yb2
+    sc::li 1.315 $yb1 1.665 $yb2
+    sc::li 2.035 $yb1 2.235 $yb2
+    sc::li 2.435 $yb1 2.975 $yb2
+    sc::li [expr {$xI-0.085}] $yb1 3.87 $yb2
+    set xB2v 0.60; set xA2v 1.03; set xBv 2.15; set xAv 2.52; set xI 3.785
+    foreach x [list $xB2v $xA2v $xBv $xAv $xI] { sc::via $x 1.33 v }
+    # B' -> B along y 1.76, A' -> A along y 0.92
+    stoicell__maj3_2::path [list $xB2v 1.33 $xB2v 1.76 $xBv 1.76 $xBv 1.33]
+    stoicell__maj3_2::path [list $xA2v 1.33 $xA2v 0.92 $xAv 0.92 $xAv 1.33]
     # MJN loop: n strip -> inverter pad -> p strip
     sc::via $xm $yn; sc::via $xm $yp
     stoicell__maj3_2::path [list $xm $yn $xI $yn $xI $yp $xm $yp]
@@ -77,9 +94,9 @@ proc stoicell__maj3_2 {} {
     sc::node pa [dict get $pB xr] 2.00
     sc::node nc $x2 0.75
     sc::node pc $x2 2.00
-    sc::pin A input [expr {$xA-0.085}] 1.165 [expr {$xA+0.085}] 1.495
-    sc::pin B input [expr {$xB-0.085}] 1.165 [expr {$xB+0.085}] 1.495
-    sc::pin C input [expr {$xC-0.085}] 1.165 [expr {$xC+0.085}] 1.495
+    sc::pin A input 2.435 1.165 2.975 1.495
+    sc::pin B input 2.035 1.165 2.235 1.495
+    sc::pin C input 1.315 1.165 1.665 1.495
     sc::pin X output [expr {$xx-0.085}] [dict get $nI1 y1] [expr {$xx+0.085}] [dict get $pI1 y2]
     sc::finish
 }

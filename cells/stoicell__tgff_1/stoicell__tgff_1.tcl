@@ -19,8 +19,10 @@
 # extend their gates up to a poly line at y 2.445..2.595, every pfet under
 # it is 0.42 wide); CLKP on met1 at y 0.495; M1 and S1 on met1 at y 1.85;
 # M2 on met1 at y 0.87; the crossing nets of the TG pairs (D, S3) on met1 in
-# the band at y 1.33; M3 on li1 (bar under the p row ends, bar over the
-# p row at y 2.38); M2/S3 p-side links on li1 bars at y 1.90.
+# the band at y 1.33 (D's mcon on a 0.10 li stub right of its n strip, so the
+# CLK pad at x 1.60 keeps a met1-free spot for the router); M3 on li1 (bar
+# under the p row ends, bar over the p row at y 2.38); M2/S3 p-side links on li1
+# bars at y 1.90.
 
 namespace eval stoicell__tgff_1 {
     variable YT1 0.495
@@ -152,8 +154,11 @@ proc stoicell__tgff_1::ff {x0 pfx {wnq 0.60} {wpq 0.75}} {
     sc::via $A0 $YT1
     h $YT1 $A0 $xe2p
     foreach x [list $xb2p $xe2p] { v $x $YT1 $YB; sc::via $x $YB v }
-    # D: n B0 -- p B2 in the band
-    sc::via $B0 $YB v; sc::via $B2 $YB v; h $YB $B0 $B2
+    # D: n B0 -- p B2 in the band; the n strip's li runs 0.10 right in the band
+    # and the mcon sits there, so the CLK pad (x 1.60) keeps a free router spot
+    set xdv [expr {$B0+0.10}]
+    sc::li [expr {$B0-0.085}] 1.165 [expr {$xdv+0.085}] 1.495
+    sc::via $xdv $YB v; sc::via $B2 $YB v; h $YB $xdv $B2
     # S3: n E0 -- p E2 in the band
     sc::via $E0 $YB v; sc::via $E2 $YB v; h $YB $E0 $E2
     # M1: B1 -> c2 pad (y 1.85)

@@ -1,0 +1,601 @@
+"""Characterization of one cell at one corner from ngspice runs on its Magic R+C extraction.
+Returns a plain dict (written as JSON under build/char/data/) that liberty.py turns into Liberty.
+
+Choices (see char/README.md):
+- input slew = 20-80 % time of a linear ramp; delay from 50 % input to 50 % output;
+- delay/transition/power tables: SLEWS x LOADS (5 x 5);
+- setup/hold: 3 x 3 (CLK slew x D slew, CSLEWS), at load CONSTRAINT_LOAD, by bisection to
+  BISECT_RES on the criterion "CLK->Q delay no more than 10 % above its value with D settled early,
+  and Q right at the end of the phase";
+- min_pulse_width: bisection on the clock high/low pulse at the middle slew, criterion Q right;
+- internal energy of an output arc = supply energy in the edge window - C_load*VDD^2 (output
+  rise) - the related pin's hidden energy at the same slew (its transition without an output
+  change); leakage x window (pW x ns) is negligible and not subtracted; input pins carry that hidden energy;
+- leakage: the mean supply current x VDD over the last 2 ns of a dwell in each reachable state.
+"""
+import math
+import os
+import sys
+import time
+
+import numpy as np
+
+from bench import Bench, FlowError, flow, crossing, edge, integral, value_at, FULL
+import cellspec
+
+SLEWS = [0.01e-9, 0.05e-9, 0.15e-9, 0.4e-9, 1.0e-9]
+LOADS = [0.5e-15, 2e-15, 5e-15, 12e-15, 30e-15]
+CSLEWS = [0.01e-9, 0.15e-9, 1.0e-9]
+CONSTRAINT_LOAD = 5e-15
+FAST = 0.05e-9                       # slew of the set-up edges that are not measured
+SETTLE = {"tt": 1.5e-9, "ff": 1.0e-9, "ss": 3.0e-9}
+DEGRADE = 0.10
+BISECT_RES = 4e-12
+CTMAX = 50e-12                       # solver step limit of the constraint and pulse runs (the
+                                     # criterion compares delays from runs with the same limit)
+SETTLED = 0.01                       # an output within 1 % of VDD of its rail has settled
+DWELL = 20e-6                        # leakage: dwell in each state; mean current over the last
+LEAK_AVG = 5e-6                      # LEAK_AVG (slow internal nodes settle in about 10 us)
+SHORT_DWELL = 200e-9                 # the same for a state whose output floats
+REPORT_SLEW = 0.05e-9                # the point of the timing report (index 1 of SLEWS)
+REPORT_LOAD = 5e-15                  # (index 2 of LOADS)
+
+
+def settled(r, o, vdd, t_end, want, tol=SETTLED):
+    v = value_at(r["t"], r["v"][o], t_end)
+    return abs(v - want * vdd) < tol * vdd
+
+
+# ================================================================ state-holding / combinational
+def seq_waves(spec, path, t0, step):
+    """Input events walking the combos of path (first = initial levels), one step apart."""
+    init = dict(zip(spec.inputs, path[0]))
+    waves = {p: [] for p in spec.inputs}
+    t = t0
+    for a, b in zip(path, path[1:]):
+        for i, p in enumerate(spec.inputs):
+            if a[i] != b[i]:
+                waves[p].append((t, b[i], FAST))
+        t += step
+    return init, waves, t
+
+
+def toggle(waves, spec, combo, to, t, slew):
+    for i, p in enumerate(spec.inputs):
+        if combo[i] != to[i]:
+            waves[p].append((t, to[i], slew))
+
+
+def run_nonff(spec, b, corner, log):
+    vdd = b.vdd
+    T = SETTLE[corner]
+    loads0 = {o: REPORT_LOAD for o in spec.outputs}
+    # ---- hidden energy and capacitance of each input (a switch that changes no output)
+    hidden = {}                        # pin -> {"rise": [E per slew], "fall": [...]}, cap
+    caps = {}
+    for p, q in sorted(cellspec.quiet_moves(spec).items()):
+        er, ef = [], []
+        for s in SLEWS:
+            for attempt in range(3):
+                step = T * 2 ** attempt
+                init, waves, t = seq_waves(spec, q["path"], 0.2e-9, step)
+                r_ = s * FULL
+                t1 = t + r_ / 2
+                toggle(waves, spec, q["combo"], q["to"], t1, s)
+                t2 = t1 + r_ + step
+                toggle(waves, spec, q["to"], q["combo"], t2, s)
+                tend = t2 + r_ / 2 + step
+                r = b.run(waves, init, loads0, tend)
+                st = q["state"]
+                if all(settled(r, o, vdd, tend, st[k]) for k, o in enumerate(spec.outputs)):
+                    break
+            w1 = (t1 - r_ / 2, t1 + r_ / 2 + step)
+            w2 = (t2 - r_ / 2, t2 + r_ / 2 + step)
+            e1 = vdd * (integral(r["t"], r["i_vdd"], *w1))
+            e2 = vdd * (integral(r["t"], r["i_vdd"], *w2))
+            share = len(q["pins"])
+            er.append(e1 / share)
+            ef.append(e2 / share)
+            if s == REPORT_SLEW:
+                for pp in q["pins"]:
+                    q1 = abs(integral(r["t"], r["i_in"][pp], *w1)) / vdd
+                    q2 = abs(integral(r["t"], r["i_in"][pp], *w2)) / vdd
+                    up = q["to"][spec.inputs.index(pp)] == 1
+                    caps[pp] = {"rise": q1, "fall": q2} if up else {"rise": q2, "fall": q1}
+        for pp in q["pins"]:
+            up = q["to"][spec.inputs.index(pp)] == 1
+            hidden[pp] = {"rise": er if up else ef, "fall": ef if up else er}
+    # ---- arcs
+    arcs = cellspec.arcs(spec)
+    res = {}                            # key -> tables
+    key = lambda a: (a["pin"], a["combo"], a["state"], a["out"])
+    akeys = {key(a): a for a in arcs}
+    arc_caps = {}
+    for a in arcs:
+        if key(a) in res:
+            continue
+        # the reverse switch, measured in the same run when it is an arc too
+        st2 = cellspec.next_state(spec, a["to"], a["state"])
+        rev = akeys.get((a["pin"], a["to"], st2, a["out"]))
+        if rev is not None and cellspec.next_state(spec, a["combo"], st2) != a["state"]:
+            rev = None
+        tabs = {key(a): new_tables()}
+        if rev is not None:
+            tabs[key(rev)] = new_tables()
+        for i, s in enumerate(SLEWS):
+            for j, c in enumerate(LOADS):
+                loads = {o: c for o in spec.outputs}
+                for attempt in range(3):
+                    step = T * 2 ** attempt
+                    init, waves, t = seq_waves(spec, a["path"], 0.2e-9, step)
+                    r_ = s * FULL
+                    t1 = t + r_ / 2
+                    toggle(waves, spec, a["combo"], a["to"], t1, s)
+                    edges = [(a, t1)]
+                    tend = t1 + r_ / 2 + step
+                    if rev is not None:
+                        t2 = tend + r_ / 2
+                        toggle(waves, spec, a["to"], a["combo"], t2, s)
+                        edges.append((rev, t2))
+                        tend = t2 + r_ / 2 + step
+                    r = b.run(waves, init, loads, tend)
+                    ok = True
+                    for e, te in edges:
+                        want = 1 if e["out_rise"] else 0
+                        if not settled(r, e["out"], vdd, te + r_ / 2 + step, want):
+                            ok = False
+                    if ok:
+                        break
+                else:
+                    raise FlowError("%s %s: output did not settle for arc %s" % (spec.cell, corner, a["pin"]))
+                for e, te in edges:
+                    w = (te - r_ / 2, te + r_ / 2 + step)
+                    t50, tr = edge(r, e["out"], vdd, w[0], e["out_rise"], w[1])
+                    if t50 is None or tr is None:
+                        raise FlowError("%s %s: no output edge for arc %s" % (spec.cell, corner, e["pin"]))
+                    en = vdd * (integral(r["t"], r["i_vdd"], *w))
+                    if e["out_rise"]:
+                        en -= c * vdd * vdd
+                    edir = "rise" if e["in_rise"] else "fall"
+                    if e["pin"] in hidden:
+                        en -= hidden[e["pin"]][edir][i] * len(e["pins"])
+                    tb = tabs[key(e)]
+                    tb["delay"][i][j] = t50 - te
+                    tb["trans"][i][j] = tr
+                    tb["energy"][i][j] = en
+                    if s == REPORT_SLEW and c == REPORT_LOAD:
+                        q = integral(r["t"], r["i_in"][e["pin"]], *w) / vdd
+                        arc_caps.setdefault(e["pin"], {}).setdefault(edir, []).append(abs(q))
+        res.update(tabs)
+        log("  arc %s %s -> %s %s (%d runs so far)" % (a["pin"], "rise" if a["in_rise"] else "fall",
+                                                      a["out"], "rise" if a["out_rise"] else "fall", b.runs))
+    # merge contexts: per (out, pin, out edge) the worst delay, its transition and the worst energy
+    timing = {}
+    for k, tb in sorted(res.items()):
+        a = akeys[k]
+        g = timing.setdefault((a["out"], a["pin"]), {"senses": set(), "rise": None, "fall": None,
+                                                    "pins": a["pins"]})
+        g["senses"].add((a["in_rise"], a["out_rise"]))
+        oe = "rise" if a["out_rise"] else "fall"
+        cur = g[oe]
+        if cur is None:
+            g[oe] = {"delay": tb["delay"], "trans": tb["trans"], "energy": tb["energy"],
+                     "in_rise": a["in_rise"]}
+        else:
+            for i in range(len(SLEWS)):
+                for j in range(len(LOADS)):
+                    if tb["delay"][i][j] > cur["delay"][i][j]:
+                        cur["delay"][i][j] = tb["delay"][i][j]
+                        cur["trans"][i][j] = tb["trans"][i][j]
+                    cur["energy"][i][j] = max(cur["energy"][i][j], tb["energy"][i][j])
+    for p in spec.inputs:
+        if p not in caps:
+            c = arc_caps.get(p, {})
+            if not c:
+                raise FlowError("%s: no capacitance measured for pin %s" % (spec.cell, p))
+            caps[p] = {k: max(v) for k, v in c.items()}
+            for k in ("rise", "fall"):
+                caps[p].setdefault(k, max(max(v) for v in c.values()))
+    out = {"timing": [], "caps": caps, "hidden": hidden}
+    for (o, p), g in sorted(timing.items()):
+        senses = g["senses"]
+        if all(ir == orr for ir, orr in senses):
+            sense = "positive_unate"
+        elif all(ir != orr for ir, orr in senses):
+            sense = "negative_unate"
+        else:
+            sense = "non_unate"
+        out["timing"].append({"out": o, "pin": p, "sense": sense, "rise": g["rise"], "fall": g["fall"]})
+        # a complementary pair: the partner switches in the same runs; same tables, its own sense
+        if p in spec.pairs:
+            q = spec.pairs[p]
+            inv = {"positive_unate": "negative_unate", "negative_unate": "positive_unate",
+                   "non_unate": "non_unate"}[sense]
+            out["timing"].append({"out": o, "pin": q, "sense": inv, "rise": g["rise"], "fall": g["fall"],
+                                  "partner_of": p})
+    out["timing"].sort(key=lambda x: (x["out"], x["pin"]))
+    # ---- leakage per reachable state
+    out["leakage"] = leakage_nonff(spec, b, corner)
+    return out
+
+
+def new_tables():
+    z = lambda: [[0.0] * len(LOADS) for _ in SLEWS]
+    return {"delay": z(), "trans": z(), "energy": z()}
+
+
+def leakage_nonff(spec, b, corner):
+    """Leakage of every reachable state. A state whose output floats (a clock-gated C-element
+    disabled) drifts within microseconds: such states are measured again with SHORT_DWELL."""
+    states = sorted(cellspec.paths(spec).items())
+    got, lost = leakage_states(spec, b, corner, states, DWELL)
+    if lost:
+        g2, lost2 = leakage_states(spec, b, corner, lost, SHORT_DWELL)
+        if lost2:
+            raise FlowError("%s: states %s not held even for %g s" % (spec.cell, [s[0] for s in lost2], SHORT_DWELL))
+        for x in g2:
+            # not a stationary current (the floating output drifts): kept, but never below 0
+            x["dwell"] = SHORT_DWELL
+            x["power"] = max(x["power"], 0.0)
+        got += g2
+    order = {cellspec.lib_and(spec, c) + "&" + cellspec.lib_and(spec, st, spec.outputs): k
+             for k, ((c, st), _) in enumerate(states)}
+    got.sort(key=lambda x: order[x["when"]])
+    return got
+
+
+def leakage_states(spec, b, corner, states, dwell):
+    vdd = b.vdd
+    step = SETTLE[corner]
+    init = dict(zip(spec.inputs, states[0][1][0]))
+    waves = {p: [] for p in spec.inputs}
+    t = 0.2e-9
+    cur = states[0][1][0]
+    marks = []
+    for (combo, st), path in states:
+        for c in path:
+            if c != cur:
+                for i, p in enumerate(spec.inputs):
+                    if c[i] != cur[i]:
+                        waves[p].append((t, c[i], FAST))
+                t += step
+                cur = c
+        t += dwell
+        marks.append(((combo, st), path, t))
+        t += 0.1e-9
+    r = b.run(waves, init, {o: REPORT_LOAD for o in spec.outputs}, t, tmax=dwell / 20)
+    out, lost = [], []
+    for (combo, st), path, te in marks:
+        # a floating output takes coupling kicks from input edges: held = within flow.SWING
+        if not all(settled(r, o, vdd, te, st[k], flow.SWING) for k, o in enumerate(spec.outputs)):
+            lost.append(((combo, st), path))
+            continue
+        avg = dwell / 4
+        i = integral(r["t"], r["i_vdd"], te - avg, te) / avg
+        when = cellspec.lib_and(spec, combo) + "&" + cellspec.lib_and(spec, st, spec.outputs)
+        out.append({"when": when, "power": i * vdd})
+    return out, lost
+
+
+# ================================================================ flip-flops
+class FF:
+    """Waveform plans of a flip-flop bench. Clock levels: 'act' is the level after the active edge
+    (1 for rising, 0 for falling)."""
+
+    def __init__(self, spec, b, corner, H):
+        self.spec = spec
+        self.b = b
+        self.vdd = b.vdd
+        self.act = 1 if spec.edge == "rising" else 0
+        self.H = H
+
+    def clk(self, times_slews, init_inactive=True):
+        """Clock events: list of (t50, slew) alternating active, inactive, ... edges."""
+        lvl = 1 - self.act
+        ev = []
+        for t, s in times_slews:
+            lvl = 1 - lvl
+            ev.append((t, lvl, s))
+        return ev
+
+    def run(self, clk_ev, d_init, d_ev, load, tend, tmax=None):
+        init = {"CLK": 1 - self.act, "D": d_init}
+        kw = {} if tmax is None else {"tmax": tmax}
+        return self.b.run({"CLK": clk_ev, "D": d_ev}, init, {"Q": load}, tend, **kw)
+
+    def q_edge(self, r, t_from, rising, t_to):
+        return edge(r, "Q", self.vdd, t_from, rising, t_to)
+
+    def q_at(self, r, t):
+        return value_at(r["t"], r["v"]["Q"], t) > self.vdd / 2
+
+
+def ff_clkq(f, sc, load):
+    """CLK->Q rise then fall at clock slew sc: returns dict rise/fall with delay, trans, energy
+    windows; also the energy of the inactive edges."""
+    H = f.H
+    rc = sc * FULL
+    ce = f.clk([(H, FAST), (2 * H, FAST), (3 * H, sc), (4 * H, sc), (5 * H, sc), (6 * H, sc)])
+    de = [(2.5 * H, 1, FAST), (4.5 * H, 0, FAST)]
+    tend = 6.5 * H
+    r = f.run(ce, 0, de, load, tend)
+    out = {}
+    for name, te, rising in (("rise", 3 * H, True), ("fall", 5 * H, False)):
+        w = (te - rc / 2, te + H - rc / 2)
+        t50, tr = f.q_edge(r, w[0], rising, w[1])
+        if t50 is None or tr is None or f.q_at(r, w[1]) != rising:
+            return None
+        en = f.vdd * (integral(r["t"], r["i_vdd"], *w))
+        out[name] = {"delay": t50 - te, "trans": tr, "energy": en}
+    return out
+
+
+def ff_clock_hidden(f, sc):
+    """Energy of the active and the inactive clock edge with Q not switching (D = Q = 0 then 1),
+    and the CLK pin charge at each edge."""
+    H = f.H
+    rc = sc * FULL
+    ce = f.clk([(H, FAST), (2 * H, FAST), (3 * H, sc), (4 * H, sc)])
+    r = f.run(ce, 0, [], REPORT_LOAD, 5 * H)
+    res = {}
+    for name, te in (("active", 3 * H), ("inactive", 4 * H)):
+        w = (te - rc / 2, te + H - rc / 2)
+        res[name] = f.vdd * (integral(r["t"], r["i_vdd"], *w))
+        res[name + "_q"] = abs(integral(r["t"], r["i_in"]["CLK"], *w)) / f.vdd
+    if f.q_at(r, 4.9 * H):
+        raise FlowError("%s: Q switched in the clock-only run" % f.spec.cell)
+    return res
+
+
+def ff_d_hidden(f, sd):
+    """D switching with the clock at its inactive level (master transparent): energy, charge."""
+    H = f.H
+    rd = sd * FULL
+    ce = f.clk([(H, FAST), (2 * H, FAST)])
+    de = [(3 * H, 1, sd), (4 * H, 0, sd)]
+    r = f.run(ce, 0, de, REPORT_LOAD, 5 * H)
+    res = {}
+    for name, te in (("rise", 3 * H), ("fall", 4 * H)):
+        w = (te - rd / 2, te + H - rd / 2)
+        res[name] = f.vdd * (integral(r["t"], r["i_vdd"], *w))
+        res[name + "_q"] = abs(integral(r["t"], r["i_in"]["D"], *w)) / f.vdd
+    return res
+
+
+def ff_constraint_run(f, kind, v, sc, sd, x, tmax=None):
+    """Setup (x = t_clk50 - t_d50, D switches to v before the edge) or hold (x = t_d50 - t_clk50,
+    D leaves v after the edge). Returns the CLK->Q delay when Q reaches v and stays, else None."""
+    H = f.H
+    te = 3 * H
+    ce = f.clk([(H, FAST), (2 * H, FAST), (te, sc)])
+    if kind == "setup":
+        d_init = 1 - v
+        de = [(te - x, v, sd)]
+    else:
+        d_init = 1 - v
+        de = [(2.3 * H, v, FAST), (te + x, 1 - v, sd)]
+    tend = te + H
+    r = f.run(ce, d_init, de, CONSTRAINT_LOAD, tend, tmax)
+    rc = sc * FULL
+    t50, _ = edge(r, "Q", f.vdd, te - rc / 2, v == 1, tend)
+    if t50 is None or f.q_at(r, tend) != (v == 1) or f.q_at(r, 1.9 * H) == (v == 1):
+        return None
+    return t50 - te
+
+
+def bisect(fun, lo, hi, res):
+    """fun(x) True for large x. Returns the smallest passing x within res."""
+    if not fun(hi):
+        raise FlowError("bisection: upper end %.4g s fails" % hi)
+    if fun(lo):
+        return lo
+    while hi - lo > res:
+        m = 0.5 * (lo + hi)
+        if fun(m):
+            hi = m
+        else:
+            lo = m
+    return hi
+
+
+def ff_constraints(f, log):
+    H0 = f.H0
+    out = {}
+    noms = {}
+    for kind in ("setup", "hold"):
+        for v in (1, 0):
+            # setup: D switches to v before the edge; hold: D leaves v after it
+            dname = ("rise" if v else "fall") if kind == "setup" else ("fall" if v else "rise")
+            tab = []
+            for sc in CSLEWS:
+                if (v, sc) not in noms:
+                    f.H = H0 + sc * FULL
+                    nom = ff_constraint_run(f, "setup", v, sc, FAST, 0.8 * f.H - FAST * FULL, tmax=CTMAX)
+                    if nom is None:
+                        raise FlowError("%s: no capture with D settled early" % f.spec.cell)
+                    noms[(v, sc)] = nom
+                lim = noms[(v, sc)] * (1 + DEGRADE)
+                row = []
+                for k, sd in enumerate(CSLEWS):
+                    f.H = H0 + (sc + sd) * FULL
+                    span = (sc + sd) * FULL / 2
+                    memo = {}
+
+                    def ok(x):
+                        if x not in memo:
+                            dl = ff_constraint_run(f, kind, v, sc, sd, x, tmax=CTMAX)
+                            memo[x] = dl is not None and dl <= lim
+                        return memo[x]
+                    hmax, lmin = 0.8 * f.H - span, -0.6 * f.H + span
+                    # a bracket around the neighbour's value (the previous D slew, or the previous
+                    # clock slew), widened until it holds
+                    if row:
+                        g, dw = row[-1], (CSLEWS[k] - CSLEWS[k - 1]) * FULL / 2
+                    elif tab:
+                        g, dw = tab[-1][0], (sc - CSLEWS[len(tab) - 1]) * FULL / 2
+                    else:
+                        g, dw = 0.0, noms[(v, sc)] + span
+                    w = 0.05e-9 + abs(dw)
+                    lo, hi = max(lmin, g - w), min(hmax, g + w)
+                    while not ok(hi) and hi < hmax:
+                        lo, hi = hi, min(hmax, hi + 2 * w)
+                        w *= 2
+                    while ok(lo) and lo > lmin:
+                        lo, hi = max(lmin, lo - 2 * w), lo
+                        w *= 2
+                    row.append(bisect(ok, lo, hi, BISECT_RES))
+                tab.append(row)
+            out[kind + "_" + dname] = tab
+        log("  %s done (%d runs so far)" % (kind, f.b.runs))
+    return out
+
+
+def ff_pulse(f, high):
+    """Minimum width of the clock pulse at the active level (high=True for rising-edge cells is the
+    high pulse) that still lets Q take the new D: bisection at the fastest clock slew (so that the
+    ramps do not bound the width)."""
+    H = f.H
+    sc = CSLEWS[0]
+    rc = sc * FULL
+
+    def ok(w):
+        if high:
+            # active pulse: edge at 3H, back at 3H + w; Q must take 1 and keep it
+            ce = f.clk([(H, FAST), (2 * H, FAST), (3 * H, sc), (3 * H + w, sc)])
+            de = [(2.3 * H, 1, FAST)]
+            tend = 4.5 * H
+        else:
+            # inactive pulse between two active edges: clock active from H, inactive at 3H - w,
+            # active again at 3H; D changed long before while the clock was active
+            ce = f.clk([(H, FAST), (3 * H - w, sc), (3 * H, sc)])
+            de = [(1.8 * H, 1, FAST)]
+            tend = 4.5 * H
+        if w < rc * 1.01:
+            return False          # the pulse would not reach its level
+        r = f.run(ce, 0, de, CONSTRAINT_LOAD, tend, CTMAX)
+        return f.q_at(r, tend)
+    return bisect(ok, 0.0, 1.5 * H, BISECT_RES)
+
+
+def ff_leakage(f):
+    H = f.H
+    vdd = f.vdd
+    step = 1.0e-9 if f.b.corner != "ss" else 2.0e-9
+    dwell = DWELL
+    ce, de = [], []
+    clk = 1 - f.act
+    d = 0
+    t = 0.5e-9
+    marks = []
+    for q in (0, 1):
+        for c in (0, 1):
+            for dv in (0, 1):
+                # capture q: D = q, clock to inactive, then active
+                if d != q:
+                    de.append((t, q, FAST)); d = q
+                t += step
+                if clk == f.act:
+                    ce.append((t, 1 - f.act, FAST)); clk = 1 - f.act
+                    t += step
+                ce.append((t, f.act, FAST)); clk = f.act
+                t += step
+                if c != clk:
+                    ce.append((t, c, FAST)); clk = c
+                    t += step
+                if dv != d:
+                    de.append((t, dv, FAST)); d = dv
+                    t += step
+                t += dwell
+                marks.append((c, dv, q, t))
+                t += 0.1e-9
+    init = {"CLK": 1 - f.act, "D": 0}
+    r = f.b.run({"CLK": ce, "D": de}, init, {"Q": REPORT_LOAD}, t, tmax=1e-6)
+    out = []
+    for c, dv, q, te in marks:
+        if f.q_at(r, te) != (q == 1):
+            raise FlowError("%s: leakage state CLK=%d D=%d Q=%d not reached" % (f.spec.cell, c, dv, q))
+        i = integral(r["t"], r["i_vdd"], te - LEAK_AVG, te) / LEAK_AVG  # noqa
+        when = "%sCLK&%sD&%sQ" % ("" if c else "!", "" if dv else "!", "" if q else "!")
+        out.append({"when": when, "power": i * vdd})
+    return out
+
+
+def run_ff(spec, b, corner, log):
+    f = FF(spec, b, corner, SETTLE[corner] + REPORT_SLEW * FULL)
+    # the phase length: three times the CLK->Q delay at the report point (at least 0.4 ns),
+    # plus the ramps of each run
+    m = ff_clkq(f, REPORT_SLEW, REPORT_LOAD)
+    if m is None:
+        raise FlowError("%s %s: no CLK->Q edge in the probe run" % (spec.cell, corner))
+    H = max(0.4e-9, 3 * max(m["rise"]["delay"], m["fall"]["delay"]))
+    f.H0 = H
+    out = {"edge": spec.edge}
+    clkh, dh = [], []
+    for s in SLEWS:
+        f.H = H + s * FULL
+        clkh.append(ff_clock_hidden(f, s))
+        dh.append(ff_d_hidden(f, s))
+    tabs = {"rise": new_tables(), "fall": new_tables()}
+    for i, s in enumerate(SLEWS):
+        f.H = H + s * FULL
+        for j, c in enumerate(LOADS):
+            for attempt in range(3):
+                m = ff_clkq(f, s, c)
+                if m is not None:
+                    break
+                f.H *= 2
+            if m is None:
+                raise FlowError("%s %s: no CLK->Q edge at slew %g load %g" % (spec.cell, corner, s, c))
+            for e in ("rise", "fall"):
+                tabs[e]["delay"][i][j] = m[e]["delay"]
+                tabs[e]["trans"][i][j] = m[e]["trans"]
+                en = m[e]["energy"] - clkh[i]["active"]
+                if e == "rise":
+                    en -= c * b.vdd ** 2
+                tabs[e]["energy"][i][j] = en
+    log("  CLK->Q done (%d runs)" % b.runs)
+    out["timing"] = [{"out": "Q", "pin": "CLK", "sense": "non_unate", "rise": tabs["rise"], "fall": tabs["fall"]}]
+    act, inact = ("rise", "fall") if spec.edge == "rising" else ("fall", "rise")
+    out["clk_power"] = {act: [h["active"] for h in clkh], inact: [h["inactive"] for h in clkh]}
+    out["d_power"] = {"rise": [h["rise"] for h in dh], "fall": [h["fall"] for h in dh]}
+    k = SLEWS.index(REPORT_SLEW)
+    out["caps"] = {"CLK": {act: clkh[k]["active_q"], inact: clkh[k]["inactive_q"]},
+                   "D": {"rise": dh[k]["rise_q"], "fall": dh[k]["fall_q"]}}
+    out["constraints"] = ff_constraints(f, log)
+    f.H = H + CSLEWS[0] * FULL
+    out["min_pulse"] = {"active": ff_pulse(f, True), "inactive": ff_pulse(f, False)}
+    log("  min pulse done (%d runs)" % b.runs)
+    f.H = H
+    out["leakage"] = ff_leakage(f)
+    return out
+
+
+# ================================================================ one cell
+def characterize(cell, corner, workdir, netlist=None, log=print):
+    t0 = time.time()
+    d = os.path.join(workdir, "cells", cell)
+    spec = cellspec.read(cell, os.path.join(workdir, "spec", cell))
+    if netlist is None:
+        flow.build(cell, out=d)
+        netlist = flow.rc_extract(cell, d)
+    b = Bench(cell, netlist, corner, spec.inputs, spec.outputs, os.path.join(workdir, "runs"))
+    log("%s %s: %s, models loaded in %.1f s" % (cell, corner, spec.kind, time.time() - t0))
+    try:
+        if spec.kind == "ff":
+            data = run_ff(spec, b, corner, log)
+        else:
+            data = run_nonff(spec, b, corner, log)
+    finally:
+        b.close()
+    data.update({"cell": cell, "corner": corner, "kind": spec.kind, "inputs": spec.inputs,
+                 "outputs": spec.outputs, "width": flow.cell_width(cell, d),
+                 "runs": b.runs, "seconds": round(time.time() - t0, 1)})
+    if spec.kind != "ff":
+        data["pairs"] = spec.pairs
+        if spec.kind == "comb":
+            data["functions"] = {o: cellspec.sop(spec.inputs, [c for c, e in sorted(spec.table.items())
+                                                            if e[o] == 1]) for o in spec.outputs}
+        else:
+            data["statetable"] = {o: cellspec.statetable_rows(spec, k) for k, o in enumerate(spec.outputs)}
+    log("%s %s: %d runs, %.1f s" % (cell, corner, b.runs, time.time() - t0))
+    return data

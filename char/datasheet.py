@@ -1,0 +1,284 @@
+#!/usr/bin/env python3
+"""One-page datasheet per cell: cells/<cell>/datasheet.md with a layout picture (KLayout, the kit's
+layer properties) and a waveform plot (ngspice on the R+C extraction, the cell's stimulus, tt),
+both small PNGs under cells/<cell>/. Numbers come from the characterization data behind the
+Liberty files (build/char/data/<corner>/<cell>.json, i.e. `liberty.py gen` must have run) and,
+for the flip-flops, sky130_fd_sc_hd__dfxtp_1 from the kit's Liberty at the same point.
+
+usage: datasheet.py [CELLS]
+"""
+import json
+import os
+import re
+import sys
+import time
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+from bench import flow, FlowError, ROOT, Bench, FULL  # noqa: E402
+import cellspec  # noqa: E402
+import libparse  # noqa: E402
+
+KIT_DFF = "sky130_fd_sc_hd__dfxtp_1"
+KIT_LIB = os.path.join(flow.PDK, "libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__%s.lib")
+CN = {"tt": "tt_025C_1v80", "ss": "ss_100C_1v60"}
+WORK = os.path.join(ROOT, "build", "char", "datasheet")
+K_SLEW, K_LOAD = 1, 2          # report point: SLEWS[1] = 0.05 ns, LOADS[2] = 5 fF
+
+
+def layout_png(gds, png, width=640):
+    import klayout.lay as lay
+    lv = lay.LayoutView()
+    lv.load_layout(gds, True)
+    lv.load_layer_props(os.path.join(flow.PDK, "libs.tech/klayout/tech/sky130A.lyp"))
+    lv.max_hier()
+    lv.set_config("background-color", "#ffffff")
+    lv.set_config("grid-visible", "false")
+    lv.zoom_fit()
+    lv.save_image(png, width, int(width * 0.5))
+
+
+def wave_png(traces, t, names, vdd, png, width=640):
+    """Stacked traces drawn as KLayout paths (one layer per kind) and rendered to PNG."""
+    import klayout.db as db
+    import klayout.lay as lay
+    L = db.Layout()
+    L.dbu = 0.001
+    top = L.create_cell("wave")
+    tmax = t[-1]
+    xs = 100.0 / tmax                 # 100 units across
+    n = len(names)
+    lay_in = L.layer(1, 0)
+    lay_out = L.layer(2, 0)
+    lay_ax = L.layer(3, 0)
+    lay_tx = L.layer(4, 0)
+    HT, SP = 8.0, 12.0                # trace height and pitch (x spans 100 units)
+    for k, name in enumerate(names):
+        y0 = (n - 1 - k) * SP
+        v = traces[name]
+        step = max(1, len(t) // 1500)
+        pts = [db.DPoint(t[i] * xs, y0 + HT * v[i] / vdd) for i in range(0, len(t), step)]
+        layer = lay_out if name.startswith("out:") else lay_in
+        top.shapes(layer).insert(db.DPath(pts, 0.4))
+        top.shapes(lay_ax).insert(db.DPath([db.DPoint(0, y0), db.DPoint(100, y0)], 0.1))
+        top.shapes(lay_tx).insert(db.DText(name.split(":")[-1], db.DTrans(db.DVector(-8, y0 + 2))))
+    tick = next(s for s in (1, 2, 5, 10, 20, 50, 100) if tmax * 1e9 / s <= 10)
+    for k in range(0, int(tmax * 1e9) + 1, tick):
+        x = k * 1e-9 * xs
+        top.shapes(lay_ax).insert(db.DPath([db.DPoint(x, -1.5), db.DPoint(x, -0.3)], 0.2))
+        top.shapes(lay_tx).insert(db.DText("%d ns" % k, db.DTrans(db.DVector(x - 2, -5))))
+    gds = png[:-4] + ".gds"
+    L.write(gds)
+    lv = lay.LayoutView()
+    lv.load_layout(gds, True)
+    lv.set_config("background-color", "#ffffff")
+    lv.set_config("grid-visible", "false")
+    lv.set_config("text-color", "#000000")
+    lv.set_config("default-text-size", "2.5")
+    it = lv.begin_layers()
+    colors = {1: 0x1f5fbf, 2: 0xc03020, 3: 0x909090, 4: 0x000000}
+    while not it.at_end():
+        p = it.current().dup()
+        ln = L.get_info(p.layer_index()).layer if p.layer_index() >= 0 else None
+        if ln in colors:
+            p.fill_color = p.frame_color = colors[ln]
+            p.dither_pattern = 0
+            p.width = 1
+        lv.set_layer_properties(it, p)
+        it.next()
+    lv.max_hier()
+    box = db.DBox(-12, -8, 103, (n - 1) * SP + HT + 2)
+    lv.zoom_box(box)
+    lv.save_image(png, width, int(width * box.height() / box.width()))
+    os.remove(gds)
+
+
+def stim_waves(cell, corner, d, spec):
+    ins, outs, period, rows = flow.read_stim(cell)
+    net = flow.rc_extract(cell, d)
+    b = Bench(cell, net, corner, ins, outs, os.path.join(d, "runs"), tag="wave")
+    try:
+        T = period * 1e-9
+        waves = {p: [] for p in ins}
+        for k in range(1, len(rows)):
+            for i, p in enumerate(ins):
+                if rows[k][i] != rows[k - 1][i]:
+                    waves[p].append((k * T, rows[k][i], 0.05e-9))
+        r = b.run(waves, dict(zip(ins, rows[0])), {o: 5e-15 for o in outs}, len(rows) * T, tmax=10e-12)
+    finally:
+        b.close()
+    tr = {("in:" + p): r["v"][p] for p in ins}
+    tr.update({("out:" + o): r["v"][o] for o in outs})
+    return r["t"], tr, ["in:" + p for p in ins] + ["out:" + o for o in outs], b.vdd
+
+
+def transistors(cell):
+    out = []
+    for line in open(os.path.join(ROOT, "cells", cell, cell + ".spice")):
+        m = re.match(r"^\s*([XxMm]\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__\S+)(.*)$", line)
+        if m:
+            w = re.search(r"\bw=([\d.]+)", m.group(7))
+            l = re.search(r"\bl=([\d.]+)", m.group(7))
+            out.append((m.group(1), m.group(6).replace("sky130_fd_pr__", ""),
+                        " ".join(m.group(k) for k in range(2, 6)), w.group(1) if w else "?", l.group(1) if l else "?"))
+    return out
+
+
+def topology_words(cell):
+    p = os.path.join(ROOT, "cells", cell, "README.md")
+    if not os.path.isfile(p):
+        return ["(no README yet)"]
+    txt = open(p).read()
+    m = re.search(r"^## Topology.*?$(.*?)(?=^## |\Z)", txt, re.M | re.S)
+    if not m:
+        return ["See [README.md](README.md)."]
+    body = m.group(1).strip().splitlines()
+    return body[:25] + (["", "(continued in [README.md](README.md))"] if len(body) > 25 else [])
+
+
+def ps(x):
+    return "%.1f" % (x * 1e12)
+
+
+def kit_numbers(corner):
+    c = libparse.read_cell(KIT_LIB % CN[corner], KIT_DFF)
+    out = {"leak": float(c.attrs["cell_leakage_power"])}
+    for g in libparse.timing_groups(c, "Q"):
+        if g.attrs.get("timing_type") == "rising_edge":
+            out["rise"] = libparse.interp(g.one("cell_rise").table(), 0.05, 0.005)
+            out["fall"] = libparse.interp(g.one("cell_fall").table(), 0.05, 0.005)
+    for g in c.one("pin", "D").sub("timing"):
+        tt = g.attrs.get("timing_type")
+        if tt in ("setup_rising", "hold_rising"):
+            out[tt.split("_")[0]] = max(libparse.interp(g.one(k).table(), 0.05, 0.05)
+                                        for k in ("rise_constraint", "fall_constraint"))
+    return out
+
+
+def datasheet(cell):
+    d = os.path.join(WORK, cell)
+    flow.build(cell, out=d)
+    data = {}
+    for k in ("tt", "ss"):
+        p = os.path.join(ROOT, "build", "char", "data", k, cell + ".json")
+        flow.need_file(p, what="characterization data (run char/liberty.py gen)")
+        data[k] = json.load(open(p))
+    spec = cellspec.read(cell, os.path.join(d, "spec"))
+    cd = os.path.join(ROOT, "cells", cell)
+    layout_png(os.path.join(d, cell + ".gds"), os.path.join(cd, "layout.png"))
+    t, tr, names, vdd = stim_waves(cell, "tt", d, spec)
+    wave_png(tr, t, names, vdd, os.path.join(cd, "waveform.png"))
+    w = data["tt"]["width"]
+    area = w * flow.H
+    tx = transistors(cell)
+    L = ["# %s" % cell, "",
+         "Generated by `char/datasheet.py` from the characterization (`char/liberty.py`, ngspice on the "
+         "Magic R+C extraction) and the cell sources. Report point: input slew 0.05 ns (20-80 %), load 5 fF.", ""]
+    # function
+    L += ["## Function", ""]
+    if spec.kind == "ff":
+        L.append("D flip-flop, Q takes D at the %s edge of CLK (Liberty `ff`, clocked_on `%s`)."
+                 % (spec.edge, "CLK" if spec.edge == "rising" else "!CLK"))
+    elif spec.kind == "comb":
+        L.append("Combinational: " + ", ".join("%s = %s" % (o, f) for o, f in data["tt"]["functions"].items()))
+    else:
+        L += ["State-holding (Liberty `statetable`; N = holds its value):", "",
+              "| " + " ".join(spec.inputs) + " | " + " ".join(spec.outputs) + " |", "|---|---|"]
+        for k, o in enumerate(spec.outputs):
+            for row in data["tt"]["statetable"][o]:
+                a, _, nx = [x.strip() for x in row.split(":")]
+                if tuple(int(c == "H") for c in a.split()) in spec.table:
+                    L.append("| %s | %s |" % (a.replace("H", "1").replace("L", "0"), {"H": "1", "L": "0", "N": "hold"}[nx]))
+        if spec.pairs:
+            L += ["", "Complementary input pair(s): %s (switched together in every characterization run)."
+                  % ", ".join("%s/%s" % (a, b) for a, b in spec.pairs.items() if a < b)]
+    L += ["", "## Pins", "", "| pin | direction | capacitance tt (fF) rise / fall |", "|---|---|---|"]
+    for p in spec.inputs:
+        c = data["tt"]["caps"][p]
+        L.append("| %s | input | %.2f / %.2f |" % (p, c["rise"] * 1e15, c["fall"] * 1e15))
+    for o in spec.outputs:
+        L.append("| %s | output | max load 30 fF |" % o)
+    L.append("| VPWR, VGND, VPB, VNB | supply | as the sky130_fd_sc_hd cells |")
+    L += ["", "## Topology", ""] + topology_words(cell)
+    L += ["", "## Transistors (hand reference netlist, equal to the layout by LVS)", "",
+          "%d transistors; width %.2f um (%d sites), area %.2f um2 (dfxtp_1: 20.02 um2, ratio %.2f)."
+          % (len(tx), w, round(w / flow.SITE), area, area / flow.DFXTP_AREA), "",
+          "| device | type | d g s b | W (um) | L (um) |", "|---|---|---|---|---|"]
+    for x in tx:
+        L.append("| %s | %s | %s | %s | %s |" % x)
+    # timing
+    L += ["", "## Timing and power (tt_025C_1v80 / ss_100C_1v60)", ""]
+    if spec.kind == "ff":
+        kt = {k: kit_numbers(k) for k in ("tt", "ss")}
+        L += ["| figure | %s tt | %s ss | dfxtp_1 tt (kit Liberty) | dfxtp_1 ss (kit Liberty) |" % (cell, cell),
+              "|---|---|---|---|---|"]
+        g = {k: data[k]["timing"][0] for k in ("tt", "ss")}
+        for e in ("rise", "fall"):
+            L.append("| CLK->Q %s (ps) | %s | %s | %.1f | %.1f |" % (e, ps(g["tt"][e]["delay"][K_SLEW][K_LOAD]),
+                     ps(g["ss"][e]["delay"][K_SLEW][K_LOAD]), kt["tt"][e] * 1e3, kt["ss"][e] * 1e3))
+            L.append("| Q %s transition (ps) | %s | %s | - | - |" % (e, ps(g["tt"][e]["trans"][K_SLEW][K_LOAD]),
+                     ps(g["ss"][e]["trans"][K_SLEW][K_LOAD])))
+        for kind in ("setup", "hold"):
+            v = {k: max(data[k]["constraints"][kind + "_rise"][1][1], data[k]["constraints"][kind + "_fall"][1][1])
+                 for k in ("tt", "ss")}
+            L.append("| %s, worse of D rise/fall, CLK and D slew 0.15 ns (ps) | %s | %s | %.1f (at 0.05 ns) | %.1f (at 0.05 ns) |"
+                     % (kind, ps(v["tt"]), ps(v["ss"]), kt["tt"][kind] * 1e3, kt["ss"][kind] * 1e3))
+        for kk, nm in (("active", "min pulse, active level"), ("inactive", "min pulse, inactive level")):
+            L.append("| %s (ps) | %s | %s | - | - |" % (nm, ps(data["tt"]["min_pulse"][kk]), ps(data["ss"]["min_pulse"][kk])))
+        for e in ("rise", "fall"):
+            L.append("| Q %s internal energy at the clock edge (fJ) | %.2f | %.2f | - | - |" % (
+                e, g["tt"][e]["energy"][K_SLEW][K_LOAD] * 1e15, g["ss"][e]["energy"][K_SLEW][K_LOAD] * 1e15))
+        lk = {k: sum(x["power"] for x in data[k]["leakage"]) / len(data[k]["leakage"]) for k in ("tt", "ss")}
+        L.append("| leakage, mean of the 8 states (pW) | %.1f | %.1f | %.1f | %.1f |" % (
+            lk["tt"] * 1e12, lk["ss"] * 1e12, kt["tt"]["leak"] * 1e3, kt["ss"]["leak"] * 1e3))
+        L.append("| area (um2) | %.2f | %.2f | 20.02 | 20.02 |" % (area, area))
+        L += ["", "Balanced-timing, power (paper definition) and PDAP beside dfxtp_1 simulated in the same "
+              "bench: [reports/timing.md](../../reports/timing.md); sensitivity: "
+              "[reports/sensitivity.md](../../reports/sensitivity.md)."]
+    else:
+        L += ["| arc | delay rise tt / ss (ps) | delay fall tt / ss (ps) | transition rise tt / ss (ps) | "
+              "transition fall tt / ss (ps) | internal energy rise / fall tt (fJ) |", "|---|---|---|---|---|---|"]
+        for gt, gs in zip(data["tt"]["timing"], data["ss"]["timing"]):
+            def v(g, e, key, scale=1e12):
+                return "%.1f" % (g[e][key][K_SLEW][K_LOAD] * scale) if g.get(e) else "-"
+            L.append("| %s -> %s (%s) | %s / %s | %s / %s | %s / %s | %s / %s | %s / %s |" % (
+                gt["pin"], gt["out"], gt["sense"], v(gt, "rise", "delay"), v(gs, "rise", "delay"),
+                v(gt, "fall", "delay"), v(gs, "fall", "delay"), v(gt, "rise", "trans"), v(gs, "rise", "trans"),
+                v(gt, "fall", "trans"), v(gs, "fall", "trans"),
+                "%.2f" % (gt["rise"]["energy"][K_SLEW][K_LOAD] * 1e15) if gt.get("rise") and not gt.get("partner_of") else "-",
+                "%.2f" % (gt["fall"]["energy"][K_SLEW][K_LOAD] * 1e15) if gt.get("fall") and not gt.get("partner_of") else "-"))
+        lk = {k: [x["power"] for x in data[k]["leakage"]] for k in ("tt", "ss")}
+        L += ["", "Leakage over %d reachable states: tt %.1f .. %.1f pW, ss %.1f .. %.1f pW." % (
+            len(lk["tt"]), min(lk["tt"]) * 1e12, max(lk["tt"]) * 1e12, min(lk["ss"]) * 1e12, max(lk["ss"]) * 1e12),
+            "For scale: sky130_fd_sc_hd__dfxtp_1 is 20.02 um2."]
+    L += ["", "Full tables: char/lib/stoicell__tt_025C_1v80.lib, stoicell__ss_100C_1v60.lib, stoicell__ff_n40C_1v95.lib."]
+    # Qcrit
+    L += ["", "## Upset (Qcrit)", ""]
+    q = []
+    for k in ("tt", "ss"):
+        p = os.path.join(ROOT, "reports", "seu_%s.md" % k)
+        if os.path.isfile(p):
+            q += ["%s: %s" % (k, l.strip()) for l in open(p) if cell in l][:6]
+    L += q or ["The upset campaign (seu/campaign.py) has not reported on this cell yet."]
+    L += ["", "## Layout", "", "![layout](layout.png)", "",
+          "## Waveform (tt, the cell's stimulus tests/cases/%s.stim, 5 fF, extracted R+C)" % cell, "",
+          "Inputs first, then outputs; each trace 0 to VDD.", "", "![waveform](waveform.png)", ""]
+    open(os.path.join(cd, "datasheet.md"), "w").write("\n".join(L) + "\n")
+    return os.path.join(cd, "datasheet.md")
+
+
+def main(argv):
+    t0 = time.time()
+    try:
+        flow.need_env()
+        for c in argv[1:] or cellspec.stim_cells():
+            p = datasheet(c)
+            print("wrote %s" % os.path.relpath(p, ROOT))
+    except FlowError as e:
+        flow.die(str(e))
+    print("[time] datasheets: %.1f s" % (time.time() - t0))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

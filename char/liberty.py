@@ -1,0 +1,534 @@
+#!/usr/bin/env python3
+"""Liberty libraries of the Stoicell cells, written from our own ngspice runs on the Magic R+C
+extraction of each cell (char/characterize.py), one file per corner: char/lib/stoicell__<corner>.lib.
+
+usage: liberty.py gen [--corners tt,ss,ff] [--cells a,b] [--jobs N] [--out DIR]
+           characterize (build/char/data/<corner>/<cell>.json) and write the libraries
+       liberty.py write [--corners ...] [--out DIR]     libraries from the JSON already there
+       liberty.py compare [--corners ...]               regenerate into build/char/regen/ and
+                                                        require equality with char/lib/
+       liberty.py sta [FILES]                           OpenSTA reads each file with no warning and
+                                                        names every flip-flop's clock edge right
+"""
+import json
+import multiprocessing
+import os
+import re
+import subprocess
+import sys
+import time
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+from bench import flow, FlowError, ROOT  # noqa: E402
+import cellspec  # noqa: E402
+
+LIBDIR = os.path.join(HERE, "lib")
+WORK = os.path.join(ROOT, "build", "char")
+CORNER_NAME = {"tt": "tt_025C_1v80", "ss": "ss_100C_1v60", "ff": "ff_n40C_1v95"}
+LIBNAME = "stoicell"
+NS, PF, PJ, NW = 1e9, 1e12, 1e12, 1e9
+
+
+def lib_path(corner, d=LIBDIR):
+    return os.path.join(d, "%s__%s.lib" % (LIBNAME, CORNER_NAME[corner]))
+
+
+def data_path(corner, cell):
+    return os.path.join(WORK, "data", corner, cell + ".json")
+
+
+# ---------------------------------------------------------------- characterization jobs
+def _job(args):
+    cell, corner = args
+    import characterize
+    lines = []
+    t0 = time.time()
+    try:
+        d = characterize.characterize(cell, corner, os.path.join(WORK, "work_" + corner),
+                                      log=lambda s: lines.append(s))
+    except FlowError as e:
+        return cell, corner, None, "\n".join(lines + ["ERROR: " + str(e)]), time.time() - t0
+    p = data_path(corner, cell)
+    os.makedirs(os.path.dirname(p), exist_ok=True)
+    with open(p, "w") as f:
+        json.dump(d, f, indent=0, sort_keys=True)
+    return cell, corner, p, "\n".join(lines), time.time() - t0
+
+
+def order_cells(cells):
+    """Flip-flops first (the longest jobs), then the rest: keeps two workers busy to the end."""
+    ff = [c for c in cells if cellspec.clock_edge(c)]
+    return ff + [c for c in cells if c not in ff]
+
+
+def generate(corners, cells, jobs):
+    todo = [(c, k) for k in corners for c in order_cells(cells)]
+    t0 = time.time()
+    fails = []
+    ctx = multiprocessing.get_context("fork")
+    with ctx.Pool(jobs, maxtasksperchild=1) as pool:      # one libngspice per process
+        for cell, corner, p, log, dt in pool.imap_unordered(_job, todo):
+            print(log, flush=True)
+            print("[time] characterize %s %s: %.1f s" % (cell, corner, dt), flush=True)
+            if p is None:
+                fails.append((cell, corner))
+    if fails:
+        raise FlowError("characterization failed: %s" % fails)
+    print("[time] characterization of %d cells x %d corners: %.1f s (%d jobs)"
+          % (len(cells), len(corners), time.time() - t0, jobs), flush=True)
+
+
+# ---------------------------------------------------------------- Liberty text
+def fmt(x):
+    s = "%.6f" % x
+    return "0.000000" if s == "-0.000000" else s
+
+
+def vals_1d(v, scale):
+    return '"%s"' % ", ".join(fmt(x * scale) for x in v)
+
+
+def vals_2d(rows, scale, ind):
+    return (", \\\n" + ind).join('"%s"' % ", ".join(fmt(x * scale) for x in r) for r in rows)
+
+
+class W:
+    def __init__(self):
+        self.lines = []
+        self.ind = 0
+
+    def __call__(self, s):
+        self.lines.append("    " * self.ind + s)
+
+    def open(self, s):
+        self(s + " {")
+        self.ind += 1
+
+    def close(self):
+        self.ind -= 1
+        self("}")
+
+    def table(self, name, tmpl, idx1, rows, scale, idx2=None):
+        self.open("%s (\"%s\")" % (name, tmpl))
+        self('index_1(%s);' % vals_1d(idx1, NS))
+        if idx2 is not None:
+            self('index_2(%s);' % vals_1d(idx2, PF if tmpl.startswith(("delay", "energy")) else NS))
+            self('values(%s);' % vals_2d(rows, scale, "    " * self.ind + "       "))
+        else:
+            self('values(%s);' % vals_1d(rows, scale))
+        self.close()
+
+
+def header(w, corner, C):
+    cfg = flow.CORNERS[corner]
+    name = "%s__%s" % (LIBNAME, CORNER_NAME[corner])
+    w.open('library ("%s")' % name)
+    w('/* Stoicell radiation-hardened cells, %s: written by char/liberty.py from ngspice runs on */' % CORNER_NAME[corner])
+    w('/* the Magic R+C extraction of each cell (sky130 %s models, %g C, %g V). Do not edit. */'
+      % (cfg["lib"], cfg["temp"], cfg["vdd"]))
+    w('technology ("cmos");')
+    w('delay_model : "table_lookup";')
+    w('time_unit : "1ns";')
+    w('voltage_unit : "1V";')
+    w('current_unit : "1mA";')
+    w('pulling_resistance_unit : "1kohm";')
+    w('leakage_power_unit : "1nW";')
+    w('capacitive_load_unit (1, "pf");')
+    w('revision : 1;')
+    w('nom_process : 1;')
+    w('nom_temperature : %g;' % cfg["temp"])
+    w('nom_voltage : %g;' % cfg["vdd"])
+    w.open('operating_conditions ("%s")' % CORNER_NAME[corner])
+    w('process : 1;')
+    w('temperature : %g;' % cfg["temp"])
+    w('voltage : %g;' % cfg["vdd"])
+    w('tree_type : "balanced_tree";')
+    w.close()
+    w('default_operating_conditions : "%s";' % CORNER_NAME[corner])
+    for k in ("VPWR", "VPB"):
+        w('voltage_map ("%s", %g);' % (k, cfg["vdd"]))
+    for k in ("VGND", "VNB"):
+        w('voltage_map ("%s", 0);' % k)
+    for e in ("rise", "fall"):
+        w('input_threshold_pct_%s : 50;' % e)
+        w('output_threshold_pct_%s : 50;' % e)
+        w('slew_lower_threshold_pct_%s : 20;' % e)
+        w('slew_upper_threshold_pct_%s : 80;' % e)
+    w('slew_derate_from_library : 1;')
+    w('default_max_transition : %s;' % fmt(C.SLEWS[-1] * NS))
+    w('default_input_pin_cap : 0;')
+    w('default_output_pin_cap : 0;')
+    w('default_inout_pin_cap : 0;')
+    w('default_fanout_load : 1;')
+    w('default_cell_leakage_power : 0;')
+    w('default_leakage_power_density : 0;')
+    w.open('lu_table_template ("delay_5x5")')
+    w('variable_1 : input_net_transition;')
+    w('variable_2 : total_output_net_capacitance;')
+    w('index_1(%s);' % vals_1d(C.SLEWS, NS))
+    w('index_2(%s);' % vals_1d(C.LOADS, PF))
+    w.close()
+    w.open('power_lut_template ("energy_5x5")')
+    w('variable_1 : input_transition_time;')
+    w('variable_2 : total_output_net_capacitance;')
+    w('index_1(%s);' % vals_1d(C.SLEWS, NS))
+    w('index_2(%s);' % vals_1d(C.LOADS, PF))
+    w.close()
+    w.open('power_lut_template ("energy_5")')
+    w('variable_1 : input_transition_time;')
+    w('index_1(%s);' % vals_1d(C.SLEWS, NS))
+    w.close()
+    w.open('lu_table_template ("constraint_3x3")')
+    w('variable_1 : related_pin_transition;')
+    w('variable_2 : constrained_pin_transition;')
+    w('index_1(%s);' % vals_1d(C.CSLEWS, NS))
+    w('index_2(%s);' % vals_1d(C.CSLEWS, NS))
+    w.close()
+
+
+def pg_pins(w):
+    for name, typ in (("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"), ("VPWR", "primary_power")):
+        w.open('pg_pin ("%s")' % name)
+        w('pg_type : %s;' % typ)
+        w('voltage_name : "%s";' % name)
+        if name in ("VNB", "VPB"):
+            w('physical_connection : device_layer;')
+        else:
+            w('related_bias_pin : "%s";' % ("VNB" if name == "VGND" else "VPB"))
+        w.close()
+
+
+def delay_tables(w, C, g):
+    for e in ("rise", "fall"):
+        if g.get(e):
+            w.table("cell_%s" % e, "delay_5x5", C.SLEWS, g[e]["delay"], NS, C.LOADS)
+            w.table("%s_transition" % e, "delay_5x5", C.SLEWS, g[e]["trans"], NS, C.LOADS)
+
+
+def power_tables(w, C, g):
+    for e in ("rise", "fall"):
+        if g.get(e):
+            w.table("%s_power" % e, "energy_5x5", C.SLEWS, g[e]["energy"], PJ, C.LOADS)
+
+
+def input_pin(w, C, d, p, clock=False):
+    cap = d["caps"][p]
+    w.open('pin ("%s")' % p)
+    w('direction : input;')
+    w('related_power_pin : "VPWR";')
+    w('related_ground_pin : "VGND";')
+    if clock:
+        w('clock : true;')
+    w('capacitance : %s;' % fmt((cap["rise"] + cap["fall"]) / 2 * PF))
+    w('rise_capacitance : %s;' % fmt(cap["rise"] * PF))
+    w('fall_capacitance : %s;' % fmt(cap["fall"] * PF))
+    w('max_transition : %s;' % fmt(C.SLEWS[-1] * NS))
+
+
+def cell_common(w, d, C):
+    cell = d["cell"]
+    w.open('cell ("%s")' % cell)
+    w('area : %s;' % fmt(d["width"] * flow.H))
+    w('cell_footprint : "%s";' % cell)
+    leak = [x["power"] for x in d["leakage"]]
+    w('cell_leakage_power : %s;' % fmt(sum(leak) / len(leak) * NW))
+    for x in d["leakage"]:
+        w.open("leakage_power ()")
+        w('when : "%s";' % x["when"])
+        w('value : %s;' % fmt(x["power"] * NW))
+        w.close()
+    pg_pins(w)
+
+
+def cell_nonff(w, d, C):
+    cell_common(w, d, C)
+    outs = d["outputs"]
+    if d["kind"] == "state":
+        for o in outs:
+            node = "IQ" if len(outs) == 1 else "IQ_" + o
+            w.open('statetable ("%s", "%s")' % (" ".join(d["inputs"]), node))
+            w('table : "%s";' % (", \\\n" + "    " * w.ind + "         ").join(d["statetable"][o]))
+            w.close()
+            w.open('pin ("%s")' % node)
+            w('direction : internal;')
+            w('internal_node : "%s";' % node)
+            w.close()
+    for p in d["inputs"]:
+        input_pin(w, C, d, p)
+        h = d["hidden"].get(p)
+        if h:
+            w.open("internal_power ()")
+            w.table("rise_power", "energy_5", C.SLEWS, h["rise"], PJ)
+            w.table("fall_power", "energy_5", C.SLEWS, h["fall"], PJ)
+            w.close()
+        w.close()
+    for o in outs:
+        w.open('pin ("%s")' % o)
+        w('direction : output;')
+        w('related_power_pin : "VPWR";')
+        w('related_ground_pin : "VGND";')
+        if d["kind"] == "comb":
+            w('function : "%s";' % d["functions"][o])
+        else:
+            w('state_function : "%s";' % ("IQ" if len(outs) == 1 else "IQ_" + o))
+        w('max_capacitance : %s;' % fmt(C.LOADS[-1] * PF))
+        w('max_transition : %s;' % fmt(C.SLEWS[-1] * NS))
+        for g in d["timing"]:
+            if g["out"] != o:
+                continue
+            w.open("timing ()")
+            w('related_pin : "%s";' % g["pin"])
+            w('timing_type : combinational;')
+            w('timing_sense : %s;' % g["sense"])
+            delay_tables(w, C, g)
+            w.close()
+        for g in d["timing"]:
+            if g["out"] != o or g.get("partner_of"):
+                continue
+            w.open("internal_power ()")
+            w('related_pin : "%s";' % g["pin"])
+            power_tables(w, C, g)
+            w.close()
+        w.close()
+    w.close()
+
+
+def cell_ff(w, d, C):
+    rising = d["edge"] == "rising"
+    e = "rising" if rising else "falling"
+    cell_common(w, d, C)
+    w.open('ff ("IQ", "IQ_N")')
+    w('clocked_on : "%s";' % ("CLK" if rising else "!CLK"))
+    w('next_state : "D";')
+    w.close()
+    input_pin(w, C, d, "CLK", clock=True)
+    w.open("internal_power ()")
+    w.table("rise_power", "energy_5", C.SLEWS, d["clk_power"]["rise"], PJ)
+    w.table("fall_power", "energy_5", C.SLEWS, d["clk_power"]["fall"], PJ)
+    w.close()
+    hi, lo = (d["min_pulse"]["active"], d["min_pulse"]["inactive"]) if rising else \
+        (d["min_pulse"]["inactive"], d["min_pulse"]["active"])
+    w.open("timing ()")
+    w('related_pin : "CLK";')
+    w('timing_type : min_pulse_width;')
+    w.open('rise_constraint ("scalar")')
+    w('values ("%s");' % fmt(hi * NS))
+    w.close()
+    w.open('fall_constraint ("scalar")')
+    w('values ("%s");' % fmt(lo * NS))
+    w.close()
+    w.close()
+    w.close()
+    input_pin(w, C, d, "D")
+    w.open("internal_power ()")
+    w.table("rise_power", "energy_5", C.SLEWS, d["d_power"]["rise"], PJ)
+    w.table("fall_power", "energy_5", C.SLEWS, d["d_power"]["fall"], PJ)
+    w.close()
+    for kind in ("setup", "hold"):
+        w.open("timing ()")
+        w('related_pin : "CLK";')
+        w('timing_type : %s_%s;' % (kind, e))
+        for dd in ("rise", "fall"):
+            w.open('%s_constraint ("constraint_3x3")' % dd)
+            w('index_1(%s);' % vals_1d(C.CSLEWS, NS))
+            w('index_2(%s);' % vals_1d(C.CSLEWS, NS))
+            w('values(%s);' % vals_2d(d["constraints"]["%s_%s" % (kind, dd)], NS, "    " * w.ind + "       "))
+            w.close()
+        w.close()
+    w.close()
+    w.open('pin ("Q")')
+    w('direction : output;')
+    w('related_power_pin : "VPWR";')
+    w('related_ground_pin : "VGND";')
+    w('function : "IQ";')
+    w('max_capacitance : %s;' % fmt(C.LOADS[-1] * PF))
+    w('max_transition : %s;' % fmt(C.SLEWS[-1] * NS))
+    g = d["timing"][0]
+    w.open("timing ()")
+    w('related_pin : "CLK";')
+    w('timing_type : %s_edge;' % e)
+    w('timing_sense : non_unate;')
+    delay_tables(w, C, g)
+    w.close()
+    w.open("internal_power ()")
+    w('related_pin : "CLK";')
+    power_tables(w, C, g)
+    w.close()
+    w.close()
+    w.close()
+
+
+def write_lib(corner, cells, out_dir):
+    import characterize as C
+    w = W()
+    header(w, corner, C)
+    for cell in cells:
+        p = data_path(corner, cell)
+        flow.need_file(p, what="characterization data (run liberty.py gen)")
+        d = json.load(open(p))
+        w('')
+        (cell_ff if d["kind"] == "ff" else cell_nonff)(w, d, C)
+    w.close()
+    os.makedirs(out_dir, exist_ok=True)
+    path = lib_path(corner, out_dir)
+    with open(path, "w") as f:
+        f.write("\n".join(w.lines) + "\n")
+    print("wrote %s (%d cells)" % (os.path.relpath(path, ROOT), len(cells)))
+    return path
+
+
+# ---------------------------------------------------------------- OpenSTA check
+def sta_check(paths, cells=None):
+    """Every file read by OpenSTA with no warning; a netlist of one instance of every flip-flop:
+    report_checks must call each one rising/falling edge-triggered as its .seu/Verilog says."""
+    d = os.path.join(WORK, "sta")
+    os.makedirs(d, exist_ok=True)
+    bad = []
+    for lib in paths:
+        txt = open(lib).read()
+        cellnames = re.findall(r'^    cell \("([^"]+)"\)', txt, re.M)
+        # OpenSTA assumes 1 ns / 1 pF / 50 % in silence: require every unit and threshold
+        need = ['time_unit : "1ns"', 'voltage_unit : "1V"', 'current_unit : "1mA"',
+                'leakage_power_unit : "1nW"', 'capacitive_load_unit (1, "pf")',
+                'pulling_resistance_unit : "1kohm"']
+        need += ["%s_%s : %d;" % (k, e, v) for e in ("rise", "fall") for k, v in (
+            ("input_threshold_pct", 50), ("output_threshold_pct", 50),
+            ("slew_lower_threshold_pct", 20), ("slew_upper_threshold_pct", 80))]
+        for n in need:
+            if n not in txt:
+                bad.append("%s: no %s" % (lib, n))
+        fps = re.findall(r'cell_footprint : "([^"]+)"', txt)
+        if len(fps) != len(cellnames) or len(set(fps)) != len(fps):
+            bad.append("%s: %d cells, %d footprints, %d distinct" % (lib, len(cellnames), len(fps), len(set(fps))))
+        ffs = [(c, cellspec.clock_edge(c)) for c in cellnames if 'clocked_on' in
+               txt.split('cell ("%s")' % c, 1)[1].split("\n    cell (", 1)[0]]
+        v = ["module sta_top (clk, d, %s);" % ", ".join("q%d" % i for i in range(len(ffs)) or ["qx"]),
+             "  input clk, d;"]
+        v += ["  output q%d;" % i for i in range(len(ffs))] or ["  output qx;"]
+        for i, (c, _) in enumerate(ffs):
+            v.append("  %s u%d (.CLK(clk), .D(d), .Q(q%d));" % (c, i, i))
+        v.append("endmodule")
+        vf = os.path.join(d, "sta_top.v")
+        open(vf, "w").write("\n".join(v) + "\n")
+        tcl = os.path.join(d, "sta.tcl")
+        L = ["read_liberty %s" % lib, "puts \"STA_READ_DONE\""]
+        if ffs:
+            L += ["read_verilog %s" % vf, "link_design sta_top",
+                  "create_clock -name clk -period 10 [get_ports clk]",
+                  "set_input_delay 1 -clock clk [get_ports d]",
+                  "set_output_delay 1 -clock clk [all_outputs]"]
+            for i, (c, _) in enumerate(ffs):
+                L.append("report_checks -from u%d/CLK -to q%d -format full" % (i, i))
+        open(tcl, "w").write("\n".join(L) + "\n")
+        p = subprocess.run(["sta", "-no_init", "-exit", tcl], cwd=d, stdout=subprocess.PIPE,
+                           stderr=subprocess.STDOUT, text=True, timeout=300)
+        out = p.stdout
+        open(os.path.join(d, os.path.basename(lib) + ".sta.log"), "w").write(out)
+        warn = [l for l in out.splitlines() if re.search(r"warning|error", l, re.I)]
+        if p.returncode != 0 or "STA_READ_DONE" not in out or warn:
+            bad.append("%s: OpenSTA rc %d, %d warnings/errors: %s" % (lib, p.returncode, len(warn), warn[:5]))
+            continue
+        nbad = len(bad)
+        reports = out.split("Startpoint:")[1:]
+        for (c, edge), rep in zip(ffs, reports):
+            m = re.search(r"\((rising|falling) edge-triggered flip-flop", rep)
+            if not m or m.group(1) != edge:
+                bad.append("%s: %s: report_checks says %s, the cell is %s-edge"
+                           % (lib, c, m.group(0) if m else "no edge", edge))
+        if len(reports) != len(ffs):
+            bad.append("%s: %d reports for %d flip-flops" % (lib, len(reports), len(ffs)))
+        if len(bad) == nbad:
+            print("STA %s: read with 0 warnings; %s" % (os.path.relpath(lib, ROOT), ", ".join(
+            "%s %s edge-triggered" % (c, e) for c, e in ffs) or "no flip-flops"))
+    return bad
+
+
+# ---------------------------------------------------------------- main
+def args_of(argv):
+    a = {"corners": ["tt", "ss", "ff"], "cells": None, "jobs": int(os.environ.get("JOBS", "2")),
+         "out": LIBDIR, "files": []}
+    i = 0
+    while i < len(argv):
+        x = argv[i]
+        if x == "--corners":
+            a["corners"] = argv[i + 1].split(","); i += 1
+        elif x == "--cells":
+            a["cells"] = argv[i + 1].split(","); i += 1
+        elif x == "--jobs":
+            a["jobs"] = int(argv[i + 1]); i += 1
+        elif x == "--out":
+            a["out"] = os.path.abspath(argv[i + 1]); i += 1
+        else:
+            a["files"].append(x)
+        i += 1
+    for k in a["corners"]:
+        if k not in CORNER_NAME:
+            raise FlowError("unknown corner %s" % k)
+    return a
+
+
+def compare_files(new, old):
+    if not os.path.isfile(old):
+        return ["%s missing (committed file)" % old]
+    a = open(new).read().splitlines()
+    b = open(old).read().splitlines()
+    if a == b:
+        return []
+    diffs = ["%s differs from the regenerated %s:" % (old, new)]
+    for k, (x, y) in enumerate(zip(a, b)):
+        if x != y:
+            diffs.append("  line %d: committed %r, regenerated %r" % (k + 1, y.strip()[:100], x.strip()[:100]))
+            if len(diffs) > 6:
+                break
+    if len(a) != len(b):
+        diffs.append("  %d lines committed, %d regenerated" % (len(b), len(a)))
+    return diffs
+
+
+def main(argv):
+    if len(argv) < 2:
+        print(__doc__)
+        return 2
+    t0 = time.time()
+    try:
+        flow.need_env()
+        a = args_of(argv[2:])
+        cells = a["cells"] or cellspec.stim_cells()
+        cmd = argv[1]
+        if cmd == "gen":
+            generate(a["corners"], cells, a["jobs"])
+            for k in a["corners"]:
+                write_lib(k, cells, a["out"])
+        elif cmd == "write":
+            for k in a["corners"]:
+                write_lib(k, cells, a["out"])
+        elif cmd == "compare":
+            regen = os.path.join(WORK, "regen")
+            generate(a["corners"], cells, a["jobs"])
+            bad = []
+            for k in a["corners"]:
+                bad += compare_files(write_lib(k, cells, regen), lib_path(k))
+            if bad:
+                print("\n".join(bad))
+                raise FlowError("LIBERTY COMPARE FAIL: committed Liberty differs from the regenerated one")
+            print("LIBERTY COMPARE PASS: %s equal to the regenerated files" % ", ".join(
+                os.path.relpath(lib_path(k), ROOT) for k in a["corners"]))
+        elif cmd == "sta":
+            files = a["files"] or [lib_path(k) for k in a["corners"]]
+            bad = sta_check(files)
+            if bad:
+                print("\n".join(bad))
+                raise FlowError("STA FAIL")
+            print("STA PASS: %d files" % len(files))
+        else:
+            print(__doc__)
+            return 2
+    except FlowError as e:
+        flow.die(str(e))
+    print("[time] liberty %s: %.1f s" % (" ".join(argv[1:]), time.time() - t0), flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

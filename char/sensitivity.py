@@ -1,0 +1,121 @@
+#!/usr/bin/env python3
+"""Sensitivity (reports/sensitivity.md): the average slope of Eq. 5 of the HRLPFF paper,
+    AS = 1/(i-1) * sum_{k=2..i} |D_k - D_{k-1}|,
+of delay (Eq. 2 CLK->Q average) and of power (the paper's: (dynamic + static) / 2) over the
+supply (1.60 .. 2.00 V in 0.05 V steps, tt models, 25 C) and over temperature (-40 .. 125 C in
+15 C steps, tt models, 1.80 V), for every flip-flop and sky130_fd_sc_hd__dfxtp_1 (kit netlist),
+all in one bench (char/ffbench.py). Units of a slope: ps (or uW) per step of the sweep, as the
+paper's Table IV (per 0.05 V step).
+
+usage: sensitivity.py            run the sweeps and write reports/sensitivity.md
+       sensitivity.py selftest   Eq. 5 on Table IV (tests/fixtures/hrlpff_table4_slopes.txt):
+                                 must give 0.237 (the paper's 0.24)
+"""
+import os
+import sys
+import time
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+from bench import flow, FlowError, ROOT  # noqa: E402
+
+VDDS = [round(1.60 + 0.05 * k, 2) for k in range(9)]
+TEMPS = [-40 + 15 * k for k in range(12)]          # -40 .. 125
+FIXTURE = os.path.join(ROOT, "tests", "fixtures", "hrlpff_table4_slopes.txt")
+
+
+def average_slope(samples):
+    """Eq. 5: the mean absolute difference of consecutive samples."""
+    if len(samples) < 2:
+        raise FlowError("Eq. 5 needs at least two samples")
+    return sum(abs(b - a) for a, b in zip(samples, samples[1:])) / (len(samples) - 1)
+
+
+def selftest():
+    slopes = []
+    for line in open(FIXTURE):
+        line = line.split("#")[0].split()
+        if line:
+            slopes.append(float(line[1]))
+    if len(slopes) != 10:
+        raise FlowError("%s: %d slopes, Table IV has 10" % (FIXTURE, len(slopes)))
+    # samples whose consecutive differences are the slopes of Table IV
+    samples = [0.0]
+    for s in slopes:
+        samples.append(samples[-1] + s)
+    a = average_slope(samples)
+    ok = abs(a - 0.237) < 1e-9 and round(a, 2) == 0.24
+    print("EQ5 %s: Table IV slopes -> AS = %.3f (paper: 0.24)" % ("PASS" if ok else "FAIL", a))
+    if not ok:
+        raise FlowError("Eq. 5 routine gives %.6f on Table IV, expected 0.237" % a)
+    return a
+
+
+def main(argv):
+    t0 = time.time()
+    try:
+        if len(argv) > 1 and argv[1] == "selftest":
+            selftest()
+            return 0
+        flow.need_env()
+        a_t4 = selftest()
+        import ffbench
+        d = os.path.join(ROOT, "build", "char", "sensitivity")
+        ffs = ffbench.flip_flops(d)
+        b = ffbench.FFBench(ffs, "tt", d, "sens")
+        res = {f.name: {"vdd": [], "temp": []} for f in ffs}
+        try:
+            for v in VDDS:
+                b.set_supply(v)
+                dl, dyn, st = b.clkq(), b.dynamic(), b.static()
+                for f, x, p, s in zip(ffs, dl, dyn, st):
+                    res[f.name]["vdd"].append(((x["rise"] + x["fall"]) / 2, (p + s) / 2))
+            b.set_supply(flow.CORNERS["tt"]["vdd"])
+            for T in TEMPS:
+                b.set_temp(T)
+                dl, dyn, st = b.clkq(), b.dynamic(), b.static()
+                for f, x, p, s in zip(ffs, dl, dyn, st):
+                    res[f.name]["temp"].append(((x["rise"] + x["fall"]) / 2, (p + s) / 2))
+        finally:
+            b.close()
+        write(ffs, res, a_t4)
+        print("SENSITIVITY written: reports/sensitivity.md")
+    except FlowError as e:
+        flow.die(str(e))
+    print("[time] sensitivity: %.1f s" % (time.time() - t0))
+    return 0
+
+
+def write(ffs, res, a_t4):
+    L = ["# Sensitivity: Eq. 5 average slope of delay and power over supply and temperature", "",
+         "Written by `char/sensitivity.py` (`make sensitivity`). Eq. 5 of the HRLPFF paper: "
+         "AS = 1/(i-1) sum |D_k - D_(k-1)| over i samples. Bench: char/ffbench.py (every flip-flop side by "
+         "side; ours from the Magic R+C extraction, dfxtp_1 from the kit netlist), tt models, clock slew "
+         "50 ps (20-80 %), 5 fF on Q. Delay: Eq. 2 (CLK->Q rise + fall) / 2. Power: (dynamic at 100 MHz "
+         "with D toggling every cycle + static over the 8 states) / 2, as the paper.",
+         "",
+         "- Supply sweep: %s V (25 C): AS per 0.05 V step." % ", ".join("%.2f" % v for v in VDDS),
+         "- Temperature sweep: %s C (1.80 V): AS per 15 C step." % ", ".join(str(t) for t in TEMPS),
+         "- Routine check: the ten slopes of Table IV (tests/fixtures/hrlpff_table4_slopes.txt) give "
+         "AS = %.3f, which rounds to the paper's 0.24." % a_t4, "",
+         "| cell | supply vs delay (ps / 0.05 V) | supply vs power (uW / 0.05 V) | temperature vs delay (ps / 15 C) | temperature vs power (nW / 15 C) |",
+         "|---|---|---|---|---|"]
+    for f in ffs:
+        r = res[f.name]
+        L.append("| %s | %.2f | %.4f | %.2f | %.2f |" % (
+            f.name, average_slope([x[0] for x in r["vdd"]]) * 1e12, average_slope([x[1] for x in r["vdd"]]) * 1e6,
+            average_slope([x[0] for x in r["temp"]]) * 1e12, average_slope([x[1] for x in r["temp"]]) * 1e9))
+    L += ["", "## Samples", ""]
+    for key, xs, unit in (("vdd", VDDS, "V"), ("temp", TEMPS, "C")):
+        L += ["| cell | " + " | ".join("%s %s" % (x, unit) for x in xs) + " |",
+              "|---|" + "---|" * len(xs)]
+        for f in ffs:
+            L.append("| %s delay (ps) | " % f.name + " | ".join("%.1f" % (x[0] * 1e12) for x in res[f.name][key]) + " |")
+            L.append("| %s power (uW) | " % f.name + " | ".join("%.3f" % (x[1] * 1e6) for x in res[f.name][key]) + " |")
+        L.append("")
+    os.makedirs(os.path.join(ROOT, "reports"), exist_ok=True)
+    open(os.path.join(ROOT, "reports", "sensitivity.md"), "w").write("\n".join(L) + "\n")
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,123 @@
+#!/usr/bin/env python3
+"""Verilog specify delays from the tt Liberty (char/lib/stoicell__tt_025C_1v80.lib).
+
+The numbers inside each cells/<cell>/<cell>.v specify block are rewritten in place; every other
+character of the file is kept. Values: the Liberty tables interpolated at the report point
+(input slew 0.05 ns, load 0.005 pF):
+  (A => Y) = (rise, fall)            cell_rise / cell_fall of the arc A -> Y
+  (posedge CLK => (Q +: D)) = (r, f) the CLK -> Q arc (the edge keyword must match the Liberty
+                                     timing_type rising_edge / falling_edge)
+  $setup(D, posedge CLK, t)          the larger of setup rise/fall (CLK and D slew 0.05 ns)
+  $hold(posedge CLK, D, t)           the larger of hold rise/fall, at least 0 (a Verilog $hold
+                                     limit cannot be negative)
+usage: specify.py [--check] [CELLS]   --check: change nothing, fail if a number differs
+"""
+import os
+import re
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+from bench import flow, FlowError, ROOT  # noqa: E402
+import libparse  # noqa: E402
+import cellspec  # noqa: E402
+
+LIB = os.path.join(HERE, "lib", "stoicell__tt_025C_1v80.lib")
+SLEW, LOAD = 0.05, 0.005
+
+PATH = re.compile(r"^(\s*)\(\s*(?:(posedge|negedge)\s+)?(\w+)\s*[+-]?\*?=>\s*\(?\s*(\w+)[^)]*\)?\s*\)\s*=\s*"
+                  r"\(\s*([-\d.]+)\s*,\s*([-\d.]+)\s*\)\s*;", re.M)
+SETUP = re.compile(r"^(\s*)\$setup\s*\(\s*(\w+)\s*,\s*(posedge|negedge)\s+(\w+)\s*,\s*([-\d.]+)\s*\)\s*;", re.M)
+HOLD = re.compile(r"^(\s*)\$hold\s*\(\s*(posedge|negedge)\s+(\w+)\s*,\s*(\w+)\s*,\s*([-\d.]+)\s*\)\s*;", re.M)
+
+
+def arc(cell, src, dst, edge):
+    p = cell.one("pin", dst)
+    if p is None:
+        raise FlowError("%s: no pin %s in the Liberty" % (cell.args[0], dst))
+    for t in p.sub("timing"):
+        if t.attrs.get("related_pin") == src:
+            tt = t.attrs.get("timing_type", "combinational")
+            if edge:
+                want = "rising_edge" if edge == "posedge" else "falling_edge"
+                if tt != want:
+                    raise FlowError("%s: specify says %s %s, the Liberty %s" % (cell.args[0], edge, src, tt))
+            r = libparse.interp(t.one("cell_rise").table(), SLEW, LOAD) if t.one("cell_rise") else None
+            f = libparse.interp(t.one("cell_fall").table(), SLEW, LOAD) if t.one("cell_fall") else None
+            if r is None and f is None:
+                break
+            return r if r is not None else f, f if f is not None else r
+    raise FlowError("%s: no Liberty arc %s -> %s" % (cell.args[0], src, dst))
+
+
+def constraint(cell, pin, clk, kind, edge):
+    p = cell.one("pin", pin)
+    tt = "%s_%s" % (kind, "rising" if edge == "posedge" else "falling")
+    for t in (p.sub("timing") if p else []):
+        if t.attrs.get("related_pin") == clk and t.attrs.get("timing_type") == tt:
+            return max(libparse.interp(t.one(k).table(), SLEW, SLEW) for k in ("rise_constraint", "fall_constraint"))
+    raise FlowError("%s: no %s arc %s/%s in the Liberty" % (cell.args[0], tt, pin, clk))
+
+
+def ns(x):
+    return "%.3f" % max(0.0, x)
+
+
+def rewrite(text, cell):
+    blocks = list(re.finditer(r"specify\b(.*?)endspecify", text, re.S))
+    if len(blocks) != 1:
+        raise FlowError("%s: %d specify blocks" % (cell.args[0], len(blocks)))
+    b = blocks[0]
+    body = b.group(1)
+    def path(m):
+        r, f = arc(cell, m.group(3), m.group(4), m.group(2))
+        g = m.group(0)
+        o = m.start(0)
+        return g[:m.start(5) - o] + ns(r) + g[m.end(5) - o:m.start(6) - o] + ns(f) + g[m.end(6) - o:]
+    body = PATH.sub(path, body)
+    body = SETUP.sub(lambda m: m.group(0)[:m.start(5) - m.start(0)] + ns(constraint(
+        cell, m.group(2), m.group(4), "setup", m.group(3))) + m.group(0)[m.end(5) - m.start(0):], body)
+    body = HOLD.sub(lambda m: m.group(0)[:m.start(5) - m.start(0)] + ns(constraint(
+        cell, m.group(4), m.group(3), "hold", m.group(2))) + m.group(0)[m.end(5) - m.start(0):], body)
+    n = len(PATH.findall(b.group(1))) + len(SETUP.findall(b.group(1))) + len(HOLD.findall(b.group(1)))
+    if n == 0:
+        raise FlowError("%s: no path delay in the specify block" % cell.args[0])
+    return text[:b.start(1)] + body + text[b.end(1):]
+
+
+def main(argv):
+    check = "--check" in argv
+    names = [a for a in argv[1:] if not a.startswith("--")]
+    try:
+        flow.need_file(LIB, what="tt Liberty (char/liberty.py gen)")
+        lib = libparse.read(LIB)
+        cells = names or [c.args[0] for c in lib.sub("cell")]
+        bad = []
+        for c in cells:
+            lc = lib.one("cell", c)
+            if lc is None:
+                raise FlowError("%s is not in %s" % (c, LIB))
+            v = os.path.join(ROOT, "cells", c, c + ".v")
+            old = open(v).read()
+            new = rewrite(old, lc)
+            if check:
+                if new != old:
+                    bad.append(c)
+                    print("%s: specify numbers differ from the tt Liberty" % os.path.relpath(v, ROOT))
+            elif new != old:
+                open(v, "w").write(new)
+                print("rewrote specify numbers of %s" % os.path.relpath(v, ROOT))
+            else:
+                print("%s: specify numbers already equal the tt Liberty" % os.path.relpath(v, ROOT))
+        if bad:
+            raise FlowError("SPECIFY CHECK FAIL: %s" % " ".join(bad))
+        if check:
+            print("SPECIFY CHECK PASS: %d cells, delays equal the tt Liberty at %.2f ns / %.3f pF"
+                  % (len(cells), SLEW, LOAD))
+    except FlowError as e:
+        flow.die(str(e))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,148 @@
+#!/usr/bin/env python3
+"""Balanced timing report (reports/timing.md): for every flip-flop and sky130_fd_sc_hd__dfxtp_1
+(kit netlist, in the same bench, plus its kit Liberty value), at tt and ss, clock slew 0.05 ns
+(20-80 %) and 5 fF on Q: CLK->Q rise, fall, |rise - fall|, the Eq. 2 average, power as the HRLPFF
+paper defines it (the average of dynamic and static power; both given too) and the Eq. 3 PDAP.
+
+Checks (exit 1 on failure):
+- our Liberty tables at the same slew and load agree with these runs within LIB_TOL (2 %);
+- when both exist: |rise - fall| of stoicell__hrlpffb_1 below that of stoicell__hrlpff_1 at tt and ss.
+usage: timing.py [--corners tt,ss]
+"""
+import os
+import sys
+import time
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+from bench import flow, FlowError, ROOT  # noqa: E402
+import ffbench  # noqa: E402
+import libparse  # noqa: E402
+
+LIB_TOL = 0.02
+CORNER_NAME = {"tt": "tt_025C_1v80", "ss": "ss_100C_1v60", "ff": "ff_n40C_1v95"}
+KIT_LIB = os.path.join(flow.PDK, "libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__%s.lib")
+PAIR = ("stoicell__hrlpff_1", "stoicell__hrlpffb_1")
+
+
+def lib_clkq(path, cell):
+    c = libparse.read_cell(path, cell)
+    if c is None:
+        return None
+    for g in libparse.timing_groups(c, "Q"):
+        if g.attrs.get("timing_type") in ("rising_edge", "falling_edge"):
+            s, l = ffbench.SLEW * 1e9, ffbench.LOAD * 1e12
+            return (libparse.interp(g.one("cell_rise").table(), s, l) * 1e-9,
+                    libparse.interp(g.one("cell_fall").table(), s, l) * 1e-9)
+    return None
+
+
+def measure(corner, ffs, d):
+    b = ffbench.FFBench(ffs, corner, d, "timing")
+    try:
+        dl = b.clkq()
+        dyn = b.dynamic()
+        sta = b.static()
+    finally:
+        b.close()
+    return dl, dyn, sta
+
+
+def main(argv):
+    t0 = time.time()
+    corners = ["tt", "ss"]
+    if "--corners" in argv:
+        corners = argv[argv.index("--corners") + 1].split(",")
+    try:
+        flow.need_env()
+        d = os.path.join(ROOT, "build", "char", "timing")
+        ffs = ffbench.flip_flops(d)
+        rows = {}
+        bad = []
+        for k in corners:
+            tk = time.time()
+            dl, dyn, sta = measure(k, ffs, d)
+            ours = os.path.join(HERE, "lib", "stoicell__%s.lib" % CORNER_NAME[k])
+            for f, x, pd, ps in zip(ffs, dl, dyn, sta):
+                kit = f.name == ffbench.KIT_DFF
+                lv = lib_clkq(KIT_LIB % CORNER_NAME[k] if kit else ours, f.name)
+                r = dict(rise=x["rise"], fall=x["fall"], dyn=pd, stat=ps, lib=lv, area=f.area, edge=f.edge)
+                r["avg"] = (r["rise"] + r["fall"]) / 2                      # Eq. 2
+                r["power"] = (pd + ps) / 2                                   # the paper's power
+                r["pdap"] = r["avg"] * 1e12 * r["power"] * 1e6 * f.area      # Eq. 3, ps uW um2
+                if not kit:
+                    if lv is None:
+                        bad.append("%s %s: not in %s" % (f.name, k, os.path.relpath(ours, ROOT)))
+                    else:
+                        r["lib_err"] = max(abs(lv[0] - r["rise"]) / r["rise"], abs(lv[1] - r["fall"]) / r["fall"])
+                        if r["lib_err"] > LIB_TOL:
+                            bad.append("%s %s: Liberty %.1f/%.1f ps vs bench %.1f/%.1f ps (more than %d %%)" % (
+                                f.name, k, lv[0] * 1e12, lv[1] * 1e12, r["rise"] * 1e12, r["fall"] * 1e12, LIB_TOL * 100))
+                rows[(k, f.name)] = r
+            print("[time] timing bench %s (%d flip-flops): %.1f s" % (k, len(ffs), time.time() - tk), flush=True)
+        acc = []
+        for k in corners:
+            a, b = rows.get((k, PAIR[0])), rows.get((k, PAIR[1]))
+            if a and b:
+                da, db = abs(a["rise"] - a["fall"]), abs(b["rise"] - b["fall"])
+                ok = db < da
+                acc.append("- %s: |rise - fall| %s %.1f ps, %s %.1f ps: %s" % (
+                    k, PAIR[1], db * 1e12, PAIR[0], da * 1e12, "PASS" if ok else "FAIL"))
+                if not ok:
+                    bad.append("%s: %s is not better balanced than %s" % (k, PAIR[1], PAIR[0]))
+            else:
+                acc.append("- %s: pending (%s not characterized yet)" % (
+                    k, " and ".join(p for p in PAIR if (k, p) not in rows)))
+        write_report(rows, ffs, corners, acc, bad)
+        if bad:
+            print("\n".join(bad))
+            raise FlowError("TIMING FAIL (%d problems)" % len(bad))
+        print("TIMING PASS: reports/timing.md")
+    except FlowError as e:
+        flow.die(str(e))
+    print("[time] timing: %.1f s" % (time.time() - t0))
+    return 0
+
+
+def write_report(rows, ffs, corners, acc, bad):
+    L = ["# Balanced timing: CLK->Q rise and fall, Eq. 2 delay, power, Eq. 3 PDAP", "",
+         "Written by `char/timing.py` (`make timing`). One ngspice bench per corner holds every flip-flop "
+         "side by side, each with its own clock, data, supply and 5 fF load: our cells from their Magic "
+         "R+C extraction, sky130_fd_sc_hd__dfxtp_1 from the kit netlist (pre-layout: no junction "
+         "areas, so not directly comparable with an extraction; its kit Liberty value is given too).",
+         "",
+         "- Clock: linear ramp, 20-80 %% time %.0f ps (the Liberty slew index 0.05 ns); load %.0f fF; "
+         "delays 50 %% CLK to 50 %% Q, at the cell's active edge." % (ffbench.SLEW * 1e12, ffbench.LOAD * 1e15),
+         "- Eq. 2: delay = (rise + fall) / 2. Power as the HRLPFF paper defines it: (dynamic + static) / 2, "
+         "dynamic = mean supply power over 4 cycles of a 100 MHz clock with D toggling every cycle "
+         "(Q toggles every cycle), static = mean over the 8 (CLK, D, Q) states held 20 us each.",
+         "- Eq. 3: PDAP = delay x power x area, here in ps x uW x um2.",
+         "- Liberty column: our char/lib tables (kit Liberty for dfxtp_1) interpolated at the same slew "
+         "and load; for our cells it must agree with the bench within %d %%." % (LIB_TOL * 100), ""]
+    for k in corners:
+        L += ["## %s (%s)" % (k, CORNER_NAME[k]), "",
+              "| cell | edge | rise (ps) | fall (ps) | abs(rise - fall) (ps) | Eq. 2 delay (ps) | "
+              "dynamic (uW) | static (nW) | power (uW) | area (um2) | PDAP (ps uW um2) | Liberty rise / fall (ps) | Liberty vs bench |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+        for f in ffs:
+            r = rows.get((k, f.name))
+            if not r:
+                continue
+            lv = "%.1f / %.1f%s" % (r["lib"][0] * 1e12, r["lib"][1] * 1e12,
+                                     " (kit)" if f.name == ffbench.KIT_DFF else "") if r["lib"] else "-"
+            err = "%.2f %%" % (r["lib_err"] * 100) if "lib_err" in r else "-"
+            L.append("| %s | %s | %.1f | %.1f | %.1f | %.1f | %.3f | %.3f | %.3f | %.2f | %.0f | %s | %s |" % (
+                f.name, f.edge, r["rise"] * 1e12, r["fall"] * 1e12, abs(r["rise"] - r["fall"]) * 1e12,
+                r["avg"] * 1e12, r["dyn"] * 1e6, r["stat"] * 1e9, r["power"] * 1e6, r["area"], r["pdap"], lv, err))
+        L.append("")
+    L += ["## Acceptance", "", "hrlpffb_1 better balanced than hrlpff_1 (|rise - fall|):"] + acc
+    L += ["", "Liberty agreement (within %d %%): %s" % (
+        LIB_TOL * 100, "PASS" if not any("Liberty" in b or "not in" in b for b in bad) else "FAIL")]
+    if bad:
+        L += ["", "Problems:"] + ["- " + b for b in bad]
+    os.makedirs(os.path.join(ROOT, "reports"), exist_ok=True)
+    open(os.path.join(ROOT, "reports", "timing.md"), "w").write("\n".join(L) + "\n")
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

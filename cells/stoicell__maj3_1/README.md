@@ -40,8 +40,8 @@ Measured on the extracted R+C netlist, tt 25 C 1.8 V, 50 ps edges, A switching w
 
 | load | A rise -> X rise | A fall -> X fall | X rise 20-80 | X fall 80-20 |
 |---|---|---|---|---|
-| 5 fF | 206 ps | 313 ps | 104 ps | 78 ps |
-| 20 fF | 363 ps | 410 ps | 319 ps | 165 ps |
+| 5 fF | 208 ps | 317 ps | 104 ps | 78 ps |
+| 20 fF | 365 ps | 415 ps | 319 ps | 166 ps |
 
 For orientation only (same bench, kit netlist without layout parasitics): sky130_fd_sc_hd__maj3_1
 gives 121 / 268 ps at 5 fF and 235 / 339 ps at 20 fF. The slower edge (X fall = MJN rise through
@@ -55,21 +55,38 @@ Both rows have the same gate order, so each column is one poly shared by its nfe
 
     n row: nc -B'- VGND -A'- nc -C- MJN -B- na -A- VGND -INV- X
     p row: pc -B'- VPWR -A'- pc -C- MJN -B- pa -A- VPWR -INV- X
-    gate x: 0.58  1.02  1.46 | 2.24  2.68 | 3.46
+    gate x: 0.58  1.02  1.46 | 2.24  2.68 | 3.64
     pads  :  L     C     R   |  L     R   |  L
 
 - Gate pads need 0.48 between centres but gates with a shared contact are 0.44 apart, so a run of
   shared-contact gates carries at most three pads (L, C, R). The chain is split at two contacts that
-  are doubled into a 0.78 gap and merged on diffusion and li: MJN (x 1.68 + 2.02) and the rail contact
-  between A and the inverter (2.90 + 3.24).
-- X crosses the band on li at x 3.68 (the inverter pad is on its left); X is the pin.
+  are doubled and merged on diffusion and li: MJN (x 1.68 + 2.02) and the rail contact between A and
+  the inverter (2.90 + 3.42; the inverter sits at the right end of the row, diffusion 0.135 from the
+  edge, to leave room in the band for pin A's free spot).
+- X crosses the band on li at x 3.86 (the inverter pad is on its left); X is the pin. In the band
+  its li is widened to the right (to x 4.00) for the router's access point (x 3.91).
 - nc (and pc) appear twice in the chain (the Euler path of the mirror network must start or end on
   them): linked on met1 at y 0.55 (n row) and y 2.225 (p row) over the rail tie between B' and A'.
-- A' -> A on met1 along y 0.95, B' -> B along y 1.71 (vias on the pads).
-- MJN: a met1 loop from the n-row MJN contact (y 0.55) to x 3.34, up through the inverter pad, and
+- Pin access (OpenROAD's detailed router must be able to drop an mcon with its met1 pad on each pin
+  and leave on met1 with 0.14 spacing to our met1, which is OBS in the LEF): the band li of each pad
+  is widened along the band so that every input has a spot free of met1 besides the mcon of its
+  own link. Band li (y 1.165..1.495) and mcons:
+
+      B' 0.215..0.545  link mcon 0.30        A' 0.715..1.105  link mcon 0.80
+      C  1.275..1.665  free (router exits east)
+      B  1.835..2.40   free 1.92 (exits west), link mcon 2.30
+      A  2.57..3.145   link mcon 2.67, free 3.06 (exits north)
+      INV pad 3.52 (MJN mcon)               X  3.775..4.00, free 3.91
+
+- A' -> A on met1 along y 0.92 (mcons 0.80 and 2.67), B' -> B along y 1.76 (mcons 0.30 and 2.30);
+  the two lines keep 0.14 from the band mcon pads, so the free spots can be left vertically too.
+- MJN: a met1 loop from the n-row MJN contact (y 0.55) to x 3.52, up through the inverter pad, and
   back along y 2.225 to the p-row MJN contact; it goes round the A/B links, so MJN needs no band
   crossing of its own.
-- Pins on li: A (pad at 2.80), B (pad at 2.12), C (pad at 1.58), X (strip at 3.68).
+- Pins on li (the whole band li of the net): A (2.57..3.145, pad at 2.80) plus the A' pad, B
+  (1.835..2.40, pad at 2.12) plus the B' pad, C (1.275..1.665, pad at 1.58), X (strip at 3.86).
+  `flow.py pinaccess` passes, as drawn and flipped; every pin has a preferred access point
+  (A 3.06, B 1.92, C 1.38, X 3.91).
 
 An 8-site version was tried on paper: with only one gap the inverter pad must sit right of its gate,
 which blocks the X crossing; the met1 replacement for X then needs about 0.45 um right of the inverter
@@ -83,4 +100,5 @@ placeholders, positive unate A, B, C -> X.
 ## Checks
 
 `scripts/check_cell.sh`: Magic DRC 0, KLayout 0, LVS match. `flow.py sim` PASS at tt, ss and ff
-(17 vectors: all eight combinations in Gray order, then multi-input changes).
+(17 vectors: all eight combinations in Gray order, then multi-input changes). `flow.py pinaccess`
+PASS (after the pin-access rework of the band li and met1; timing table re-measured after it).

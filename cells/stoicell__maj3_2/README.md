@@ -32,10 +32,10 @@ the inverter has two fingers of the maj3_1 inverter. Measured on the extracted R
 
 | load | A rise -> X rise | A fall -> X fall | X rise 20-80 | X fall 80-20 |
 |---|---|---|---|---|
-| 5 fF | 198 ps | 332 ps | 71 ps | 69 ps |
-| 20 fF | 286 ps | 401 ps | 179 ps | 120 ps |
+| 5 fF | 199 ps | 335 ps | 71 ps | 69 ps |
+| 20 fF | 286 ps | 404 ps | 179 ps | 121 ps |
 
-(maj3_1 at 20 fF: 363 / 410 ps, output edges 319 / 165 ps.) For orientation only, the kit netlist
+(maj3_1 at 20 fF: 365 / 415 ps, output edges 319 / 166 ps.) For orientation only, the kit netlist
 without layout parasitics in the same bench: sky130_fd_sc_hd__maj3_2 132 / 241 ps at 5 fF,
 194 / 289 ps at 20 fF.
 
@@ -54,9 +54,25 @@ second inverter finger fits in the space maj3_1 spends on its second gap.
 - INV1 and INV2 are joined by a poly bridge across the band (y 1.255..1.405) and share one pad right
   of INV2 (x 3.68); the shared X contact (x 3.34) crosses the band on li over the bridge and is the pin.
 - nc/pc links on met1 at y 0.55 / 2.225 over the rail tie between B' and A'; A' -> A on met1 along
-  y 0.95, B' -> B along y 1.71; MJN is a met1 loop n-row contact (y 0.55) -> x 3.68 (through the
-  inverter pad) -> p-row contact (y 2.225), as in maj3_1.
-- Pins on li: A (pad at 2.68), B (pad at 2.12), C (pad at 1.58), X (strip at 3.34).
+  y 0.92, B' -> B along y 1.76; MJN is a met1 loop n-row contact (y 0.55) -> x 3.785 (through the
+  inverter pad, whose li is widened right to 3.87 so that its mcon keeps away from X) -> p-row
+  contact (y 2.225), as in maj3_1.
+- Pin access (OpenROAD's detailed router must be able to drop an mcon with its met1 pad on each pin
+  and leave on met1 with 0.14 spacing to our met1, which is OBS in the LEF): the band li of the pads
+  is widened along the band so that every pin has a spot free of met1 besides the mcon of its own
+  link. Band li (y 1.165..1.495) and mcons:
+
+      B' 0.17..0.765   free 0.23 (exits north/west), link mcon 0.60
+      A' 0.935..1.145  link mcon 1.03
+      C  1.315..1.665  free 1.40 (exits east)
+      B  2.035..2.235  link mcon 2.15
+      A  2.435..2.975  link mcon 2.52, free 2.89 (exits north/south)
+      X  strip 3.34    free in the band (exits north/south); INV pad mcon 3.785
+
+- Pins on li (the whole band li of the net): A (2.435..2.975, pad at 2.68) plus the A' pad, B
+  (pad at 2.12) plus the B' li 0.17..0.765 (pad at 0.46), C (1.315..1.665, pad at 1.58), X (strip
+  at 3.34). `flow.py pinaccess` passes, as drawn and flipped; preferred access points A 2.89,
+  B 0.23, C 1.40, X 3.34.
 
 ## Verilog model
 

@@ -25,5 +25,8 @@ a held node through a TG, output inverter 0.60/0.75 for a fan-out of a few hd in
 widths of devices under the CLKN poly line are 0.42 (layout).
 
 **Layout**: 20 sites, 9.20 x 2.72 um = 25.02 um2 (1.25x sky130_fd_sc_hd__dfxtp_1). Routing in
-poly (CLKN over the p row), li1 and met1; see the header of stoicell__tgff_1.tcl.
+poly (CLKN over the p row), li1 and met1; see the header of stoicell__tgff_1.tcl. Pin access
+(`flow.py pinaccess`, OpenROAD's detailed router, as drawn and flipped): the D link's band mcon sits
+on a li stub 0.10 right of the D n strip (x 2.04), so the CLK pad (x 1.60) has a met1-free spot
+for the router's mcon with a free exit; D and Q are reached on their strips.
 Drawn by a helper session; checked DRC (Magic, KLayout), LVS and extracted simulation at tt/ss/ff.
