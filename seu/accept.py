@@ -52,6 +52,7 @@ def main(corner):
     expect_broken = {index[r] for k, r, s in rules if k == "some-fail"}
     camp = campaign.Campaign(cells, corner, d, tolerate=expect_broken)
     plan = {}
+    span = []
     for kind, ref, strikes in rules:
         i = index[ref]
         c = cells[i]
@@ -65,15 +66,18 @@ def main(corner):
             for nd in s:
                 if nd not in c.nodes():
                     raise FlowError("%s: %s is not a storage node in its .seu list" % (ref, nd))
+        start = len(plan.get(i, []))
         plan.setdefault(i, []).extend(camp.strike_list(i, sets))
+        span.append((start, len(plan[i])))
     res = camp.run_strikes(plan)
     bad = []
-    for kind, ref, strikes in rules:
+    for (kind, ref, strikes), (a, b) in zip(rules, span):
         i = index[ref]
         c = cells[i]
-        fails = [x for x in res.get(i, []) if x[3]["fail"]]
+        mine = res.get(i, [])[a:b]
+        fails = [x for x in mine if x[3]["fail"]]
         golden = camp.golden_fail.get(i)
-        n = len(res.get(i, []))
+        n = len(mine)
         names = sorted({"%s %s D=%d" % (campaign.fmt_nodes(x[1]), campaign.phase_name(c, x[0]), x[2])
                         for x in fails})
         if kind == "survive":
