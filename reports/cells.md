@@ -9,3 +9,4 @@ Measured on the cells built from source by `make` (FIXED_BBOX of the Magic layou
 | stoicell__maj3_1 | 4.14 | 11.26 | 9 | 12 | 0.56 |
 | stoicell__maj3_2 | 4.14 | 11.26 | 9 | 14 | 0.56 |
 | stoicell__tgff_1 | 9.20 | 25.02 | 20 | 22 | 1.25 |
+| stoicell__tmrff_1 | 29.44 | 80.08 | 64 | 80 | 4.00 |
