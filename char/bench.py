@@ -22,6 +22,8 @@ from ngshared import NgSpice, NgSpiceError  # noqa: E402
 
 SUPPLY = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
 FULL = 1.0 / 0.6          # full ramp time / 20-80 time
+GMIN = 1e-15             # ngspice's default 1e-12 S across every junction adds ~2 pA per device at
+                         # 1.8 V: it dominated the leakage (the same 65 pW at tt 25 C and ss 100 C)
 TSTEP = 5e-12             # solver's largest step during timing runs (see README: 0.1 % of delay)
 
 
@@ -70,6 +72,7 @@ class Bench:
              ".include %s" % netlist,
              ".temp %g" % cfg["temp"],
              ".option method=gear",
+             ".option gmin=%g" % GMIN,
              "Vdd vpwr 0 %g" % self.vdd]
         for p in self.inputs:
             L.append("Vi_%s n_%s 0 PWL(0 0 1 0)" % (p.lower(), p.lower()))

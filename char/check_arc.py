@@ -18,7 +18,7 @@ import time
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
-from bench import flow, FlowError, ROOT, FULL  # noqa: E402
+from bench import flow, FlowError, ROOT, FULL, GMIN  # noqa: E402
 import cellspec  # noqa: E402
 import libparse  # noqa: E402
 
@@ -70,7 +70,7 @@ def main(argv):
         d = os.path.join(ROOT, "build", "char", "check_arc")
         os.makedirs(d, exist_ok=True)
         deck = [".title check_arc", ".lib %s %s" % (flow.SPICE_LIB, cfg["lib"]), ".temp %g" % cfg["temp"],
-                ".option method=gear", "Vdd vpwr 0 %g" % vdd]
+                ".option method=gear", ".option gmin=%g" % GMIN, "Vdd vpwr 0 %g" % vdd]
         incs = []
         meas = []          # (cell, name, liberty value)
         tstop = 0

@@ -247,7 +247,7 @@ def datasheet(cell):
                 v(gt, "fall", "trans"), v(gs, "fall", "trans"),
                 "%.2f" % (gt["rise"]["energy"][K_SLEW][K_LOAD] * 1e15) if gt.get("rise") and not gt.get("partner_of") else "-",
                 "%.2f" % (gt["fall"]["energy"][K_SLEW][K_LOAD] * 1e15) if gt.get("fall") and not gt.get("partner_of") else "-"))
-        lk = {k: [x["power"] for x in data[k]["leakage"]] for k in ("tt", "ss")}
+        lk = {k: [max(0.0, x["power"]) for x in data[k]["leakage"]] for k in ("tt", "ss")}
         L += ["", "Leakage over %d reachable states: tt %.1f .. %.1f pW, ss %.1f .. %.1f pW." % (
             len(lk["tt"]), min(lk["tt"]) * 1e12, max(lk["tt"]) * 1e12, min(lk["ss"]) * 1e12, max(lk["ss"]) * 1e12),
             "For scale: sky130_fd_sc_hd__dfxtp_1 is 20.02 um2."]

@@ -16,7 +16,7 @@ import re
 
 import numpy as np
 
-from bench import flow, FlowError, ramp_points, crossing, integral, value_at, FULL, ROOT
+from bench import flow, FlowError, ramp_points, crossing, integral, value_at, FULL, ROOT, GMIN
 from ngshared import NgSpice, NgSpiceError
 import cellspec
 
@@ -32,10 +32,10 @@ class FF:
         self.act = 1 if edge == "rising" else 0
 
 
-def flip_flops(workdir):
-    """Our flip-flops (those with a stimulus and a clock edge) and dfxtp_1."""
+def flip_flops(workdir, names=None):
+    """Our flip-flops (those with a stimulus and a clock edge, or the ones named) and dfxtp_1."""
     out = []
-    for c in cellspec.stim_cells():
+    for c in names or cellspec.stim_cells():
         e = cellspec.clock_edge(c)
         if not e:
             continue
@@ -57,7 +57,7 @@ class FFBench:
         L = ["* flip-flop bench %s" % corner, ".lib %s %s" % (flow.SPICE_LIB, cfg["lib"])]
         for n in sorted(set(f.netlist for f in ffs)):
             L.append(".include %s" % n)
-        L += [".temp %g" % cfg["temp"], ".option method=gear"]
+        L += [".temp %g" % cfg["temp"], ".option method=gear", ".option gmin=%g" % GMIN]
         for i, f in enumerate(ffs):
             conn = []
             for p in flow.subckt_ports(f.netlist, f.name):
@@ -74,6 +74,7 @@ class FFBench:
         self.ng = NgSpice(os.path.join(workdir, "%s_%s.ngspice.log" % (tag, corner)))
         self.ng.cmd("set ngbehavior=hsa")
         self.ng.cmd("source " + self.deck)
+        self.problems = []       # a flip-flop that fails a measurement: its result is None
 
     def set_supply(self, vdd):
         self.vdd = vdd
@@ -118,7 +119,9 @@ class FFBench:
             for name, te, rising in (("rise", 3 * H, True), ("fall", 5 * H, False)):
                 t50 = crossing(r["t"], r["q%d" % i], self.vdd / 2, te - rc / 2, rising, te + H - rc / 2)
                 if t50 is None:
-                    raise FlowError("%s %s: no CLK->Q %s at %.2f V %g C" % (f.name, self.corner, name, self.vdd, self.temp))
+                    self.problems.append("%s %s: no CLK->Q %s at %.2f V %g C" % (f.name, self.corner, name, self.vdd, self.temp))
+                    res = None
+                    break
                 res[name] = t50 - te
             out.append(res)
         return out
@@ -135,11 +138,16 @@ class FFBench:
         out = []
         for i, f in enumerate(self.ffs):
             # Q must toggle every cycle
+            ok = True
             for k in range(1, cycles + 1):
                 want = (k + 1) % 2
                 if (value_at(r["t"], r["q%d" % i], T * (k + 0.95)) > self.vdd / 2) != bool(want):
-                    raise FlowError("%s %s: Q does not follow D in the power run (%.2f V %g C)"
-                                    % (f.name, self.corner, self.vdd, self.temp))
+                    ok = False
+            if not ok:
+                self.problems.append("%s %s: Q does not follow D in the power run (%.2f V %g C)"
+                                     % (f.name, self.corner, self.vdd, self.temp))
+                out.append(None)
+                continue
             e = integral(r["t"], r["i%d" % i], T * 1.05, T * (cycles + 1.05)) * self.vdd
             out.append(e / (cycles * T))
         return out
@@ -177,10 +185,21 @@ class FFBench:
             p = []
             for q, te in marks:
                 if (value_at(r["t"], r["q%d" % i], te) > self.vdd / 2) != bool(q):
-                    raise FlowError("%s %s: state Q=%d lost in the static-power run" % (f.name, self.corner, q))
+                    self.problems.append("%s %s: state Q=%d lost in the static-power run" % (f.name, self.corner, q))
+                    p = None
+                    break
                 p.append(integral(r["t"], r["i%d" % i], te - avg, te) / avg * self.vdd)
-            out.append(sum(p) / len(p))
+            out.append(sum(p) / len(p) if p else None)
         return out
 
     def close(self):
+        """A singular matrix (a floating node in one cell) makes ngspice step gmin for the whole
+        circuit, which shifts every neighbour's static current: reported as a problem."""
         self.ng.close()
+        seen = set()
+        for m in re.finditer(r"singular matrix:\s+check node x(\d+)\.(\S+)", open(self.ng.log.name).read()):
+            i = int(m.group(1))
+            if i < len(self.ffs) and i not in seen:
+                seen.add(i)
+                self.problems.append("%s %s: singular matrix at node %s (floating node); the bench's other "
+                                     "static currents are not trustworthy" % (self.ffs[i].name, self.corner, m.group(2)))

@@ -231,12 +231,14 @@ def cell_common(w, d, C):
     w.open('cell ("%s")' % cell)
     w('area : %s;' % fmt(d["width"] * flow.H))
     w('cell_footprint : "%s";' % cell)
-    leak = [x["power"] for x in d["leakage"]]
+    # a state whose output floats (clock-gated C-element disabled) can read a few pW below 0 (the
+    # floating node drifting back into the supply): written as 0
+    leak = [max(0.0, x["power"]) for x in d["leakage"]]
     w('cell_leakage_power : %s;' % fmt(sum(leak) / len(leak) * NW))
-    for x in d["leakage"]:
+    for x, v in zip(d["leakage"], leak):
         w.open("leakage_power ()")
         w('when : "%s";' % x["when"])
-        w('value : %s;' % fmt(x["power"] * NW))
+        w('value : %s;' % fmt(v * NW))
         w.close()
     pg_pins(w)
 

@@ -7,7 +7,7 @@ supply (1.60 .. 2.00 V in 0.05 V steps, tt models, 25 C) and over temperature (-
 all in one bench (char/ffbench.py). Units of a slope: ps (or uW) per step of the sweep, as the
 paper's Table IV (per 0.05 V step).
 
-usage: sensitivity.py            run the sweeps and write reports/sensitivity.md
+usage: sensitivity.py [--cells a,b]  run the sweeps and write reports/sensitivity.md
        sensitivity.py selftest   Eq. 5 on Table IV (tests/fixtures/hrlpff_table4_slopes.txt):
                                  must give 0.237 (the paper's 0.24)
 """
@@ -61,7 +61,8 @@ def main(argv):
         a_t4 = selftest()
         import ffbench
         d = os.path.join(ROOT, "build", "char", "sensitivity")
-        ffs = ffbench.flip_flops(d)
+        names = argv[argv.index("--cells") + 1].split(",") if "--cells" in argv else None
+        ffs = ffbench.flip_flops(d, names)
         b = ffbench.FFBench(ffs, "tt", d, "sens")
         res = {f.name: {"vdd": [], "temp": []} for f in ffs}
         try:
@@ -69,16 +70,21 @@ def main(argv):
                 b.set_supply(v)
                 dl, dyn, st = b.clkq(), b.dynamic(), b.static()
                 for f, x, p, s in zip(ffs, dl, dyn, st):
-                    res[f.name]["vdd"].append(((x["rise"] + x["fall"]) / 2, (p + s) / 2))
+                    res[f.name]["vdd"].append(None if None in (x, p, s) else ((x["rise"] + x["fall"]) / 2, (p + s) / 2))
             b.set_supply(flow.CORNERS["tt"]["vdd"])
             for T in TEMPS:
                 b.set_temp(T)
                 dl, dyn, st = b.clkq(), b.dynamic(), b.static()
                 for f, x, p, s in zip(ffs, dl, dyn, st):
-                    res[f.name]["temp"].append(((x["rise"] + x["fall"]) / 2, (p + s) / 2))
+                    res[f.name]["temp"].append(None if None in (x, p, s) else ((x["rise"] + x["fall"]) / 2, (p + s) / 2))
         finally:
             b.close()
-        write(ffs, res, a_t4)
+        failed = [f for f in ffs if None in res[f.name]["vdd"] + res[f.name]["temp"]]
+        ffs = [f for f in ffs if f not in failed]
+        write(ffs, res, a_t4, b.problems)
+        if failed or b.problems:
+            print("\n".join(b.problems[:10]))
+            raise FlowError("SENSITIVITY FAIL: %d problems (%s)" % (len(b.problems), " ".join(f.name for f in failed)))
         print("SENSITIVITY written: reports/sensitivity.md")
     except FlowError as e:
         flow.die(str(e))
@@ -86,7 +92,7 @@ def main(argv):
     return 0
 
 
-def write(ffs, res, a_t4):
+def write(ffs, res, a_t4, problems=()):
     L = ["# Sensitivity: Eq. 5 average slope of delay and power over supply and temperature", "",
          "Written by `char/sensitivity.py` (`make sensitivity`). Eq. 5 of the HRLPFF paper: "
          "AS = 1/(i-1) sum |D_k - D_(k-1)| over i samples. Bench: char/ffbench.py (every flip-flop side by "
@@ -113,6 +119,8 @@ def write(ffs, res, a_t4):
             L.append("| %s delay (ps) | " % f.name + " | ".join("%.1f" % (x[0] * 1e12) for x in res[f.name][key]) + " |")
             L.append("| %s power (uW) | " % f.name + " | ".join("%.3f" % (x[1] * 1e6) for x in res[f.name][key]) + " |")
         L.append("")
+    if problems:
+        L += ["## Problems (cells left out above)", ""] + ["- " + p for p in problems] + [""]
     os.makedirs(os.path.join(ROOT, "reports"), exist_ok=True)
     open(os.path.join(ROOT, "reports", "sensitivity.md"), "w").write("\n".join(L) + "\n")
 

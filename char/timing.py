@@ -7,7 +7,7 @@ paper defines it (the average of dynamic and static power; both given too) and t
 Checks (exit 1 on failure):
 - our Liberty tables at the same slew and load agree with these runs within LIB_TOL (2 %);
 - when both exist: |rise - fall| of stoicell__hrlpffb_1 below that of stoicell__hrlpff_1 at tt and ss.
-usage: timing.py [--corners tt,ss]
+usage: timing.py [--corners tt,ss] [--cells a,b]   (default: every flip-flop with a stimulus)
 """
 import os
 import sys
@@ -45,7 +45,7 @@ def measure(corner, ffs, d):
         sta = b.static()
     finally:
         b.close()
-    return dl, dyn, sta
+    return dl, dyn, sta, b.problems
 
 
 def main(argv):
@@ -53,17 +53,21 @@ def main(argv):
     corners = ["tt", "ss"]
     if "--corners" in argv:
         corners = argv[argv.index("--corners") + 1].split(",")
+    names = argv[argv.index("--cells") + 1].split(",") if "--cells" in argv else None
     try:
         flow.need_env()
         d = os.path.join(ROOT, "build", "char", "timing")
-        ffs = ffbench.flip_flops(d)
+        ffs = ffbench.flip_flops(d, names)
         rows = {}
         bad = []
         for k in corners:
             tk = time.time()
-            dl, dyn, sta = measure(k, ffs, d)
+            dl, dyn, sta, probs = measure(k, ffs, d)
+            bad += probs
             ours = os.path.join(HERE, "lib", "stoicell__%s.lib" % CORNER_NAME[k])
             for f, x, pd, ps in zip(ffs, dl, dyn, sta):
+                if x is None or pd is None or ps is None:
+                    continue
                 kit = f.name == ffbench.KIT_DFF
                 lv = lib_clkq(KIT_LIB % CORNER_NAME[k] if kit else ours, f.name)
                 r = dict(rise=x["rise"], fall=x["fall"], dyn=pd, stat=ps, lib=lv, area=f.area, edge=f.edge)

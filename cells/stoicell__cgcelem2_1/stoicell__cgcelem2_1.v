@@ -23,10 +23,10 @@ module stoicell__cgcelem2_1 (Y, A, B, CK, CKN
             state = ~A;
     buf (Y, state);
     specify
-        (A => Y) = (0.150, 0.150);
-        (B => Y) = (0.150, 0.150);
-        (CK => Y) = (0.150, 0.150);
-        (CKN => Y) = (0.150, 0.150);
+        (A => Y) = (0.309, 0.140);
+        (B => Y) = (0.324, 0.147);
+        (CK => Y) = (0.261, 0.113);
+        (CKN => Y) = (0.261, 0.113);
     endspecify
 endmodule
 `endcelldefine

@@ -17,9 +17,9 @@ module stoicell__tgff_1 (Q, CLK, D
     always @(posedge CLK) q <= D;
     buf (Q, q);
     specify
-        (posedge CLK => (Q +: D)) = (0.150, 0.150);
-        $setup(D, posedge CLK, 0.100);
-        $hold(posedge CLK, D, 0.050);
+        (posedge CLK => (Q +: D)) = (0.394, 0.427);
+        $setup(D, posedge CLK, 0.163);
+        $hold(posedge CLK, D, 0.073);
     endspecify
 endmodule
 `endcelldefine

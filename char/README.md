@@ -1,0 +1,74 @@
+# char/: characterization and views (issue 5)
+
+Everything here is computed from the cells built from source (`flow.build` into `build/char/...`,
+never the shared `build/cells/`, so a parallel `make test` cannot pull the layout away) and from
+ngspice runs on their **Magic R+C extraction** (`flow.rc_extract`), never the hand netlists.
+
+| file | what |
+|---|---|
+| `bench.py` | one cell in a libngspice session (`seu/ngshared.py`): PWL source per input, C per output, `run()` = alter + tran |
+| `cellspec.py` | what a cell is, read from its stimulus, `.seu` and Verilog model: flip-flop (edge) / combinational (function) / state-holding (statetable), complementary input pairs, the state graph and every arc |
+| `characterize.py` | the measurements of one cell at one corner (JSON in `build/char/data/<corner>/`) |
+| `liberty.py` | `gen` (parallel characterization + Liberty writer), `write`, `compare`, `sta` |
+| `lef.py`, `lef.tcl` | LEF by Magic `lef write`, arranged as the kit's LEF; `compare`; geometric `check` |
+| `specify.py` | Verilog specify numbers from the tt Liberty (in place), `--check` |
+| `check_arc.py` | one arc per cell re-simulated in an independent batch deck, within 10 % of the Liberty |
+| `damaged.py` | damaged Liberty/LEF copies (`tests/cases/char_damaged.txt`), each must be caught |
+| `ffbench.py`, `timing.py` | all flip-flops + the kit's dfxtp_1 in one bench; `reports/timing.md` |
+| `sensitivity.py` | Eq. 5 average slope over supply and temperature; `reports/sensitivity.md`; `selftest` on Table IV |
+| `datasheet.py` | `cells/<cell>/datasheet.md` with `layout.png` (KLayout) and `waveform.png` |
+| `libparse.py` | a small Liberty reader (our files, one cell of the kit's) |
+| `lib/` | the committed Liberty files (`stoicell__tt_025C_1v80.lib`, `..._ss_100C_1v60`, `..._ff_n40C_1v95`) |
+
+## Choices
+
+- **Slew** is the 20-80 % time of a linear ramp (full swing in slew / 0.6, the kit's "ramp" driver
+  waveform); delays 50 % to 50 %. Library units and thresholds are written explicitly (1 ns, 1 pF,
+  1 V, 1 mA, 1 nW, 1 kohm; 20/80 slew, 50 % delay): OpenSTA would assume them in silence.
+- **Tables**: delay, transition and output internal energy 5 x 5, slew {0.01, 0.05, 0.15, 0.4, 1.0} ns
+  x load {0.5, 2, 5, 12, 30} fF. The report point (0.05 ns, 5 fF) is a grid point, so the timing
+  report, the Verilog specify numbers and the arc check read table values, not interpolations.
+- **Arcs** come from the cell's function, not from a list per cell: every single-input switch (a
+  complementary pair such as CK/CKN switches together) that changes an output, from every
+  reachable state (breadth-first walk from a combination that drives every output). The Liberty
+  keeps, per (output, pin, output edge), the worst context; unateness follows from the edges seen.
+  A pair's arcs appear under both pins (same tables, each pin's own sense); the energy only once.
+- **State-holding cells** (celem2, cgcelem2): `statetable` over all input combinations, N (hold)
+  where the stimulus shows the output keeping its value; unvisited combinations (e.g. CK = CKN) are
+  written as hold: outside the intended use. The output pin's `state_function` is the internal node.
+- **Flip-flops**: `ff (IQ, IQ_N)`, `clocked_on "CLK"` or `"!CLK"` (falling-edge cells), Q arc
+  `rising_edge` / `falling_edge`, D `setup_<edge>` / `hold_<edge>` 3 x 3 (CLK slew x D slew,
+  {0.01, 0.15, 1.0} ns) at 5 fF, found by bisection to 4 ps on "CLK->Q no more than 10 % above its
+  value with D settled early, and Q right at the end of the phase"; `min_pulse_width` (scalar,
+  high and low pulse) by bisection at the fastest clock slew. The phase length of the flip-flop runs is
+  3 x the CLK->Q delay (at least 0.4 ns) plus the ramps; constraint and pulse runs limit the solver
+  step to 50 ps (nominal and checked delays from runs with the same limit), timing runs to 5 ps.
+- **Internal power** (pJ = 1 V^2 x 1 pF): output arc = supply energy over the edge window
+  - C_load x VDD^2 (output rising) - the related input's own energy at that slew (its switch with no
+  output change; flip-flops: the clock edge with Q not switching). Input pins carry that own energy
+  (CLK: both edges; D: with the master transparent). Leakage x window is negligible and not subtracted.
+- **Leakage** per reachable state (`when` over inputs and outputs): mean supply current x VDD over the
+  last 5 us of a 20 us dwell (slow internal nodes of a stack settle in about 10 us; a 6 ns dwell read
+  up to 100 x too much). A clock-gated C-element with its output floating drifts: those states are
+  read after 200 ns; a floating state that reads below 0 (a few pW) is written as 0. Every deck sets `.option gmin=1e-15`: ngspice's default
+  1e-12 S across each junction put a floor of about 65 pW under tgff_1 at every corner (21 pW tt and
+  38 pW ss 100 C without it; 1e-18 gives the same).
+- **Capacitance**: the charge into the pin over its switch with no output change, at 0.05 ns / VDD;
+  rise and fall separately, `capacitance` their mean.
+- **Determinism**: one process per (cell, corner) (`maxtasksperchild=1`), fixed run order, fixed
+  number formatting: the same inputs give the same bytes (checked by regenerating).
+- **Footprint**: the cell's own name (unique: no tool may swap a kit cell in).
+
+## Verilog specify
+
+`specify.py` rewrites the numbers inside each `cells/<cell>/<cell>.v` specify block in place (the
+rest of the file is untouched), because the model is then self-contained for any simulator and the
+hand-written structure stays as its author wrote it; `--check` in `make test` fails when a number
+differs from the tt Liberty at the report point. `$hold` limits below 0 are written as 0 (Verilog).
+
+## Damaged copies
+
+`tests/cases/char_damaged.txt`: a cell's checked cell_rise table halved (caught by the re-simulated
+arc), a LEF pin rectangle moved off its li1 (caught by the geometric check; the text compare catches
+any change), a flip-flop's Q arc typed with the other edge (OpenSTA reads it silently; caught by our
+report_checks test).
