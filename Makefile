@@ -9,7 +9,7 @@ CELLS  := $(sort $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/*.tcl)))))
 JOBS   ?= $(shell nproc 2>/dev/null || echo 2)
 SRC_COMMON := tcl/stoicell.tcl scripts/build_cell.tcl
 
-.PHONY: all cells report test checks array damaged refs clean check-env list help seu
+.PHONY: all cells report test checks array damaged refs clean check-env list help seu lib views timing sensitivity keeper
 .DELETE_ON_ERROR:
 
 all: report
@@ -56,7 +56,16 @@ build/test/views.ok: $(foreach c,$(CELLS),build/test/$(c).ok)
 	@$(PY) char/lef.py compare
 	@$(FLOW) pinaccess && touch $@
 
-checks: build/test/array.ok build/test/damaged.ok build/test/seu.ok build/test/views.ok
+# characterization views: Eq. 5 routine on Table IV, OpenSTA reads every Liberty with no warning,
+# specify numbers equal the tt Liberty, one arc per cell re-simulated within 10 %, damaged copies
+build/test/char.ok: $(foreach c,$(CELLS),build/test/$(c).ok)
+	@$(PY) char/sensitivity.py selftest
+	@$(PY) char/liberty.py sta
+	@$(PY) char/specify.py --check
+	@$(PY) char/check_arc.py
+	@$(PY) char/damaged.py && touch $@
+
+checks: build/test/array.ok build/test/damaged.ok build/test/seu.ok build/test/views.ok build/test/char.ok
 	@$(FLOW) report
 
 test:
@@ -73,6 +82,22 @@ seu: cells
 	$(PY) seu/campaign.py full tt & p1=$$!; $(PY) seu/campaign.py full ss & p2=$$!; \
 	wait $$p1 && wait $$p2 || { echo "make seu: FAILED"; exit 1; }; \
 	echo "[time] make seu: $$(( $$(date +%s) - start )) s"
+
+# ---- characterization (issue 5): Liberty per corner from our ngspice runs, views, reports
+lib: cells
+	$(PY) char/liberty.py gen --jobs $(JOBS) && $(PY) char/liberty.py sta && $(PY) char/specify.py
+
+views: cells
+	$(PY) char/lef.py gen && $(PY) char/datasheet.py
+
+timing: cells
+	$(PY) char/timing.py
+
+sensitivity: cells
+	$(PY) char/sensitivity.py
+
+keeper: cells
+	$(PY) seu/keeper.py tt && $(PY) seu/keeper.py ss
 
 # ---- references: the papers, copied (never retyped)
 refs:
