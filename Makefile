@@ -24,8 +24,11 @@ check-env:
 	@$(FLOW) check-env
 
 # ---- main job
-build/cells/%/built.ok: cells/%/%.tcl $(SRC_COMMON) | check-env
-	@$(FLOW) build $* && touch $@
+define CELLRULE
+build/cells/$(1)/built.ok: cells/$(1)/$(1).tcl $(SRC_COMMON) | check-env
+	@$$(FLOW) build $(1) && touch $$@
+endef
+$(foreach c,$(CELLS),$(eval $(call CELLRULE,$(c))))
 
 cells: $(foreach c,$(CELLS),build/cells/$(c)/built.ok)
 
