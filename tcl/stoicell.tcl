@@ -230,3 +230,19 @@ proc sc::finish {} {
     box values 0 0 $W $HH
     select top cell
 }
+
+# Inverter column at x: nfet and pfet on one gate, sources tied to the rails on the left strip,
+# output on the right strip running through the gate band (li1), gate pad on side (L by default,
+# so that the output strip is free). Returns a dict: n, p (device dicts), in (pad x), out (strip x).
+proc sc::inv {x wn wp {side L}} {
+    variable H
+    if {$side eq "R"} { error "sc::inv: a right-hand pad would block the output strip" }
+    set n [sc::nfet $x $wn]
+    set p [sc::pfet $x $wp]
+    set xin [sc::gate2 $n $p $side]
+    sc::tie $n l 0
+    sc::tie $p l $H
+    set xout [dict get $n xr]
+    sc::strip $xout [dict get $n y1] [dict get $p y2]
+    return [dict create n $n p $p in $xin out $xout]
+}

@@ -11,11 +11,9 @@ proc stoicell__celem2_1 {} {
     set yh 2.72
     sc::begin stoicell__celem2_1 11
     # output inverter
-    set ni [sc::nfet 0.58 $wn]; set pi [sc::pfet 0.58 $wp]
-    set xi [sc::gate2 $ni $pi L]
-    sc::tie $ni l 0; sc::tie $pi l $yh
-    set xy [dict get $ni xr]
-    sc::strip $xy [dict get $ni y1] [dict get $pi y2]
+    set inv [sc::inv 0.58 $wn $wp L]
+    set xi [dict get $inv in]
+    set xy [dict get $inv out]
     # chain 2: feedback, YN -Y- k -B- rail -A- k
     set n3 [sc::nfet 1.58 $wkn]; set p3 [sc::pfet 1.58 $wkp]
     set n4 [sc::nfet 2.02 $wkn]; set p4 [sc::pfet 2.02 $wkp]
