@@ -8,6 +8,7 @@ FLOW   := $(PY) scripts/flow.py
 CELLS  := $(sort $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/*.tcl)))))
 JOBS   ?= $(shell nproc 2>/dev/null || echo 2)
 SRC_COMMON := tcl/stoicell.tcl scripts/build_cell.tcl
+COMPARE_CORNERS ?= tt,ss,ff
 
 .PHONY: all cells report test checks array damaged refs clean check-env list help seu lib views timing sensitivity keeper block xor
 .DELETE_ON_ERROR:
@@ -51,8 +52,21 @@ build/test/array.ok: $(foreach c,$(CELLS),build/test/$(c).ok)
 build/test/damaged.ok: $(foreach c,$(CELLS),build/test/$(c).ok)
 	@$(FLOW) damaged && touch $@
 
+# acceptance strikes at tt: our rules and the checker's (../shared/cases, tests/cases/shared_cases.txt)
 build/test/seu.ok: build/test/damaged.ok
-	@$(PY) seu/campaign.py accept tt && touch $@
+	@f=$$($(PY) scripts/cases.py files seu) && \
+	$(PY) seu/campaign.py accept tt tests/cases/seu_acceptance.txt $$f && touch $@
+
+# known limits (README): stimuli on which the sim check must report exactly the stated problems
+build/test/limits.ok: $(foreach c,$(CELLS),build/test/$(c).ok)
+	@$(PY) scripts/cases.py check
+	@$(FLOW) limits && touch $@
+
+# the checker's cases that need the finished checks: every cell everywhere, damaged Liberty copies
+build/test/cases.ok: build/test/char.ok build/test/block.ok build/test/limits.ok build/test/seu.ok
+	@$(PY) scripts/cases.py check
+	@$(PY) scripts/cases.py cells
+	@f=$$($(PY) scripts/cases.py files libdamage) && $(PY) char/damaged.py $$f && touch $@
 
 # HRLPFF keeper: Q held 1 ms by the keeper with CE6's inputs forced apart; the no_keeper copies fail
 build/test/keeper.ok: build/test/damaged.ok
@@ -63,13 +77,19 @@ build/test/views.ok: $(foreach c,$(CELLS),build/test/$(c).ok)
 	@$(PY) char/lef.py compare
 	@$(FLOW) pinaccess && touch $@
 
-# characterization views: Eq. 5 routine on Table IV, OpenSTA reads every Liberty with no warning,
-# specify numbers equal the tt Liberty, one arc per cell re-simulated within 10 %, damaged copies
+# characterization views, every cell of cells/ in every Liberty file: Eq. 5 routine on Table IV,
+# OpenSTA reads every Liberty with no warning, specify numbers equal the tt Liberty, the Liberty
+# logic equals the Verilog model, one arc per cell re-simulated within 10 % at tt, ss and ff (rise
+# and fall), the committed Liberty equal to its regenerated subset, flip-flop CLK->Q within 2 % of
+# a bench at tt and ss, damaged copies
 build/test/char.ok: $(foreach c,$(CELLS),build/test/$(c).ok)
 	@$(PY) char/sensitivity.py selftest
 	@$(PY) char/liberty.py sta
 	@$(PY) char/specify.py --check
+	@$(PY) char/libfunc.py
 	@$(PY) char/check_arc.py
+	@$(PY) char/liberty.py compare --corners $(COMPARE_CORNERS) --jobs $(JOBS)
+	@$(PY) char/timing.py --check
 	@$(PY) char/damaged.py && touch $@
 
 # routed block (issue 6): ORFS sky130hd shift chain, counts, DRC, LVS, STA, gate-level sim; kit-copy XOR
@@ -79,7 +99,7 @@ build/test/block.ok: | check-env
 build/test/xor.ok: | check-env
 	@$(PY) block/xor.py && touch $@
 
-checks: build/test/array.ok build/test/damaged.ok build/test/seu.ok build/test/keeper.ok build/test/views.ok build/test/char.ok build/test/block.ok build/test/xor.ok
+checks: build/test/array.ok build/test/damaged.ok build/test/seu.ok build/test/keeper.ok build/test/views.ok build/test/char.ok build/test/block.ok build/test/xor.ok build/test/limits.ok build/test/cases.ok
 	@$(FLOW) report
 
 test:

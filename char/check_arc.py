@@ -1,13 +1,16 @@
 #!/usr/bin/env python3
-"""One arc per cell re-simulated, independently of the characterization code path (one ngspice
-batch deck with .meas, all cells side by side), and compared with the Liberty table value at the
-report point (input slew 0.05 ns 20-80 %, load 0.005 pF): within TOL (10 %).
+"""One arc per cell re-simulated at every corner, output rising and falling, independently of the
+characterization code path (one ngspice batch deck with .meas per corner, all cells side by side),
+and compared with the Liberty table value at the report point (input slew 0.05 ns 20-80 %, load
+0.005 pF): within TOL (10 %).
 
-The arc: flip-flops CLK -> Q (Q rising, at the cell's active edge); other cells the first
-timing group of their output in the Liberty, output rising, simulated in every input context
-that makes it (the Liberty keeps the worst context: the check takes the largest delay).
+The arc: flip-flops CLK -> Q (at the cell's active edge); other cells the first timing group of
+their output in the Liberty, simulated in every input context that makes the edge (the Liberty
+keeps the worst context: the check takes the largest delay).
 
-usage: check_arc.py [--lib FILE] [--corner tt] [CELLS]
+usage: check_arc.py [--corner tt,ss,ff] [--lib FILE --corner C] [CELLS]
+
+Without CELLS: every cell of cells/, each must be a cell of the Liberty file(s), which must hold no other.
 """
 import os
 import re
@@ -47,59 +50,99 @@ def edges_to_pwl(v0, events):
 def main(argv):
     t0 = time.time()
     lib = None
-    corner = "tt"
+    corners = list(CORNER_NAME)
     names = []
     i = 1
     while i < len(argv):
         if argv[i] == "--lib":
             lib = argv[i + 1]; i += 1
         elif argv[i] == "--corner":
-            corner = argv[i + 1]; i += 1
+            corners = argv[i + 1].split(","); i += 1
         else:
             names.append(argv[i])
         i += 1
-    lib = lib or os.path.join(HERE, "lib", "stoicell__%s.lib" % CORNER_NAME[corner])
     try:
         flow.need_env()
-        flow.need_file(lib, what="Liberty")
-        L = libparse.read(lib)
-        cells = names or [c.args[0] for c in L.sub("cell")]
-        cfg = flow.CORNERS[corner]
-        vdd = cfg["vdd"]
-        T = STEP[corner]
+        for k in corners:
+            if k not in CORNER_NAME:
+                raise FlowError("unknown corner %s (have %s)" % (k, " ".join(CORNER_NAME)))
+        if lib and len(corners) != 1:
+            raise FlowError("--lib needs one --corner")
+        # every cell of the library (cells/), unless named: a cell missing from a Liberty file
+        # stops the check instead of passing unchecked
+        cells = names or flow.cells()
         d = os.path.join(ROOT, "build", "char", "check_arc")
-        os.makedirs(d, exist_ok=True)
-        deck = [".title check_arc", ".lib %s %s" % (flow.SPICE_LIB, cfg["lib"]), ".temp %g" % cfg["temp"],
-                ".option method=gear", ".option gmin=%g" % GMIN, "Vdd vpwr 0 %g" % vdd]
-        incs = []
-        meas = []          # (cell, name, liberty value)
-        tstop = 0
+        nets = {}
         for c in cells:
-            lc = L.one("cell", c)
-            if lc is None:
-                raise FlowError("%s not in %s" % (c, lib))
-            spec = cellspec.read(c, os.path.join(d, "spec", c))
             bd = os.path.join(d, "cells", c)
             flow.build(c, out=bd)
-            net = flow.rc_extract(c, bd)
-            incs.append(net)
-            ports = flow.subckt_ports(net, c)
+            nets[c] = flow.rc_extract(c, bd)
+        record = os.path.join(d, "passed.txt")      # the cells and corners of the last full pass
+        if os.path.exists(record):
+            os.remove(record)
+        bad = []
+        n = 0
+        for k in corners:
+            b, m = check(lib or os.path.join(HERE, "lib", "stoicell__%s.lib" % CORNER_NAME[k]), k, cells, nets, d,
+                         full=not names)
+            bad += b
+            n += m
+        if bad:
+            raise FlowError("ARC CHECK FAIL: %s" % "; ".join(bad))
+        if not names and not lib:
+            with open(record, "w") as f:
+                f.write("".join("%s %s\n" % (k, c) for k in corners for c in cells))
+        print("ARC CHECK PASS: %d arcs (%d cells, rise and fall, %s) within %d %% of the Liberty"
+              % (n, len(cells), ", ".join(corners), TOL * 100))
+    except FlowError as e:
+        flow.die(str(e))
+    print("[time] check_arc: %.1f s" % (time.time() - t0))
+    return 0
+
+
+def check(lib, corner, cells, nets, d, full):
+    """One deck at one corner: every cell's arc, output rising and falling. Returns (problems, arcs)."""
+    flow.need_file(lib, what="Liberty")
+    L = libparse.read(lib)
+    if full:
+        extra = sorted(set(c.args[0] for c in L.sub("cell")) - set(cells))
+        if extra:
+            raise FlowError("%s has cells that cells/ does not: %s" % (lib, " ".join(extra)))
+    cfg = flow.CORNERS[corner]
+    vdd = cfg["vdd"]
+    T = STEP[corner]
+    tagf = re.sub(r"\W", "_", os.path.basename(lib))
+    os.makedirs(d, exist_ok=True)
+    deck = [".title check_arc", ".lib %s %s" % (flow.SPICE_LIB, cfg["lib"]), ".temp %g" % cfg["temp"],
+            ".option method=gear", ".option gmin=%g" % GMIN, "Vdd vpwr 0 %g" % vdd]
+    incs = []
+    meas = []          # (cell, name, liberty value)
+    tstop = 0
+    for c in cells:
+        lc = L.one("cell", c)
+        if lc is None:
+            raise FlowError("%s is not a cell of %s" % (c, os.path.relpath(lib, ROOT)))
+        spec = cellspec.read(c, os.path.join(d, "spec", c))
+        net = nets[c]
+        incs.append(net)
+        ports = flow.subckt_ports(net, c)
+        for out_rise in (True, False):
             if spec.kind == "ff":
-                out, pin, out_rise = "Q", "CLK", True
+                out, pin = "Q", "CLK"
                 act = 1 if spec.edge == "rising" else 0
-                # clock: active at T, inactive at 2T, active (measured) at 3T; D: 0, then 1 at 2.5T
+                d0 = 0 if out_rise else 1
+                # clock: active at T, inactive at 2T, active (measured) at 3T; D: d0, then !d0 at 2.5T
                 ctx = [({"CLK": edges_to_pwl(1 - act, [(T, act, SLEW), (2 * T, 1 - act, SLEW), (3 * T, act, SLEW)]),
-                         "D": edges_to_pwl(0, [(2.5 * T, 1, SLEW)])}, 3 * T, act == 1)]
+                         "D": edges_to_pwl(d0, [(2.5 * T, 1 - d0, SLEW)])}, 3 * T, act == 1)]
                 stop = 4 * T
             else:
                 out = spec.outputs[0]
                 g = libparse.timing_groups(lc, out)[0]
                 pin = g.attrs["related_pin"]
-                out_rise = True
                 ctx = []
                 stop = 0
                 for a in cellspec.arcs(spec):
-                    if a["pin"] != pin or a["out"] != out or not a["out_rise"]:
+                    if a["pin"] != pin or a["out"] != out or a["out_rise"] != out_rise:
                         continue
                     waves = {p: [] for p in spec.inputs}
                     t = 0.2e-9
@@ -115,17 +158,20 @@ def main(argv):
                                 t, a["in_rise"]))
                     stop = max(stop, t + T)
                 if not ctx:
-                    raise FlowError("%s: no context for the arc %s -> %s rising" % (c, pin, out))
+                    raise FlowError("%s: no context for the arc %s -> %s %s" % (
+                        c, pin, out, "rising" if out_rise else "falling"))
             tstop = max(tstop, stop)
             tab = None
             for g in libparse.timing_groups(lc, out):
                 if g.attrs["related_pin"] == pin:
                     tab = g.one("cell_rise" if out_rise else "cell_fall").table()
                     break
+            if tab is None:
+                raise FlowError("%s: no %s -> %s timing group in %s" % (c, pin, out, lib))
             lv = libparse.interp(tab, SLEW * 1e9, LOAD * 1e12) * 1e-9
             names_c = []
             for k, (w, te, in_rise) in enumerate(ctx):
-                tag = "%s_%d" % (re.sub(r"\W", "_", c), k)
+                tag = "%s_%s%d" % (re.sub(r"\W", "_", c), "r" if out_rise else "f", k)
                 conn = []
                 for p in ports:
                     if p in ("VPWR", "VPB"):
@@ -144,36 +190,29 @@ def main(argv):
                     tag, out, vdd / 2, "RISE" if out_rise else "FALL", te - SLEW * FULL))
                 names_c.append("d_" + tag)
             meas.append((c, "%s->%s %s" % (pin, out, "rise" if out_rise else "fall"), names_c, lv))
-        deck = deck[:1] + [".include " + n for n in incs] + deck[1:]
-        deck += [".tran 5p %.6g" % tstop, ".end"]
-        cir = os.path.join(d, "check_arc_%s.cir" % corner)
-        open(cir, "w").write("\n".join(deck) + "\n")
-        shutil.copy(flow.SPINIT, os.path.join(d, ".spiceinit"))
-        rc, txt = flow.run(["ngspice", "-b", cir], d, os.path.join(d, "check_arc_%s.log" % corner))
-        vals = {m.group(1).lower(): float(m.group(2)) for m in
-                re.finditer(r"^(d_\w+)\s*=\s*([-+0-9.eE]+)", txt, re.M)}
-        bad = []
-        for c, what, ns, lv in meas:
-            got = [vals.get(n.lower()) for n in ns]
-            if any(g is None for g in got):
-                bad.append("%s %s: ngspice gave no delay (%s)" % (c, what, cir))
-                continue
-            sim = max(got)
-            err = (lv - sim) / sim
-            ok = abs(err) <= TOL
-            print("%s %s %s: simulated %.1f ps, Liberty %.1f ps (%+.1f %%) %s" % (
-                "ARC" if ok else "ARC FAIL", c, what, sim * 1e12, lv * 1e12, err * 100,
-                "" if ok else "(tolerance %d %%)" % (TOL * 100)))
-            if not ok:
-                bad.append(c)
-        if bad:
-            raise FlowError("ARC CHECK FAIL (%s): %s" % (os.path.relpath(lib, ROOT), " ".join(bad)))
-        print("ARC CHECK PASS: %d cells within %d %% of %s" % (len(meas), TOL * 100, os.path.relpath(lib, ROOT)))
-    except FlowError as e:
-        flow.die(str(e))
-    print("[time] check_arc: %.1f s" % (time.time() - t0))
-    return 0
-
+    deck = deck[:1] + [".include " + n for n in incs] + deck[1:]
+    deck += [".tran 5p %.6g" % tstop, ".end"]
+    cir = os.path.join(d, "check_arc_%s.cir" % tagf)
+    open(cir, "w").write("\n".join(deck) + "\n")
+    shutil.copy(flow.SPINIT, os.path.join(d, ".spiceinit"))
+    rc, txt = flow.run(["ngspice", "-b", cir], d, os.path.join(d, "check_arc_%s.log" % tagf))
+    vals = {m.group(1).lower(): float(m.group(2)) for m in
+            re.finditer(r"^(d_\w+)\s*=\s*([-+0-9.eE]+)", txt, re.M)}
+    bad = []
+    for c, what, ns, lv in meas:
+        got = [vals.get(n.lower()) for n in ns]
+        if any(g is None for g in got):
+            bad.append("%s %s %s: ngspice gave no delay (%s)" % (c, corner, what, cir))
+            continue
+        sim = max(got)
+        err = (lv - sim) / sim
+        ok = abs(err) <= TOL
+        print("%s %s %s %s: simulated %.1f ps, Liberty %.1f ps (%+.1f %%) %s" % (
+            "ARC" if ok else "ARC FAIL", corner, c, what, sim * 1e12, lv * 1e12, err * 100,
+            "" if ok else "(tolerance %d %%)" % (TOL * 100)), flush=True)
+        if not ok:
+            bad.append("%s %s %s (%s)" % (c, corner, what, os.path.relpath(lib, ROOT)))
+    return bad, len(meas)
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

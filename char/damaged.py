@@ -1,8 +1,14 @@
 #!/usr/bin/env python3
 """Damaged copies of the Liberty and LEF views (tests/cases/char_damaged.txt): each must be caught
 by the named check (arc: check_arc.py re-simulation; lef: lef.py check; sta: liberty.py sta;
-compare: liberty.py compare, the subset regeneration of make test, on that cell at tt; timing:
-timing.py --check at tt, the flip-flop bench against the Liberty)."""
+compare: liberty.py compare, the subset regeneration of make test, on that cell; timing:
+timing.py --check, the flip-flop bench against the Liberty; func: libfunc.py, the Liberty logic
+against the Verilog model; any: each of sta, func, arc, compare, timing in turn until one catches
+it). check@corner damages that corner's Liberty (tt when not given).
+
+usage: damaged.py                 the list tests/cases/char_damaged.txt
+       damaged.py CASE.txt ...    a checker's case (file | cell | change in words), each line
+                                  caught by any of the Liberty checks"""
 import os
 import re
 import subprocess
@@ -14,7 +20,7 @@ sys.path.insert(0, HERE)
 from bench import flow, FlowError, ROOT  # noqa: E402
 import cellspec  # noqa: E402
 
-LIB = os.path.join(HERE, "lib", "stoicell__tt_025C_1v80.lib")
+CORNER_NAME = {"tt": "tt_025C_1v80", "ss": "ss_100C_1v60", "ff": "ff_n40C_1v95"}
 
 
 def cell_block(txt, cell):
@@ -64,6 +70,33 @@ def scale3(txt, cell):
     return txt[:a] + blk2 + txt[b:]
 
 
+def halve_tables(txt, cell, kinds="cell_rise,cell_fall"):
+    """Every value of the cell's delay tables of the named kinds halved (every arc)."""
+    a, b = cell_block(txt, cell)
+    blk = txt[a:b]
+    def one(m):
+        vals = re.sub(r"-?\d+\.\d+", lambda n: "%.6f" % (float(n.group(0)) / 2), m.group(2))
+        return m.group(1) + vals
+    pat = r'((?:%s) \("delay_5x5"\) \{.*?values\()(.*?)(?=\);)' % "|".join(kinds.split(","))
+    blk2 = re.sub(pat, one, blk, flags=re.S)
+    if blk2 == blk:
+        raise FlowError("%s: no %s table" % (cell, kinds))
+    return txt[:a] + blk2 + txt[b:]
+
+
+def set_function(txt, cell, pin, new):
+    """The output pin's function (or state_function) replaced by NEW."""
+    a, b = cell_block(txt, cell)
+    blk = txt[a:b]
+    m = re.search(r'(pin \("%s"\) \{[^{}]*?(?:state_)?function : ")([^"]*)(")' % re.escape(pin), blk, re.S)
+    if not m:
+        raise FlowError("%s: no function on pin %s" % (cell, pin))
+    if m.group(2) == new:
+        raise FlowError("%s: pin %s already has function %s" % (cell, pin, new))
+    blk = blk[:m.start(2)] + new + blk[m.end(2):]
+    return txt[:a] + blk + txt[b:]
+
+
 def flip_edge(txt, cell):
     a, b = cell_block(txt, cell)
     blk = txt[a:b]
@@ -86,47 +119,123 @@ def move_pin(txt, pin, dx, dy):
     return txt[:s] + new + txt[m.end(4) + 2:]
 
 
-def run(cmd):
-    p = subprocess.run([sys.executable] + cmd, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    return p.returncode, p.stdout
+def reason(check, cell, out, corner="tt"):
+    """A damaged copy must be caught for its own damage, not for something else that fails too:
+    None when the output blames the damaged cell and nothing else, else why not."""
+    lines = out.splitlines()
+    if check == "compare":
+        diff = [l for l in lines if l.startswith("  %s line " % cell)]
+        other = [l for l in lines if l.endswith("differs from the regenerated subset:")
+                 and not l.startswith("%s %s " % (cell, corner))]
+        other += [l for l in lines if l.startswith("ERROR") and "LIBERTY COMPARE FAIL" not in l]
+        if not diff or other:
+            return "expected differing lines of %s at %s only, got %d (%s)" % (
+                cell, corner, len(diff), " | ".join((diff + other)[:3]))
+    elif check == "timing":
+        fail = [l for l in lines if l.startswith("TIMING FAIL")]
+        if not fail or any(" %s:" % cell not in l for l in fail):
+            return "expected only %s's CLK->Q to disagree, got: %s" % (cell, " | ".join(fail) or "no TIMING FAIL line")
+        if not any(l.startswith("ERROR: TIMING CHECK FAIL (1 problems)") for l in lines):
+            return "expected exactly one problem (%s's Liberty CLK->Q), got: %s" % (
+                cell, " | ".join(l for l in lines if l.startswith("ERROR")))
+    elif check == "arc":
+        fail = [l for l in lines if l.startswith("ARC FAIL")]
+        if not fail or any(" %s " % cell not in l for l in fail):
+            return "expected only %s's arcs to disagree, got: %s" % (cell, " | ".join(fail) or "no ARC FAIL line")
+    elif check == "func":
+        fail = [l for l in lines if "rows differ" in l]
+        if not fail or any(" %s row " % cell not in l for l in fail):
+            return "expected only %s's logic to differ, got: %s" % (cell, " | ".join(fail) or "no differing row")
+    return None
 
 
-def main():
+OPS = {"halve": halve, "flip_edge": flip_edge, "nudge": nudge, "scale3": scale3,
+       "halve_tables": halve_tables, "function": set_function}
+LIB_CHECKS = ("sta", "func", "arc", "compare", "timing")
+
+
+def lib_cmd(check, cell, corner, path):
+    return {"arc": ["char/check_arc.py", "--lib", path, "--corner", corner, cell],
+            "sta": ["char/liberty.py", "sta", path],
+            "func": ["char/libfunc.py", "--lib", path, cell],
+            "compare": ["char/liberty.py", "compare", "--corners", corner, "--cells", cell,
+                        "--jobs", "1", "--lib", path],
+            "timing": ["char/timing.py", "--check", "--lib", "%s=%s" % (corner, path)]}[check]
+
+
+def read_list(lst):
+    """name | cell | check[@corner] | op args"""
+    out = []
+    for n, line in enumerate(open(lst), 1):
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        f = [x.strip() for x in line.split("|")]
+        if len(f) != 4:
+            raise FlowError("%s:%d: want 'name | cell | check[@corner] | operation'" % (lst, n))
+        name, cell, check, op = f
+        check, _, corner = check.partition("@")
+        corner = corner or "tt"
+        if corner not in CORNER_NAME or check not in LIB_CHECKS + ("lef", "any"):
+            raise FlowError("%s:%d: unknown check or corner %s" % (lst, n, f[2]))
+        if check != "lef" and op.split()[0] not in OPS:
+            raise FlowError("%s:%d: unknown operation %s" % (lst, n, op))
+        out.append((name, cell, check, corner, op.split()))
+    return out
+
+
+def read_case(path):
+    """A checker's case (file | cell | what is changed, in words) as damaged copies caught by any
+    of make test's Liberty checks; a line this reader does not understand stops the run."""
+    out = []
+    files = {"stoicell__%s.lib" % v: k for k, v in CORNER_NAME.items()}
+    for n, line in enumerate(open(path), 1):
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        f = [x.strip() for x in line.split("|")]
+        if len(f) != 3 or f[0] not in files:
+            raise FlowError("%s:%d: want 'stoicell__<corner>.lib | cell | change'" % (path, n))
+        lib, cell, what = f
+        kinds = re.findall(r"\b(cell_rise|cell_fall|rise_transition|fall_transition)\b", what)
+        m = re.search(r'pin (\w+) (?:state_)?function "([^"]*)" replaced by "([^"]*)"', what)
+        if kinds and "halved" in what:
+            op = ["halve_tables", ",".join(kinds)]
+        elif m:
+            op = ["function", m.group(1), m.group(3)]
+        else:
+            raise FlowError("%s:%d: cannot read the damage %r" % (path, n, what))
+        out.append(("%s_%d" % (os.path.basename(os.path.dirname(path)), n), cell, "any", files[lib], op))
+    return out
+
+
+def main(argv):
     t0 = time.time()
-    lst = os.path.join(ROOT, "tests", "cases", "char_damaged.txt")
     d = os.path.join(ROOT, "build", "char", "damaged")
     os.makedirs(d, exist_ok=True)
     fails = []
     n = 0
     try:
-        flow.need_file(LIB, what="tt Liberty")
-        for line in open(lst):
-            line = line.strip()
-            if not line or line.startswith("#"):
-                continue
-            name, cell, check, op = [x.strip() for x in line.split("|")]
+        todo = []
+        cases = [a for a in argv[1:]]
+        if cases:
+            for c in cases:
+                flow.need_file(c, what="damaged-Liberty case")
+                todo += read_case(c)
+        else:
+            todo = read_list(os.path.join(ROOT, "tests", "cases", "char_damaged.txt"))
+        for name, cell, check, corner, op in todo:
+            lib = os.path.join(HERE, "lib", "stoicell__%s.lib" % CORNER_NAME[corner])
+            flow.need_file(lib, what="%s Liberty" % corner)
             if cell == "FIRST_FF":
                 ffs = [c for c in cellspec.stim_cells() if cellspec.clock_edge(c)
-                       and '    cell ("%s")' % c in open(LIB).read()]
+                       and '    cell ("%s")' % c in open(lib).read()]
                 if not ffs:
-                    print("DAMAGED %s: skipped (no flip-flop in the Liberty)" % name)
-                    continue
+                    raise FlowError("%s: no flip-flop in %s" % (name, lib))
                 cell = ffs[0]
             n += 1
-            if check in ("arc", "sta", "compare", "timing"):
-                txt = open(LIB).read()
-                new = {"halve": halve, "flip_edge": flip_edge, "nudge": nudge, "scale3": scale3}[op](txt, cell)
-                path = os.path.join(d, name + ".lib")
-                open(path, "w").write(new)
-                if new == txt:
-                    raise FlowError("%s: the damaged copy equals the original" % name)
-                cmd = {"arc": ["char/check_arc.py", "--lib", path, cell],
-                       "sta": ["char/liberty.py", "sta", path],
-                       "compare": ["char/liberty.py", "compare", "--corners", "tt", "--cells", cell,
-                                   "--jobs", "1", "--lib", path],
-                       "timing": ["char/timing.py", "--check", "--lib", "tt=" + path]}[check]
-            elif check == "lef":
-                _, pin, dx, dy = op.split()
+            if check == "lef":
+                _, pin, dx, dy = op
                 src = os.path.join(ROOT, "cells", cell, cell + ".lef")
                 flow.need_file(src, what="committed LEF")
                 path = os.path.join(d, name + ".lef")
@@ -134,16 +243,34 @@ def main():
                 open(path, "w").write(new)
                 bd = os.path.join(d, "build_" + cell)
                 flow.build(cell, out=bd)
-                cmd = ["char/lef.py", "check", path, os.path.join(bd, cell + ".gds"), cell]
+                tries = [("lef", ["char/lef.py", "check", path, os.path.join(bd, cell + ".gds"), cell])]
             else:
-                raise FlowError("%s: unknown check %s" % (lst, check))
-            rc, out = run(cmd)
-            last = [l for l in out.splitlines() if l.strip()][-3:]
-            if rc == 0:
+                txt = open(lib).read()
+                new = OPS[op[0]](txt, cell, *op[1:])
+                if new == txt:
+                    raise FlowError("%s: the damaged copy equals the original" % name)
+                path = os.path.join(d, name + ".lib")
+                open(path, "w").write(new)
+                tries = [(k, lib_cmd(k, cell, corner, path)) for k in (LIB_CHECKS if check == "any" else [check])]
+            caught = None
+            for k, cmd in tries:
+                rc, out = run(cmd)
+                last = [l for l in out.splitlines() if l.strip() and not l.startswith("[time]")][-3:]
+                if rc == 0:
+                    continue
+                why = reason(k, cell, out, corner)
+                if why:
+                    fails.append(name)
+                    print("DAMAGED %s: %s failed for another reason than the damage: %s" % (name, k, why))
+                    caught = "wrong"
+                    break
+                caught = "%s: %s" % (k, " | ".join(last))
+                break
+            if caught is None:
                 fails.append(name)
-                print("DAMAGED %s: NOT CAUGHT by %s (%s)" % (name, check, " | ".join(last)))
-            else:
-                print("DAMAGED %s: caught by %s: %s" % (name, check, " | ".join(l for l in last if not l.startswith("[time]"))))
+                print("DAMAGED %s: NOT CAUGHT by %s" % (name, " ".join(k for k, c in tries)))
+            elif caught != "wrong":
+                print("DAMAGED %s: caught by %s" % (name, caught), flush=True)
         if fails:
             raise FlowError("CHAR DAMAGED FAIL: not caught: %s" % " ".join(fails))
         print("CHAR DAMAGED PASS: %d damaged copies, each caught" % n)
@@ -153,4 +280,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv)

@@ -136,6 +136,15 @@ def topology_words(cell):
     return body[:25] + (["", "(continued in [README.md](README.md))"] if len(body) > 25 else [])
 
 
+def known_limits(cell):
+    """The cell README's "Known limits" section, word for word (none: [])."""
+    p = os.path.join(ROOT, "cells", cell, "README.md")
+    if not os.path.isfile(p):
+        return []
+    m = re.search(r"^## Known limits\s*$(.*?)(?=^## |\Z)", open(p).read(), re.M | re.S)
+    return ["## Known limits", ""] + m.group(1).strip().splitlines() + [""] if m else []
+
+
 def ps(x):
     return "%.1f" % (x * 1e12)
 
@@ -274,7 +283,8 @@ def datasheet(cell):
     for o in spec.outputs:
         L.append("| %s | output | max load 30 fF |%s" % (o, " max load 162 fF |" if kt else ""))
     L.append("| VPWR, VGND, VPB, VNB | supply | as the sky130_fd_sc_hd cells |%s" % (" |" if kt else ""))
-    L += ["", "## Topology", ""] + topology_words(cell)
+    L += [""] + known_limits(cell)
+    L += ["## Topology", ""] + topology_words(cell)
     L += ["", "## Transistors (hand reference netlist, equal to the layout by LVS)", "",
           "%d transistors; width %.2f um (%d sites), area %.2f um2 (dfxtp_1: 20.02 um2, ratio %.2f)."
           % (len(tx), w, round(w / flow.SITE), area, area / flow.DFXTP_AREA), "",

@@ -673,6 +673,9 @@ def sta_check(paths, cells=None):
     for lib in paths:
         txt = open(lib).read()
         cellnames = re.findall(r'^    cell \("([^"]+)"\)', txt, re.M)
+        if cells is not None and sorted(cellnames) != sorted(cells):
+            bad.append("%s: cells %s, the library (cells/) has %s" % (
+                os.path.relpath(lib, ROOT), " ".join(cellnames), " ".join(cells)))
         # OpenSTA assumes 1 ns / 1 pF / 50 % in silence: require every unit and threshold
         need = ['time_unit : "1ns"', 'voltage_unit : "1V"', 'current_unit : "1mA"',
                 'leakage_power_unit : "1nW"', 'capacitive_load_unit (1, "pf")',
@@ -823,7 +826,8 @@ def main(argv):
                 os.path.relpath(lib_path(k), ROOT) for k in a["corners"]))
         elif cmd == "sta":
             files = a["files"] or [lib_path(k) for k in a["corners"]]
-            bad = sta_check(files)
+            # the committed files must hold every cell of cells/ (a named file: what it holds)
+            bad = sta_check(files, None if a["files"] else flow.cells())
             if bad:
                 print("\n".join(bad))
                 raise FlowError("STA FAIL")

@@ -91,12 +91,12 @@ def main(argv):
     try:
         flow.need_file(LIB, what="tt Liberty (char/liberty.py gen)")
         lib = libparse.read(LIB)
-        cells = names or [c.args[0] for c in lib.sub("cell")]
+        cells = names or flow.cells()          # every cell of the library: one missing stops the check
         bad = []
         for c in cells:
             lc = lib.one("cell", c)
             if lc is None:
-                raise FlowError("%s is not in %s" % (c, LIB))
+                raise FlowError("%s is not a cell of %s" % (c, os.path.relpath(LIB, ROOT)))
             v = os.path.join(ROOT, "cells", c, c + ".v")
             old = open(v).read()
             new = rewrite(old, lc)

@@ -71,7 +71,10 @@ def check(corners, names, libs):
         bad += b.problems
         got = {}
         for f, x in zip(ffs, dl):
-            if f.name == ffbench.KIT_DFF or x is None:
+            if x is None:
+                bad.append("%s %s: not measured by the bench" % (f.name, k))
+                continue
+            if f.name == ffbench.KIT_DFF:
                 continue
             got[f.name] = x
             lv = lib_clkq(lib, f.name)
@@ -94,8 +97,8 @@ def check(corners, names, libs):
                 "OK" if dc < da else "FAIL", k, PAIR[1], dc * 1e12, PAIR[0], da * 1e12))
             if not dc < da:
                 bad.append("%s: %s is not better balanced than %s" % (k, PAIR[1], PAIR[0]))
-        else:
-            print("TIMING %s: balance of %s against %s pending (not both exist)" % (k, PAIR[1], PAIR[0]))
+        elif all(p in flow.cells() for p in PAIR):
+            bad.append("%s: the balance of %s against %s was not measured" % (k, PAIR[1], PAIR[0]))
         print("[time] timing check bench %s (%d flip-flops): %.1f s" % (k, len(ffs), time.time() - tk), flush=True)
     return bad, n
 
@@ -148,6 +151,7 @@ def main(argv):
             ours = os.path.join(HERE, "lib", "stoicell__%s.lib" % CORNER_NAME[k])
             for f, x, pd, ps in zip(ffs, dl, dyn, sta):
                 if x is None or pd is None or ps is None:
+                    bad.append("%s %s: not measured by the bench" % (f.name, k))
                     continue
                 kit = f.name == ffbench.KIT_DFF
                 lv = lib_clkq(KIT_LIB % CORNER_NAME[k] if kit else ours, f.name)
@@ -176,8 +180,9 @@ def main(argv):
                 if not ok:
                     bad.append("%s: %s is not better balanced than %s" % (k, PAIR[1], PAIR[0]))
             else:
-                acc.append("- %s: pending (%s not characterized yet)" % (
-                    k, " and ".join(p for p in PAIR if (k, p) not in rows)))
+                acc.append("- %s: NOT MEASURED (%s)" % (k, " and ".join(p for p in PAIR if (k, p) not in rows)))
+                if all(p in flow.cells() for p in PAIR):
+                    bad.append("%s: the balance of %s against %s was not measured" % (k, PAIR[1], PAIR[0]))
         write_report(rows, ffs, corners, acc, bad)
         if bad:
             print("\n".join(bad))

@@ -25,7 +25,7 @@ def parse():
         name, cell, checks, ops = f
         checks = checks.split()
         for c in checks:
-            if c not in ("drc", "edge", "lvs", "sim"):
+            if c not in ("drc", "edge", "lvs", "sim", "seu"):
                 raise FlowError("%s:%d: unknown check %s" % (p, n, c))
         out.append((name, cell, checks, [o.split() for o in ops.split(";")]))
     return out
@@ -74,6 +74,8 @@ def main():
     for name, cell, checks, ops in todo:
         d = make_copy(name, cell, ops)
         for c in checks:
+            if c == "seu":
+                continue    # struck by the acceptance rules (seu/accept.py: a some-fail rule required)
             if c == "edge":
                 bad = flow.edge_check(cell, d)
                 caught = bool(bad)

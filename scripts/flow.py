@@ -6,8 +6,9 @@ Every step reads the tools' verdicts from their output files (Magic and netgen
 exit 0 on failure) and stops with one clear line on a missing tool or file.
 
 usage: flow.py check-env
-       flow.py build CELL | drc CELL | lvs CELL | sim CELL CORNER
+       flow.py build CELL | drc CELL | lvs CELL | sim CELL CORNER [--stim FILE]
        flow.py array | damaged | report | cells | pinaccess [CELLS]
+       flow.py limits         the known limits of tests/cases/known_limits.txt
 """
 import os
 import re
@@ -468,8 +469,8 @@ def lvs_cmd(cell):
 
 
 # ---------------------------------------------------------------- simulation
-def read_stim(cell):
-    p = os.path.join(ROOT, "tests", "cases", cell + ".stim")
+def read_stim(cell, path=None):
+    p = path or os.path.join(ROOT, "tests", "cases", cell + ".stim")
     need_file(p, what="stimulus")
     ins = outs = None
     period = 2.0
@@ -641,10 +642,10 @@ def compare(cell, corner, outs, rows, vs, vdd, model):
     return bad
 
 
-def sim(cell, corner, d=None, netlist=None, model=None, tag=None):
+def sim(cell, corner, d=None, netlist=None, model=None, tag=None, stim=None):
     d = d or celldir(cell)
     tag = tag or "sim_" + corner
-    ins, outs, period, rows = read_stim(cell)
+    ins, outs, period, rows = read_stim(cell, stim)
     netlist = netlist or rc_extract(cell, d)
     vs, vdd = spice_sim(cell, corner, netlist, ins, outs, period, rows, d, tag)
     mv = verilog_sim(cell, ins, outs, period, rows, d, tag, model)
@@ -652,15 +653,61 @@ def sim(cell, corner, d=None, netlist=None, model=None, tag=None):
     return bad, len(rows)
 
 
-def sim_cmd(cell, corner):
+def sim_cmd(cell, corner, stim=None):
     if corner not in CORNERS:
         raise FlowError("unknown corner %s (have %s)" % (corner, " ".join(CORNERS)))
-    bad, n = sim(cell, corner)
+    bad, n = sim(cell, corner, stim=stim, tag=None if stim is None else "simx_" + corner)
     if bad:
         print("\n".join(bad[:20]))
         raise FlowError("SIM FAIL %s %s: %d problems" % (cell, corner, len(bad)))
     print("SIM PASS %s %s: %d vectors, extracted R+C equals the Verilog model, swing within %d %%"
           % (cell, corner, n, SWING * 100))
+
+
+LIMITS = os.path.join(ROOT, "tests", "cases", "known_limits.txt")
+
+
+def problem_key(text):
+    """'row 5 Y: 1.600 V outside 10 % of a rail' -> '5 Y band'; '... extracted 0.7 V, model 1' -> logic."""
+    m = re.match(r"row (\d+) (\S+): (.*)$", text)
+    if not m:
+        return text
+    kind = "band" if "outside" in m.group(3) else "logic" if "extracted" in m.group(3) else m.group(3)
+    return "%s %s %s" % (m.group(1), m.group(2), kind)
+
+
+def limits():
+    """Known limits (README "Known limits"): each line a stimulus on which the sim check must report
+    exactly the listed problems (row, output, band = outside 10 % of a rail but the right logic level,
+    logic = the wrong level), no more and no fewer: the limit the README states is measured, and a
+    mended cell (or a worse one) fails here until the README and this list say so."""
+    need_file(LIMITS, what="known-limits list")
+    bad, n = [], 0
+    for k, line in enumerate(open(LIMITS), 1):
+        line = line.split("#")[0].strip()
+        if not line:
+            continue
+        f = [x.strip() for x in line.split("|")]
+        if len(f) != 4 or f[1] not in CORNERS:
+            raise FlowError("%s:%d: want 'cell | corner | stimulus | row OUT band|logic ; ...'" % (LIMITS, k))
+        cell, corner, stim, want = f
+        stim = os.path.normpath(os.path.join(ROOT, stim))
+        need_file(stim, what="stimulus of a known limit (../shared must sit beside the clone)")
+        want = sorted(set(" ".join(w.split()) for w in want.split(";") if w.strip()))
+        got, rows = sim(cell, corner, stim=stim, tag="limit%d_%s" % (k, corner))
+        got = sorted(set(problem_key(g) for g in got))
+        n += 1
+        same = got == want
+        print("%-5s known limit %s %s %s: %s" % ("PASS" if same else "FAIL", cell, corner,
+              os.path.relpath(stim, ROOT), "; ".join(got) or "no problem"), flush=True)
+        if not same:
+            bad.append("%s %s %s: expected [%s], got [%s]" % (cell, corner, os.path.relpath(stim, ROOT),
+                                                          "; ".join(want), "; ".join(got)))
+    if not n:
+        raise FlowError("%s lists no limit" % LIMITS)
+    if bad:
+        raise FlowError("KNOWN LIMITS FAIL: " + " | ".join(bad))
+    print("KNOWN LIMITS PASS: %d stimuli show exactly the limits the README states" % n)
 
 
 # ---------------------------------------------------------------- abutment array
@@ -795,7 +842,11 @@ def main(argv):
         elif cmd == "lvs":
             lvs_cmd(argv[2])
         elif cmd == "sim":
-            sim_cmd(argv[2], argv[3])
+            if len(argv) not in (4, 6) or (len(argv) == 6 and argv[4] != "--stim"):
+                raise FlowError("usage: flow.py sim CELL CORNER [--stim FILE]")
+            sim_cmd(argv[2], argv[3], os.path.abspath(argv[5]) if len(argv) == 6 else None)
+        elif cmd == "limits":
+            limits()
         elif cmd == "array":
             array()
         elif cmd == "pinaccess":

@@ -1,10 +1,15 @@
 """Acceptance strikes of the upset campaign (run by make test).
 
-tests/cases/seu_acceptance.txt, one rule a line:
+tests/cases/seu_acceptance.txt (or the files named on the command line), one rule a line:
     survive   | CELL | strike ; strike ; ...     every strike, both phases, both stored values: no failure
     some-fail | CELL | strike ; ... | all-pairs  at least one failure
 A strike is one node or several nodes hit at once (space separated). CELL may be
 CELL@DAMAGED: the copy of CELL made by the damaged-copy list (build/damaged/DAMAGED/).
+
+The project's own list must give every cell with a storage-node list (tests/cases/<cell>.seu) a
+`survive` or `some-fail` rule, and every damaged copy of tests/cases/damaged.txt whose checks name
+`seu` a `some-fail` rule: a flip-flop (or a damage) that no rule strikes stops the run instead of
+passing unstruck.
 """
 import os
 import itertools
@@ -14,8 +19,10 @@ import flow
 from flow import FlowError, ROOT
 
 
-def parse():
-    p = os.path.join(ROOT, "tests", "cases", "seu_acceptance.txt")
+OWN = os.path.join(ROOT, "tests", "cases", "seu_acceptance.txt")
+
+
+def parse(p):
     flow.need_file(p, what="acceptance list")
     rules = []
     for n, line in enumerate(open(p), 1):
@@ -29,8 +36,29 @@ def parse():
     return rules
 
 
-def main(corner):
-    rules = parse()
+def coverage(rules):
+    """Problems: a .seu cell with no rule, a damaged copy marked seu with no some-fail rule."""
+    import damaged
+    named = {r.partition("@")[0] for k, r, s in rules if "@" not in r}
+    bad = []
+    for f in sorted(os.listdir(os.path.join(ROOT, "tests", "cases"))):
+        if f.endswith(".seu") and f[:-4] not in named:
+            bad.append("%s has a storage-node list but no acceptance rule" % f[:-4])
+    failing = {r for k, r, s in rules if k == "some-fail"}
+    for name, cell, checks, ops in damaged.parse():
+        if "seu" in checks and "%s@%s" % (cell, name) not in failing:
+            bad.append("damaged copy %s (seu) has no some-fail rule %s@%s" % (name, cell, name))
+    return bad
+
+
+def main(corner, files=None):
+    rules = []
+    for p in files or [OWN]:
+        rules += parse(p)
+    if not files or OWN in files:
+        bad = coverage(rules)
+        if bad:
+            raise FlowError("SEU ACCEPT FAIL: " + "; ".join(bad))
     cells, index = [], {}
     for kind, ref, strikes in rules:
         if ref in index:
@@ -66,15 +94,19 @@ def main(corner):
             for nd in s:
                 if nd not in c.nodes():
                     raise FlowError("%s: %s is not a storage node in its .seu list" % (ref, nd))
-        start = len(plan.get(i, []))
-        plan.setdefault(i, []).extend(camp.strike_list(i, sets))
-        span.append((start, len(plan[i])))
+        mine = camp.strike_list(i, sets)
+        have = plan.setdefault(i, [])
+        for x in mine:                     # a strike named by several rules (or files) runs once
+            if x not in have:
+                have.append(x)
+        span.append(mine)
     res = camp.run_strikes(plan)
     bad = []
-    for (kind, ref, strikes), (a, b) in zip(rules, span):
+    for (kind, ref, strikes), want in zip(rules, span):
         i = index[ref]
         c = cells[i]
-        mine = res.get(i, [])[a:b]
+        done = {x[:3]: x for x in res.get(i, [])}
+        mine = [done[x] for x in want]
         fails = [x for x in mine if x[3]["fail"]]
         unres = ["%s %s D=%d did not finish" % (campaign.fmt_nodes(x[1]), campaign.phase_name(c, x[0]), x[2])
                  for x in mine if x[3]["fail"] is None]
@@ -87,10 +119,12 @@ def main(corner):
             msg = "%s survives %d strikes" % (ref, n) if ok else \
                 "%s FAILS: %s" % (ref, "; ".join((["strike-free bench"] if golden else []) + names[:8] + unres[:4]))
         else:
-            ok = bool(fails) or bool(golden)
-            msg = "%s fails as expected: %d of %d strikes%s (e.g. %s)" % (
-                ref, len(fails), n, ", and the strike-free bench" if golden else "",
-                "; ".join(names[:3])) if ok else "%s: NO failure in %d strikes (expected some)" % (ref, n)
+            # a failure of the strike-free bench is a failure for another reason than the strikes
+            ok = bool(fails) and not golden
+            msg = "%s fails as expected: %d of %d strikes (e.g. %s)" % (
+                ref, len(fails), n, "; ".join(names[:3])) if ok else \
+                "%s: the strike-free bench fails (not the strikes)" % ref if golden else \
+                "%s: NO failure in %d strikes (expected some)" % (ref, n)
         print("%-6s %s" % ("PASS" if ok else "FAIL", msg), flush=True)
         if not ok:
             bad.append(ref)

@@ -29,8 +29,8 @@ the topology) plus the kit's sky130_fd_sc_hd__dfxtp_1 (included from the kit's s
 
 usage: campaign.py full CORNER          all single nodes and all pairs within a latch, both phases and
                                        values, Qcrit by bisection; writes reports/seu_CORNER.md
-       campaign.py accept CORNER        selftest, then the acceptance strikes of
-                                       tests/cases/seu_acceptance.txt
+       campaign.py accept CORNER [FILE ...]  selftest, then the acceptance strikes of
+                                       tests/cases/seu_acceptance.txt (or of the files given)
        campaign.py selftest             the charge check must catch a wrong amplitude; a storage
                                        node missing from a netlist must stop the run
 """
@@ -449,7 +449,7 @@ class Bench:
         self.ng.cmd("destroy all")
         return res
 
-    def _check_settled(self, i, c, v, t0, nv):
+    def _check_settled(self, i, c, v, t0, nv):  # raises NotSettled
         """The struck cell must be settled at the strike: in the strike-free runs (self.ref not
         yet known for v) every storage node within SETTLE_RAIL x VDD of a rail; in every other run
         every storage node within SETTLE_REF x VDD of its strike-free value (so nothing else in
@@ -465,8 +465,8 @@ class Bench:
                     bad = abs(x - ref[node][tt]) > SETTLE_REF * self.vdd
                     what = "is %.3f V, %.3f V without the rest of this run" % (x, ref[node][tt])
                 if bad:
-                    raise FlowError("%s: storage node %s at the strike time %s ns (D=%d) %s: the bench is "
-                                    "not settled" % (c.alias, node, ns(tt), v, what))
+                    raise NotSettled(c.name, "%s: storage node %s at the strike time %s ns (D=%d) %s: the bench is "
+                                     "not settled" % (c.alias, node, ns(tt), v, what))
 
     def close(self):
         self.ng.close()
@@ -659,6 +659,13 @@ def ns(t):
     return "%g" % round(t * 1e9, 3)
 
 
+class NotSettled(FlowError):
+    """The settling check stopped the bench on a storage node of `cell`."""
+    def __init__(self, cell, msg):
+        FlowError.__init__(self, msg)
+        self.cell = cell
+
+
 def fq(x):
     if isinstance(x, tuple):
         return "> %.2f (run at %.2f did not finish)" % (x[2], x[1])
@@ -690,6 +697,21 @@ def replicas(cells, plan):
 def full(corner, names):
     t_start = time.time()
     d = os.path.join(flow.BUILD, "seu", corner)
+    # a cell whose strike-free bench is not settled at this corner is not struck here: the
+    # report names it with the node and value that stopped it (never struck as if settled)
+    unsettled = []
+    while True:
+        try:
+            return campaign_full(corner, names, d, t_start, unsettled)
+        except NotSettled as e:
+            if e.cell not in names or e.cell in [u for u, m in unsettled]:
+                raise
+            print("NOT SETTLED at %s, not struck: %s" % (corner, e), flush=True)
+            unsettled.append((e.cell, str(e)))
+            names = [n for n in names if n != e.cell]
+
+
+def campaign_full(corner, names, d, t_start, unsettled):
     cells = ff_cells(names)
     plan, counts = {}, {}
     for i, c in enumerate(cells):
@@ -811,6 +833,14 @@ def full(corner, names):
             detail.append("")
             detail.append("Surviving strikes that left storage nodes wrong 0.4 ns after the strike "
                           "(node: strikes): %s." % ", ".join("%s: %d" % kv for kv in wrong.items()))
+    for name, why in unsettled:
+        L.append("| %s | not struck at this corner: the strike-free bench is not settled (below) | | | | | | | |" % name)
+    if unsettled:
+        detail.append("\n### Not struck at %s\n" % corner)
+        detail.append("The settling check (every storage node within %g %% of VDD of a rail at both strike "
+                      "times in the strike-free runs) stopped the bench on these cells, which were then left "
+                      "out of it; no result of theirs at this corner is claimed:" % (100 * SETTLE_RAIL))
+        detail += ["- %s" % why for name, why in unsettled]
     L += detail
     L += ["", "## Critical charge (fC)", "",
           "Single node, Eq. 1 scaled, in the phase where its latch holds (master %s ns, slave %s ns), "
@@ -844,7 +874,8 @@ def full(corner, names):
     out = os.path.join(ROOT, "reports", "seu_%s.md" % corner)
     with open(out, "w") as f:
         f.write("\n".join(L) + "\n")
-    print("wrote %s: %d strikes, %d runs, %.0f s" % (out, n_strikes, camp.bench.runs, t_end - t_start))
+    print("wrote %s: %d strikes, %d runs, %.0f s%s" % (out, n_strikes, camp.bench.runs, t_end - t_start,
+          "; NOT STRUCK (not settled): %s" % " ".join(n for n, w in unsettled) if unsettled else ""))
 
 
 # ------------------------------------------------------------------------------ selftest
@@ -939,7 +970,7 @@ def main(argv):
         else:
             import accept
             selftest()
-            accept.main(corner)
+            accept.main(corner, [os.path.abspath(f) for f in argv[3:]] or None)
     except (FlowError, NgSpiceError) as e:
         flow.die(str(e))
     return 0

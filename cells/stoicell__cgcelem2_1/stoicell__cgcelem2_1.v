@@ -5,6 +5,10 @@
 // (a reg updated only while driving), so Y is never Z here. Y is X until first driven.
 // Not modelled: CK/CKN not complementary (CK=0,CKN=0 enables only the pull-up,
 // CK=1,CKN=1 only the pull-down); callers keep CK and CKN complementary.
+// Not modelled either: the transistor cell's held Y shares its charge with the stack nodes when
+// the clock comes back on with A != B after A = B took the other value while the clock was off;
+// repeated, that loses Y (README "Known limits", tests/cases/known_limits.txt). This model holds
+// the ideal value there.
 `timescale 1ns/1ps
 `celldefine
 module stoicell__cgcelem2_1 (Y, A, B, CK, CKN

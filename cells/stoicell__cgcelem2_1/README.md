@@ -54,12 +54,37 @@ Stack order (my choice): the clock devices sit next to the output, the data devi
 - pull-up: VPWR -MP1(A)- p1 -MP2(B)- p2 -MP3(CKN)- Y
 - pull-down: VGND -MN1(A)- n1 -MN2(B)- n2 -MN3(CK)- Y
 
-With the clock devices at the output, a disabled cell isolates Y from the internal nodes p2/n2, so
-data changes while the clock is off do not share charge onto the floating Y (only the small gate-drain
-overlap of MN3/MP3 couples the clock edges into Y).
+With the clock devices at the output, a disabled cell isolates Y from the internal nodes p2/n2
+while the clock is off (only the small gate-drain overlap of MN3/MP3 couples the clock edges into
+Y). It does not keep them apart when the clock comes back on: see "Known limits" below.
 
 Node names (netlist and layout labels): p1, p2, n1, n2 (internal), Y. No keeper: the brief asks for
 the bare Fig. 1(b) element (in HRLPFF the keeper is a separate part of the slave latch).
+
+## Known limits
+
+**Charge sharing (issue 14).** The cell is dynamic (Fig. 1(b), no keeper): a held Y is joined to
+the stack nodes by every later "hold" row that turns on the clock device and one data device, and
+those nodes may sit at the other rail. Measured by `make test` (`flow.py limits`, the list
+`tests/cases/known_limits.txt`; ngspice on the R+C extraction, 5 fF on Y, 2 ns per row):
+
+- Held 1 (A = B = 0 drove it), clock off, A = B = 1 (discharges n1, n2 through MN1, MN2; MN3 off
+  keeps Y apart), then A = 0 and the clock back on with B = 1: Y joins n1, n2 through MN2 and MN3
+  and drops to 1.600 V at tt (outside the 10 % band, 1.62 V) and 1.414 V at ss (band 1.44 V)
+  (`../shared/cases/c-cgcelem2-hold`). The mirror for a held 0 goes through the pull-up nodes p1, p2
+  (A = B = 0 with the clock off, then A = 1, B = 0 with the clock on).
+- Repeated, every such clock-on takes another share: the held 1 is read as 0 after the fifth
+  (row 21 of `tests/cases/stoicell__cgcelem2_1.pump.stim`: 0.748 V at tt), the held 0 as 1 after
+  the third (row 35), at tt and at ss.
+
+So "Z (holds)" in the truth table holds for a clock-on hold and for a clock-off hold with no data
+change; across a clock-off interval in which A = B takes the opposite value of Y's driving value,
+the next clock-on with A != B loses part of Y, and repeated sequences of this kind lose Y. The
+Verilog model and the Liberty `statetable` (N, hold) describe the ideal hold only: they do not
+model this loss, and a user that can produce the sequence must not rely on the held value (or must
+add a keeper, as HRLPFF's slave latch does). Not mended in this cell: the bare clock-gated element
+of Fig. 1(b) has no device that could restore Y, and any stack order shares Y with one internal
+node or another.
 
 ## Transistors (W/L in um)
 
