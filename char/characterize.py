@@ -340,7 +340,10 @@ def ff_clkq(f, sc, load):
     H = f.H
     rc = sc * FULL
     ce = f.clk([(H, FAST), (2 * H, FAST), (3 * H, sc), (4 * H, sc), (5 * H, sc), (6 * H, sc)])
-    de = [(2.5 * H, 1, FAST), (4.5 * H, 0, FAST)]
+    # D changes while the master is opaque (H / 2 after an active edge), so the master is open for a
+    # whole phase before the measured edge: CLK->Q with D settled, not pushed out by a late D
+    # (D at 2.5 H, half a phase before the edge, read hrlpff_1's rise 6.7 % slow at tt)
+    de = [(1.5 * H, 1, FAST), (3.5 * H, 0, FAST)]
     tend = 6.5 * H
     r = f.run(ce, 0, de, load, tend)
     out = {}
@@ -448,7 +451,9 @@ def ff_constraints(f, log, only=None, known=None, tables=None):
                         continue
                     if (v, sc) not in noms:
                         f.H = H0 + sc * FULL
-                        nom = ff_constraint_run(f, "setup", v, sc, FAST, 0.8 * f.H - FAST * FULL, tmax=CTMAX)
+                        # the reference: D settled, switched while the master is opaque (H / 2
+                        # after the previous active edge), a whole open phase before the edge
+                        nom = ff_constraint_run(f, "setup", v, sc, FAST, 1.5 * f.H, tmax=CTMAX)
                         if nom is None:
                             raise FlowError("%s: no capture with D settled early" % f.spec.cell)
                         noms[(v, sc)] = nom

@@ -131,9 +131,10 @@ def check(lib, corner, cells, nets, d, full):
                 out, pin = "Q", "CLK"
                 act = 1 if spec.edge == "rising" else 0
                 d0 = 0 if out_rise else 1
-                # clock: active at T, inactive at 2T, active (measured) at 3T; D: d0, then !d0 at 2.5T
+                # clock: active at T, inactive at 2T, active (measured) at 3T; D: d0, then !d0 at 1.5T,
+                # while the master is opaque (D settled: a whole open phase before the edge)
                 ctx = [({"CLK": edges_to_pwl(1 - act, [(T, act, SLEW), (2 * T, 1 - act, SLEW), (3 * T, act, SLEW)]),
-                         "D": edges_to_pwl(d0, [(2.5 * T, 1 - d0, SLEW)])}, 3 * T, act == 1)]
+                         "D": edges_to_pwl(d0, [(1.5 * T, 1 - d0, SLEW)])}, 3 * T, act == 1)]
                 stop = 4 * T
             else:
                 out = spec.outputs[0]

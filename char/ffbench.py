@@ -110,7 +110,7 @@ class FFBench:
         from characterize import FAST
         clk = [(H, "act", FAST), (2 * H, "inact", FAST), (3 * H, "act", slew), (4 * H, "inact", slew),
                (5 * H, "act", slew), (6 * H, "inact", slew)]
-        d = [(2.5 * H, 1, FAST), (4.5 * H, 0, FAST)]
+        d = [(1.5 * H, 1, FAST), (3.5 * H, 0, FAST)]     # while the master is opaque: D settled
         r = self._run(clk, d, 6.5 * H, 5e-12)
         out = []
         rc = slew * FULL

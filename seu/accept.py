@@ -11,6 +11,7 @@ The project's own list must give every cell with a storage-node list (tests/case
 `seu` a `some-fail` rule: a flip-flop (or a damage) that no rule strikes stops the run instead of
 passing unstruck.
 """
+import copy
 import os
 import itertools
 
@@ -78,7 +79,6 @@ def main(corner, files=None):
         cells.append(cell)
     d = os.path.join(flow.BUILD, "seu", "accept_" + corner)
     expect_broken = {index[r] for k, r, s in rules if k == "some-fail"}
-    camp = campaign.Campaign(cells, corner, d, tolerate=expect_broken)
     plan = {}
     span = []
     for kind, ref, strikes in rules:
@@ -94,13 +94,32 @@ def main(corner, files=None):
             for nd in s:
                 if nd not in c.nodes():
                     raise FlowError("%s: %s is not a storage node in its .seu list" % (ref, nd))
-        mine = camp.strike_list(i, sets)
+        mine = campaign.Campaign.strike_list(i, sets)
         have = plan.setdefault(i, [])
         for x in mine:                     # a strike named by several rules (or files) runs once
             if x not in have:
                 have.append(x)
         span.append(mine)
-    res = camp.run_strikes(plan)
+    # copies of a cell with many strikes share its list (as in the full campaign), so the bench's
+    # transient count is not set by the longest list alone
+    copies = campaign.replicas(cells, plan, bisections=False)
+    inst, owner = [], []
+    for i, c in enumerate(cells):
+        for j in range(copies[i]):
+            inst.append(c if j == 0 else copy.copy(c))
+            owner.append(i)
+    camp = campaign.Campaign(inst, corner, d, tolerate={k for k, i in enumerate(owner) if i in expect_broken})
+    res = {i: [] for i in plan}
+    queue = {i: list(plan[i]) for i in plan}
+
+    def program(k):
+        i = owner[k]
+        while queue[i]:
+            yield from camp.strike_prog(k, [queue[i].pop(0)], res[i])
+    camp.drive({k: program(k) for k in range(len(inst))})
+    golden_fail = {i for k, i in enumerate(owner) if camp.golden_fail.get(k)}
+    print("[seu accept %s] copies in the bench: %s" % (corner, ", ".join(
+        "%s %d" % (c.alias, copies[i]) for i, c in enumerate(cells))))
     bad = []
     for (kind, ref, strikes), want in zip(rules, span):
         i = index[ref]
@@ -110,7 +129,7 @@ def main(corner, files=None):
         fails = [x for x in mine if x[3]["fail"]]
         unres = ["%s %s D=%d did not finish" % (campaign.fmt_nodes(x[1]), campaign.phase_name(c, x[0]), x[2])
                  for x in mine if x[3]["fail"] is None]
-        golden = camp.golden_fail.get(i)
+        golden = i in golden_fail
         n = len(mine)
         names = sorted({"%s %s D=%d" % (campaign.fmt_nodes(x[1]), campaign.phase_name(c, x[0]), x[2])
                         for x in fails})

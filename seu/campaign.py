@@ -509,7 +509,8 @@ class Campaign:
                 out.append(node)
         return out
 
-    def strike_list(self, i, nodes_sets):
+    @staticmethod
+    def strike_list(i, nodes_sets):
         """Every strike set in both phases and for both stored values."""
         out = []
         for ns in nodes_sets:
@@ -672,7 +673,7 @@ def fq(x):
     return ">%g" % QMAX_FC if x is None else "%.2f" % x
 
 
-def replicas(cells, plan):
+def replicas(cells, plan, bisections=True):
     """How many copies of each cell the bench holds, so that the cells' work streams end at about
     the same time (a finished cell is still simulated in every run). Work of a cell: its strikes
     plus about 5 runs per bisection (a hardened node needs 1 or 2, an unhardened one about 10);
@@ -680,7 +681,7 @@ def replicas(cells, plan):
     R x (devices in the bench), with at most MAX_COPIES copies of a cell."""
     est, dev = [], []
     for i, c in enumerate(cells):
-        est.append(len(plan[i]) + 5 * 2 * len(c.nodes()))
+        est.append(len(plan[i]) + (5 * 2 * len(c.nodes()) if bisections else 0))
         body = c._body()
         dev.append(max(1, len(re.findall(r"^X\S*\s[^\n]*(?:nfet|pfet)", body, re.M | re.I))))
     best = None
@@ -969,8 +970,9 @@ def main(argv):
             full(corner, campaign_cells())
         else:
             import accept
+            files = [os.path.abspath(f) for f in argv[3:]] or None     # before the selftest moves the cwd
             selftest()
-            accept.main(corner, [os.path.abspath(f) for f in argv[3:]] or None)
+            accept.main(corner, files)
     except (FlowError, NgSpiceError) as e:
         flow.die(str(e))
     return 0

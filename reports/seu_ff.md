@@ -2,15 +2,17 @@
 
 Made by `make seu` (`seu/campaign.py full ff`) on the Magic R+C extractions of every Stoicell flip-flop with a storage-node list (`tests/cases/<cell>.seu`) and on the kit netlist of sky130_fd_sc_hd__dfxtp_1. Strike: Eq. 1 of the HRLPFF paper, 20 fC, tau1 0.1 ps, tau2 3 ps, charge drawn to ground from a node at 1, from VPWR into a node at 0; injected charge measured 20.030 / 20.030 fC (must be within 1 %). Every storage node singly and every pair of nodes within one latch, struck at 2.5 ns (master holds) and 3.5 ns (slave holds), stored 0 and 1. A strike fails when Q is wrong at 3.9 ns (the next active edge is at 4 ns) or at 5 ns (the state held after that edge); an active edge at 0.2 ns initialises both latches, the one at 2 ns stores D.
 
-One ngspice session (libngspice, KLU, one thread) for all cells: model and netlist load 12 s; 472 campaign strikes and 679 Qcrit bisection strikes in 279 transient runs (every cell struck in each run; copies in the bench, to share a cell's work: stoicell__diceff_1 1, stoicell__drrhff_1 1, stoicell__tgff_1 1, stoicell__tmrff_1 2, sky130_fd_sc_hd__dfxtp_1 1; a copy starts its bisections when its strikes are done) in 2075 s: 0.55 strikes/s (7.4 s per run); 0 runs did not finish within the time limit; total 2101 s including the extraction check and strike-free runs.
+One ngspice session (libngspice, KLU, one thread) for all cells: model and netlist load 14 s; 984 campaign strikes and 1081 Qcrit bisection strikes in 279 transient runs (every cell struck in each run; copies in the bench, to share a cell's work: stoicell__diceff_1 1, stoicell__drrhff_1 1, stoicell__hrlpff_1 2, stoicell__hrlpffb_1 2, stoicell__tgff_1 1, stoicell__tmrff_1 2, sky130_fd_sc_hd__dfxtp_1 1; a copy starts its bisections when its strikes are done) in 5637 s: 0.37 strikes/s (20.2 s per run); 0 runs did not finish within the time limit; total 5681 s including the extraction check and strike-free runs.
 
 | cell | nodes | pairs | strikes | failing strikes | single-node failures | pair failures | longest Q glitch, failing strike (ps) | longest Q glitch, surviving strike (ps) |
 |---|---|---|---|---|---|---|---|---|
-| stoicell__diceff_1 | 8 | 12 | 80 | 12 | 0 | 12 | 1607 | 172 |
-| stoicell__drrhff_1 | 9 | 16 | 100 | 10 | 0 | 10 | 1595 | 717 |
-| stoicell__tgff_1 | 7 | 9 | 64 | 25 | 7 | 18 | 1760 | 209 |
+| stoicell__diceff_1 | 8 | 12 | 80 | 12 | 0 | 12 | 1606 | 172 |
+| stoicell__drrhff_1 | 9 | 16 | 100 | 10 | 0 | 10 | 1632 | 727 |
+| stoicell__hrlpff_1 | 15 | 49 | 256 | 0 | 0 | 0 | - | 110 |
+| stoicell__hrlpffb_1 | 15 | 49 | 256 | 0 | 0 | 0 | - | 109 |
+| stoicell__tgff_1 | 7 | 9 | 64 | 25 | 7 | 18 | 1759 | 209 |
 | stoicell__tmrff_1 | 21 | 27 | 192 | 0 | 0 | 0 | - | 0 |
-| sky130_fd_sc_hd__dfxtp_1 | 5 | 4 | 36 | 13 | 6 | 7 | 1609 | 140 |
+| sky130_fd_sc_hd__dfxtp_1 | 5 | 4 | 36 | 13 | 6 | 7 | 1610 | 140 |
 
 ### stoicell__diceff_1
 
@@ -40,6 +42,22 @@ Failures (phase, stored value):
 - <S2, Q>: CLK=0 (slave holds) stored 0, CLK=0 (slave holds) stored 1
 
 Surviving strikes that left storage nodes wrong 0.4 ns after the strike (node: strikes): M1A: 4, M1B: 4, M2A: 9, M2B: 9, S1: 11, X1: 11, S2: 11, X2: 11, Q: 3.
+
+### stoicell__hrlpff_1
+
+Tried: N1 N2 N3 N4 N5 N6 M N7 N8 N9 N10 N11 N12 Q Qb; pairs: every pair within master (N1 N2 N3 N4 N5 N6 M), slave (N7 N8 N9 N10 N11 N12 Q Qb).
+
+No failing strike.
+
+Surviving strikes that left storage nodes wrong 0.4 ns after the strike (node: strikes): N1: 14, N2: 14, N3: 14, N4: 14, N7: 16, N8: 16, N9: 16, N10: 16, N5: 6, N6: 6, N11: 6, N12: 6.
+
+### stoicell__hrlpffb_1
+
+Tried: N1 N2 N3 N4 N5 N6 M N7 N8 N9 N10 N11 N12 Q Qb; pairs: every pair within master (N1 N2 N3 N4 N5 N6 M), slave (N7 N8 N9 N10 N11 N12 Q Qb).
+
+No failing strike.
+
+Surviving strikes that left storage nodes wrong 0.4 ns after the strike (node: strikes): N1: 14, N2: 14, N3: 14, N4: 14, N7: 16, N8: 16, N9: 16, N10: 16, N5: 6, N6: 6, N11: 6, N12: 6.
 
 ### stoicell__tgff_1
 
@@ -100,11 +118,41 @@ Single node, Eq. 1 scaled, in the phase where its latch holds (master 2.5 ns, sl
 | stoicell__drrhff_1 | M1B | master | >40 | >40 | >40 | 25.39 | 26.56 | 25.39 | DRRH-FF 3.80 |
 | stoicell__drrhff_1 | M2A | master | >40 | >40 | >40 | 11.45 | 10.31 | 10.31 | DRRH-FF 3.80 |
 | stoicell__drrhff_1 | M2B | master | >40 | >40 | >40 | 19.69 | 19.96 | 19.69 | DRRH-FF 3.80 |
-| stoicell__drrhff_1 | S1 | slave | >40 | >40 | >40 | 6.52 | 7.38 | 6.52 | DRRH-FF 3.80 |
-| stoicell__drrhff_1 | S2 | slave | >40 | >40 | >40 | 5.47 | 7.11 | 5.47 | DRRH-FF 3.80 |
+| stoicell__drrhff_1 | S1 | slave | >40 | >40 | >40 | 6.48 | 7.38 | 6.48 | DRRH-FF 3.80 |
+| stoicell__drrhff_1 | S2 | slave | >40 | >40 | >40 | 5.43 | 7.11 | 5.43 | DRRH-FF 3.80 |
 | stoicell__drrhff_1 | X1 | slave | >40 | >40 | >40 | >40 | >40 | >40 | DRRH-FF 3.80 |
 | stoicell__drrhff_1 | X2 | slave | >40 | >40 | >40 | >40 | >40 | >40 | DRRH-FF 3.80 |
 | stoicell__drrhff_1 | Q | slave | >40 | >40 | >40 | >40 | >40 | >40 | DRRH-FF 3.80 |
+| stoicell__hrlpff_1 | N1 | master | >40 | >40 | >40 | 2.89 | 2.85 | 2.85 | HRLPFF 1.02 |
+| stoicell__hrlpff_1 | N2 | master | >40 | >40 | >40 | 3.79 | 3.79 | 3.79 | HRLPFF 1.02 |
+| stoicell__hrlpff_1 | N3 | master | >40 | >40 | >40 | 4.69 | 4.77 | 4.69 | HRLPFF 1.02 |
+| stoicell__hrlpff_1 | N4 | master | >40 | >40 | >40 | 5.31 | 4.88 | 4.88 | HRLPFF 1.02 |
+| stoicell__hrlpff_1 | N5 | master | >40 | >40 | >40 | 31.33 | >40 | 31.33 | HRLPFF 1.02 |
+| stoicell__hrlpff_1 | N6 | master | >40 | >40 | >40 | 29.14 | >40 | 29.14 | HRLPFF 1.02 |
+| stoicell__hrlpff_1 | M | master | >40 | >40 | >40 | >40 | >40 | >40 | HRLPFF 1.02 |
+| stoicell__hrlpff_1 | N7 | slave | >40 | >40 | >40 | 4.80 | 4.41 | 4.41 | HRLPFF 1.02 |
+| stoicell__hrlpff_1 | N8 | slave | >40 | >40 | >40 | 4.65 | 4.45 | 4.45 | HRLPFF 1.02 |
+| stoicell__hrlpff_1 | N9 | slave | >40 | >40 | >40 | 5.08 | 5.00 | 5.00 | HRLPFF 1.02 |
+| stoicell__hrlpff_1 | N10 | slave | >40 | >40 | >40 | 4.80 | 5.16 | 4.80 | HRLPFF 1.02 |
+| stoicell__hrlpff_1 | N11 | slave | >40 | >40 | >40 | >40 | >40 | >40 | HRLPFF 1.02 |
+| stoicell__hrlpff_1 | N12 | slave | >40 | >40 | >40 | >40 | >40 | >40 | HRLPFF 1.02 |
+| stoicell__hrlpff_1 | Q | slave | 37.15 | >40 | 37.15 | >40 | 37.15 | 37.15 | HRLPFF 1.02 |
+| stoicell__hrlpff_1 | Qb | slave | >40 | >40 | >40 | >40 | >40 | >40 | HRLPFF 1.02 |
+| stoicell__hrlpffb_1 | N1 | master | >40 | >40 | >40 | 2.89 | 2.89 | 2.89 | HRLPFF 1.02 |
+| stoicell__hrlpffb_1 | N2 | master | >40 | >40 | >40 | 3.79 | 3.83 | 3.79 | HRLPFF 1.02 |
+| stoicell__hrlpffb_1 | N3 | master | >40 | >40 | >40 | 4.69 | 4.80 | 4.69 | HRLPFF 1.02 |
+| stoicell__hrlpffb_1 | N4 | master | >40 | >40 | >40 | 5.31 | 4.88 | 4.88 | HRLPFF 1.02 |
+| stoicell__hrlpffb_1 | N5 | master | >40 | >40 | >40 | 30.78 | >40 | 30.78 | HRLPFF 1.02 |
+| stoicell__hrlpffb_1 | N6 | master | >40 | >40 | >40 | 28.91 | >40 | 28.91 | HRLPFF 1.02 |
+| stoicell__hrlpffb_1 | M | master | >40 | >40 | >40 | >40 | >40 | >40 | HRLPFF 1.02 |
+| stoicell__hrlpffb_1 | N7 | slave | >40 | >40 | >40 | 4.88 | 4.41 | 4.41 | HRLPFF 1.02 |
+| stoicell__hrlpffb_1 | N8 | slave | >40 | >40 | >40 | 4.73 | 4.45 | 4.45 | HRLPFF 1.02 |
+| stoicell__hrlpffb_1 | N9 | slave | >40 | >40 | >40 | 5.12 | 4.96 | 4.96 | HRLPFF 1.02 |
+| stoicell__hrlpffb_1 | N10 | slave | >40 | >40 | >40 | 4.88 | 5.16 | 4.88 | HRLPFF 1.02 |
+| stoicell__hrlpffb_1 | N11 | slave | >40 | >40 | >40 | >40 | >40 | >40 | HRLPFF 1.02 |
+| stoicell__hrlpffb_1 | N12 | slave | >40 | >40 | >40 | >40 | >40 | >40 | HRLPFF 1.02 |
+| stoicell__hrlpffb_1 | Q | slave | 35.82 | >40 | 35.82 | >40 | 35.82 | 35.82 | HRLPFF 1.02 |
+| stoicell__hrlpffb_1 | Qb | slave | >40 | >40 | >40 | >40 | >40 | >40 | HRLPFF 1.02 |
 | stoicell__tgff_1 | M1 | master | 12.42 | 12.42 | 17.73 | 12.42 | 17.58 | 12.42 | TUFF 3.23 |
 | stoicell__tgff_1 | M2 | master | 24.18 | 24.18 | 28.24 | 24.06 | 28.24 | 24.06 | TUFF 3.23 |
 | stoicell__tgff_1 | M3 | master | 24.96 | >40 | 24.96 | >40 | 24.80 | 24.80 | TUFF 3.23 |
@@ -112,29 +160,29 @@ Single node, Eq. 1 scaled, in the phase where its latch holds (master 2.5 ns, sl
 | stoicell__tgff_1 | S2 | slave | 11.25 | 17.15 | 11.25 | 17.15 | 11.21 | 11.21 | TUFF 3.23 |
 | stoicell__tgff_1 | S3 | slave | 17.85 | 17.85 | 24.57 | 17.85 | 24.57 | 17.85 | TUFF 3.23 |
 | stoicell__tgff_1 | Q | slave | >40 | >40 | >40 | >40 | >40 | >40 | TUFF 3.23 |
-| stoicell__tmrff_1 | A_M1 | A_master | >40 | >40 | >40 | 10.55 | 13.36 | 10.55 | TMR-FF 3.76 |
-| stoicell__tmrff_1 | A_M2 | A_master | >40 | >40 | >40 | 18.67 | 19.69 | 18.67 | TMR-FF 3.76 |
-| stoicell__tmrff_1 | A_M3 | A_master | >40 | >40 | >40 | 31.99 | 18.20 | 18.20 | TMR-FF 3.76 |
+| stoicell__tmrff_1 | A_M1 | A_master | >40 | >40 | >40 | 10.55 | 13.32 | 10.55 | TMR-FF 3.76 |
+| stoicell__tmrff_1 | A_M2 | A_master | >40 | >40 | >40 | 18.63 | 19.69 | 18.63 | TMR-FF 3.76 |
+| stoicell__tmrff_1 | A_M3 | A_master | >40 | >40 | >40 | 31.99 | 18.16 | 18.16 | TMR-FF 3.76 |
 | stoicell__tmrff_1 | A_S1 | A_slave | >40 | >40 | >40 | 13.52 | 10.86 | 10.86 | TMR-FF 3.76 |
-| stoicell__tmrff_1 | A_S2 | A_slave | >40 | >40 | >40 | 19.57 | 9.34 | 9.34 | TMR-FF 3.76 |
+| stoicell__tmrff_1 | A_S2 | A_slave | >40 | >40 | >40 | 19.61 | 9.34 | 9.34 | TMR-FF 3.76 |
 | stoicell__tmrff_1 | A_S3 | A_slave | >40 | >40 | >40 | 15.78 | 34.61 | 15.78 | TMR-FF 3.76 |
 | stoicell__tmrff_1 | A_Q | A_slave | >40 | >40 | >40 | >40 | >40 | >40 | TMR-FF 3.76 |
 | stoicell__tmrff_1 | B_M1 | B_master | >40 | >40 | >40 | 10.86 | 13.71 | 10.86 | TMR-FF 3.76 |
 | stoicell__tmrff_1 | B_M2 | B_master | >40 | >40 | >40 | 19.57 | 21.21 | 19.57 | TMR-FF 3.76 |
 | stoicell__tmrff_1 | B_M3 | B_master | >40 | >40 | >40 | 34.26 | 19.10 | 19.10 | TMR-FF 3.76 |
 | stoicell__tmrff_1 | B_S1 | B_slave | >40 | >40 | >40 | 13.79 | 11.17 | 11.17 | TMR-FF 3.76 |
-| stoicell__tmrff_1 | B_S2 | B_slave | >40 | >40 | >40 | 20.23 | 9.61 | 9.61 | TMR-FF 3.76 |
+| stoicell__tmrff_1 | B_S2 | B_slave | >40 | >40 | >40 | 20.27 | 9.61 | 9.61 | TMR-FF 3.76 |
 | stoicell__tmrff_1 | B_S3 | B_slave | >40 | >40 | >40 | 16.37 | 32.66 | 16.37 | TMR-FF 3.76 |
 | stoicell__tmrff_1 | B_Q | B_slave | >40 | >40 | >40 | >40 | >40 | >40 | TMR-FF 3.76 |
 | stoicell__tmrff_1 | C_M1 | C_master | >40 | >40 | >40 | 11.02 | 13.67 | 11.02 | TMR-FF 3.76 |
 | stoicell__tmrff_1 | C_M2 | C_master | >40 | >40 | >40 | 19.53 | 21.09 | 19.53 | TMR-FF 3.76 |
-| stoicell__tmrff_1 | C_M3 | C_master | >40 | >40 | >40 | 30.31 | 19.45 | 19.45 | TMR-FF 3.76 |
+| stoicell__tmrff_1 | C_M3 | C_master | >40 | >40 | >40 | 30.27 | 19.45 | 19.45 | TMR-FF 3.76 |
 | stoicell__tmrff_1 | C_S1 | C_slave | >40 | >40 | >40 | 13.52 | 11.13 | 11.13 | TMR-FF 3.76 |
-| stoicell__tmrff_1 | C_S2 | C_slave | >40 | >40 | >40 | 20.98 | 9.53 | 9.53 | TMR-FF 3.76 |
+| stoicell__tmrff_1 | C_S2 | C_slave | >40 | >40 | >40 | 21.02 | 9.53 | 9.53 | TMR-FF 3.76 |
 | stoicell__tmrff_1 | C_S3 | C_slave | >40 | >40 | >40 | 17.19 | 37.42 | 17.19 | TMR-FF 3.76 |
 | stoicell__tmrff_1 | C_Q | C_slave | >40 | >40 | >40 | >40 | >40 | >40 | TMR-FF 3.76 |
 | sky130_fd_sc_hd__dfxtp_1 | a_466_413# | master | 5.43 | 5.43 | 5.90 | 5.43 | 5.90 | 5.43 |  |
-| sky130_fd_sc_hd__dfxtp_1 | a_634_159# | master | 13.87 | 13.87 | >40 | 13.87 | >40 | 13.87 |  |
+| sky130_fd_sc_hd__dfxtp_1 | a_634_159# | master | 13.83 | 13.83 | >40 | 13.83 | >40 | 13.83 |  |
 | sky130_fd_sc_hd__dfxtp_1 | a_891_413# | slave | 5.31 | 6.45 | 5.31 | 6.45 | 5.31 | 5.31 |  |
 | sky130_fd_sc_hd__dfxtp_1 | a_1059_315# | slave | 13.01 | >40 | 13.01 | >40 | 13.01 | 13.01 |  |
 | sky130_fd_sc_hd__dfxtp_1 | Q | slave | >40 | >40 | >40 | >40 | >40 | >40 |  |

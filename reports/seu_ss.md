@@ -2,7 +2,7 @@
 
 Made by `make seu` (`seu/campaign.py full ss`) on the Magic R+C extractions of every Stoicell flip-flop with a storage-node list (`tests/cases/<cell>.seu`) and on the kit netlist of sky130_fd_sc_hd__dfxtp_1. Strike: Eq. 1 of the HRLPFF paper, 20 fC, tau1 0.1 ps, tau2 3 ps, charge drawn to ground from a node at 1, from VPWR into a node at 0; injected charge measured 20.030 / 20.030 fC (must be within 1 %). Every storage node singly and every pair of nodes within one latch, struck at 2.5 ns (master holds) and 3.5 ns (slave holds), stored 0 and 1. A strike fails when Q is wrong at 3.9 ns (the next active edge is at 4 ns) or at 5 ns (the state held after that edge); an active edge at 0.2 ns initialises both latches, the one at 2 ns stores D.
 
-One ngspice session (libngspice, KLU, one thread) for all cells: model and netlist load 15 s; 472 campaign strikes and 699 Qcrit bisection strikes in 254 transient runs (every cell struck in each run; copies in the bench, to share a cell's work: stoicell__diceff_1 1, stoicell__drrhff_1 1, stoicell__tgff_1 1, stoicell__tmrff_1 2, sky130_fd_sc_hd__dfxtp_1 1; a copy starts its bisections when its strikes are done) in 1804 s: 0.65 strikes/s (7.1 s per run); 0 runs did not finish within the time limit; total 1833 s including the extraction check and strike-free runs.
+One ngspice session (libngspice, KLU, one thread) for all cells: model and netlist load 18 s; 472 campaign strikes and 699 Qcrit bisection strikes in 254 transient runs (every cell struck in each run; copies in the bench, to share a cell's work: stoicell__diceff_1 1, stoicell__drrhff_1 1, stoicell__tgff_1 1, stoicell__tmrff_1 2, sky130_fd_sc_hd__dfxtp_1 1; a copy starts its bisections when its strikes are done) in 2178 s: 0.54 strikes/s (8.6 s per run); 0 runs did not finish within the time limit; total 2278 s including the extraction check and strike-free runs.
 
 | cell | nodes | pairs | strikes | failing strikes | single-node failures | pair failures | longest Q glitch, failing strike (ps) | longest Q glitch, surviving strike (ps) |
 |---|---|---|---|---|---|---|---|---|
@@ -11,6 +11,8 @@ One ngspice session (libngspice, KLU, one thread) for all cells: model and netli
 | stoicell__tgff_1 | 7 | 9 | 64 | 27 | 7 | 20 | 2205 | 829 |
 | stoicell__tmrff_1 | 21 | 27 | 192 | 0 | 0 | 0 | - | 0 |
 | sky130_fd_sc_hd__dfxtp_1 | 5 | 4 | 36 | 11 | 4 | 7 | 1741 | 300 |
+| stoicell__hrlpff_1 | not struck at this corner: the strike-free bench is not settled (below) | | | | | | | |
+| stoicell__hrlpffb_1 | not struck at this corner: the strike-free bench is not settled (below) | | | | | | | |
 
 ### stoicell__diceff_1
 
@@ -81,6 +83,12 @@ Failures (phase, stored value):
 - <a_891_413#, a_1059_315#>: CLK=0 (slave holds) stored 0, CLK=0 (slave holds) stored 1
 - <a_891_413#, Q>: CLK=0 (slave holds) stored 0, CLK=0 (slave holds) stored 1
 - <a_1059_315#, Q>: CLK=0 (slave holds) stored 1
+
+### Not struck at ss
+
+The settling check (every storage node within 10 % of VDD of a rail at both strike times in the strike-free runs) stopped the bench on these cells, which were then left out of it; no result of theirs at this corner is claimed:
+- stoicell__hrlpff_1: storage node N4 at the strike time 2.5 ns (D=0) is -0.168 V, not within 10 % of a rail: the bench is not settled
+- stoicell__hrlpffb_1: storage node N4 at the strike time 2.5 ns (D=0) is -0.161 V, not within 10 % of a rail: the bench is not settled
 
 ## Critical charge (fC)
 
