@@ -100,7 +100,7 @@ build/test/xor.ok: | check-env
 	@$(PY) block/xor.py && touch $@
 
 checks: build/test/array.ok build/test/damaged.ok build/test/seu.ok build/test/keeper.ok build/test/views.ok build/test/char.ok build/test/block.ok build/test/xor.ok build/test/limits.ok build/test/cases.ok
-	@$(FLOW) report
+	@$(FLOW) report --check
 
 test:
 	@start=$$(date +%s); rm -rf build/test build/cells build/damaged build/array; \

@@ -7,7 +7,7 @@ exit 0 on failure) and stops with one clear line on a missing tool or file.
 
 usage: flow.py check-env
        flow.py build CELL | drc CELL | lvs CELL | sim CELL CORNER [--stim FILE]
-       flow.py array | damaged | report | cells | pinaccess [CELLS]
+       flow.py array | damaged | report [--check] | cells | pinaccess [CELLS]
        flow.py limits         the known limits of tests/cases/known_limits.txt
 """
 import os
@@ -801,6 +801,62 @@ def transistor_count(cell):
     return n
 
 
+REPORTS = ("cells.md", "timing.md", "sensitivity.md", "seu_tt.md", "seu_ss.md", "seu_ff.md")
+
+
+def report_problems(txt, fresh_cells, ffs):
+    """txt: {report name: text}. Problems: cells.md not equal to what `report` writes now; a
+    flip-flop (a cell with a storage-node list) without its row in the timing, sensitivity or an
+    upset report (an upset report's row may say why it was not struck); use case 2 undecided."""
+    bad = []
+    if txt["cells.md"] != fresh_cells:
+        bad.append("reports/cells.md differs from what `make report` writes from the current cells")
+    for r in REPORTS[1:]:
+        for c in ffs:
+            if not re.search(r"^\| %s \|" % re.escape(c), txt[r], re.M):
+                bad.append("reports/%s has no row for %s" % (r, c))
+    acc = re.findall(r"^- (tt|ss): \|rise - fall\| .*: (PASS|FAIL)$", txt["timing.md"], re.M)
+    if sorted(k for k, v in acc) != ["ss", "tt"]:
+        bad.append("reports/timing.md does not decide use case 2's acceptance at tt and ss")
+    return bad
+
+
+def report_check():
+    """The committed reports against the cells (report_problems); shown to catch damaged copies:
+    a row gone from cells.md, a flip-flop's row gone from timing.md and from seu_ss.md, use case
+    2 left pending. (The numbers of the timing, sensitivity and upset reports take hours to
+    remake: `make timing`, `make sensitivity`, `make seu`.)"""
+    txt = {}
+    for r in REPORTS:
+        p = os.path.join(ROOT, "reports", r)
+        need_file(p, what="committed report")
+        txt[r] = open(p).read()
+    out = os.path.join(ROOT, "reports", "cells.md")
+    try:
+        report()
+        fresh = open(out).read()
+    finally:
+        open(out, "w").write(txt["cells.md"])
+    ffs = [c for c in cells() if os.path.isfile(os.path.join(ROOT, "tests", "cases", c + ".seu"))]
+    bad = report_problems(txt, fresh, ffs)
+    if bad:
+        raise FlowError("REPORT CHECK FAIL: " + "; ".join(bad))
+    last = ffs[-1]
+    for what, r, f in (("a row gone from cells.md", "cells.md", lambda t: "\n".join(t.splitlines()[:-1]) + "\n"),
+                       ("%s's row gone from timing.md" % last, "timing.md",
+                        lambda t: re.sub(r"^\| %s \|.*\n" % re.escape(last), "", t, flags=re.M)),
+                       ("%s's row gone from seu_ss.md" % last, "seu_ss.md",
+                        lambda t: re.sub(r"^\| %s \|.*\n" % re.escape(last), "", t, flags=re.M)),
+                       ("use case 2 pending", "timing.md", lambda t: t.replace(": PASS\n", ": pending\n"))):
+        dmg = dict(txt)
+        dmg[r] = f(txt[r])
+        if dmg[r] == txt[r] or not report_problems(dmg, fresh, ffs):
+            raise FlowError("REPORT CHECK missed a damaged copy: %s" % what)
+        print("REPORT CHECK damaged copy (%s) CAUGHT" % what)
+    print("REPORT CHECK PASS: reports/cells.md current; timing, sensitivity and upset reports name "
+          "every flip-flop (%d); use case 2 decided at tt and ss" % len(ffs))
+
+
 def report():
     rows = []
     for c in cells():
@@ -874,7 +930,7 @@ def main(argv):
             import damaged
             damaged.main()
         elif cmd == "report":
-            report()
+            report_check() if argv[2:] == ["--check"] else report()
         else:
             print(__doc__)
             return 2
