@@ -141,7 +141,7 @@ def main(corner, files=None):
             # a failure of the strike-free bench is a failure for another reason than the strikes
             ok = bool(fails) and not golden
             msg = "%s fails as expected: %d of %d strikes (e.g. %s)" % (
-                ref, len(fails), n, "; ".join(names[:3])) if ok else \
+                ref, len(fails), n, "; ".join(names[:12])) if ok else \
                 "%s: the strike-free bench fails (not the strikes)" % ref if golden else \
                 "%s: NO failure in %d strikes (expected some)" % (ref, n)
         print("%-6s %s" % ("PASS" if ok else "FAIL", msg), flush=True)

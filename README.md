@@ -18,18 +18,18 @@ A missing tool or kit file stops with one `ERROR:` line.
 | target | what |
 |---|---|
 | `make` / `make report` | build every cell (build/cells/<cell>/), write `reports/cells.md` (area, sites, transistors, ratio to dfxtp_1) |
-| `make test` | rebuild every cell from source; per cell: Magic drc(full) between two kit tap cells and the kit KLayout deck `sky130A_mr.drc` (feol, beol, offgrid) on the same GDS, both 0; netgen LVS of the Magic extraction of the cell's GDS (written by Magic, read back by `gds read` in a fresh session) against `cells/<cell>/<cell>.spice` (pass only on "Circuits match uniquely", no property errors, equivalent pins); ngspice on the R+C extraction (of the same GDS) at tt 25 C 1.8 V and ss 100 C 1.6 V against iverilog on `<cell>.v` with one stimulus (`tests/cases/<cell>.stim`), outputs within 10 % of a rail; then the abutment array and the damaged copies. Prints wall time per stage and `N passed, 0 failed` |
+| `make test` | rebuild every cell from source; per cell: Magic drc(full) between two kit tap cells and the kit KLayout deck `sky130A_mr.drc` (feol, beol, offgrid) on the same GDS, both 0; netgen LVS of the Magic extraction of the cell's GDS (written by Magic, read back by `gds read` in a fresh session) against `cells/<cell>/<cell>.spice` (pass only on "Circuits match uniquely", no property errors, equivalent pins); ngspice on the R+C extraction (of the same GDS) at tt 25 C 1.8 V and ss 100 C 1.6 V against iverilog on `<cell>.v` with one stimulus (`tests/cases/<cell>.stim`), outputs within 10 % of a rail; then the abutment array and the damaged copies; the known limits (`tests/cases/known_limits.txt`: stimuli on which the same sim check must report exactly the problems the README states); the upset acceptance rules at tt; the HRLPFF keeper; LEF and pin access; the characterization views, **every cell of `cells/` required in each** (a cell missing from a view stops the check, never passes unchecked): OpenSTA reads the tt, ss and ff Liberty, specify numbers equal the tt Liberty, the Liberty logic (function, ff, statetable) equals the Verilog model on the stimulus plus a 300-row random walk (`char/libfunc.py`), one arc per cell re-simulated at tt, ss and ff, output rising and falling, within 10 % (`char/check_arc.py`), the committed Liberty equal to its regenerated subset at every corner (`liberty.py compare`), flip-flop CLK->Q within 2 % of the flip-flop bench at tt and ss (`timing.py --check`), damaged Liberty/LEF copies; the routed block with every cell; the kit-copy XOR; the checker's cases in `../shared/cases` (`tests/cases/shared_cases.txt`: a case folder not listed there stops the run). Prints wall time per stage and `N passed, 0 failed` |
 | `make cells` | build only |
 | `make seu` | upset campaign on the R+C extractions of every flip-flop and the kit's dfxtp_1 netlist: Eq. 1 of the HRLPFF paper (20 fC, 0.1/3 ps), every storage node singly and every node pair of a latch, both clock phases, both stored values; two critical charges per node by bisection to 0.05 fC (Q fails; the struck node flips); one ngspice session (libngspice) per corner, tt, ss and ff in parallel, after `seu/campaign.py selftest`; writes `reports/seu_tt.md`, `reports/seu_ss.md`, `reports/seu_ff.md`. Storage nodes per cell are written by hand in `tests/cases/<cell>.seu`; a name missing from the extraction stops the run. See "Upset campaign" below |
-| `python3 seu/keeper.py tt` | keeper / high-impedance hold check of the HRLPFF slave (CE6 inputs forced apart, Q within 10 % of its rail for 1 ms); `make keeper` once HRLPFF lands |
-| `python3 char/liberty.py gen`, `char/lef.py gen|compare`, `char/timing.py`, `char/sensitivity.py` | characterization views (issue 5, in progress): Liberty per corner in `char/lib/`, LEF per cell, `reports/timing.md`, `reports/sensitivity.md` |
+| `make keeper` (`python3 seu/keeper.py tt`, `ss`) | keeper / high-impedance hold check of the HRLPFF slave (CE6 inputs forced apart, Q within 10 % of its rail for 1 ms); tt also in `make test` |
+| `make lib` (`python3 char/liberty.py gen`), `make views` (`char/lef.py gen`, datasheets), `make timing` (`char/timing.py`), `make sensitivity` (`char/sensitivity.py`) | characterization views (`char/README.md`): Liberty per corner in `char/lib/` (every cell, tt, ss, ff), LEF per cell, `reports/timing.md` (use case 2 acceptance), `reports/sensitivity.md` (Eq. 5) |
 | `make block` (`python3 block/run.py flow|checks|all`) | the routed block (issue 6, `block/README.md`): ORFS sky130hd shift chain in build/block, instance counts per stage, Magic+KLayout DRC, LVS, OpenSTA, gate-level sim; also in `make test` |
 | `make xor` | kit-copy XOR (diff, poly, li1, met1) of every cell against every kit hd cell of the same size; also in `make test` |
 | `python3 scripts/flow.py pinaccess` | OpenROAD's pin access (DRT-0073) on every cell, as drawn and flipped; also run by `make test`, with a damaged LEF that must fail |
 | `make refs` | copy ../shared/references (papers, INDEX.md) into docs/references with cp |
 | `make list` | list the cells |
 | `make clean` | remove build/ |
-| `python3 scripts/flow.py build|drc|lvs CELL`, `sim CELL tt|ss`, `array`, `damaged`, `report` | single steps |
+| `python3 scripts/flow.py build|drc|lvs CELL`, `sim CELL tt|ss [--stim FILE]`, `array`, `damaged`, `limits`, `report` | single steps |
 | `scripts/check_cell.sh CELL` | developer loop: build, DRC, KLayout, LVS of one cell into build/dev/ |
 
 Everything generated goes to `build/` (git-ignored): GDS, .mag, extracted netlists, logs.
@@ -75,7 +75,22 @@ per-cell code) plus sky130_fd_sc_hd__dfxtp_1, included from the kit's spice file
 
 `make test` runs the acceptance rules of `tests/cases/seu_acceptance.txt` at tt (e.g. the kit
 flip-flop and the unhardened TG flip-flop must be upset by a slave-node strike; the hardened ones
-must survive the paper's node lists).
+must survive the paper's node lists), with the checker's rules of `../shared/cases` beside them.
+Every cell with a storage-node list must have a rule, and every damaged copy whose checks name `seu`
+in `tests/cases/damaged.txt` a `some-fail` rule, or the run stops. HRLPFF and its balanced variant
+must survive every storage node singly and every Case A and Case B pair of the paper (36 strikes,
+both phases and stored values: 144 runs each); the copies with inner node N11 cut
+(`cut_inner_N11`, `cut_inner_N11_b`) are struck with the same 144 and must fail some (a failing
+strike-free bench does not count as the expected failure). Measured: both intact cells 0 of 144,
+each N11-cut copy 7 of 144 (among them <N10,Q>, <N11,Q>, <N12,Q>, Q stored 1 with the slave holding).
+A strike named by several rules runs once; copies of a cell in the bench share its strike list.
+
+A cell whose strike-free bench fails the settling check at a corner is left out of `make seu` at
+that corner and named in its report with the node and voltage that stopped it (never struck as if
+settled). At ss this is HRLPFF and its variant: master node N4 (a TG output that floats while the
+master holds) sits at -0.168 V / -0.161 V 0.5 ns after the storing edge (charge injection of the
+closing TG), beyond 10 % of VDD (0.16 V) from the rail; 1 ns after it, still -0.165 V. So
+`reports/seu_ss.md` has no HRLPFF result (see Known limits).
 
 ## The checks can fail
 `make test` builds damaged copies listed in `tests/cases/damaged.txt` and requires each check to
@@ -118,6 +133,16 @@ dfxtp_1 stages, none swapped at any stage; clock 10 ns, setup slack 7.194 ns, ho
 uniquely", gate-level sim 37 cycles 0 mismatches; 136 s. tmrff_1 has no Liberty yet. The kit-copy XOR finds no cell equal to a kit cell (closest: 28 % of the area differs).
 
 ## Known limits
+- stoicell__cgcelem2_1 is dynamic (the bare Fig. 1(b) element, no keeper): a held Y shares its
+  charge with the stack nodes when the clock comes back on with A != B after A = B took the other
+  value while the clock was off: 1.600 V at tt, 1.414 V at ss for a held 1 (outside the 10 % band;
+  the checker's `c-cgcelem2-hold`), and repeated, the held value is lost (held 1 read as 0 after the
+  fifth such clock-on, held 0 as 1 after the third: `tests/cases/stoicell__cgcelem2_1.pump.stim`).
+  The Verilog model and the Liberty statetable hold the ideal value there. Not mended (it would be
+  another cell, with a keeper); measured by `make test` (`flow.py limits`: exactly these rows must
+  fail, so a change either way is seen); cell README "Known limits", datasheet.
+- HRLPFF (both variants) has no upset result at ss: its floating master node N4 sits beyond the
+  bench's settling criterion (above); no criterion was widened for it.
 - Row template: one row of gate pads between the nfet and pfet rows, li1 and met1 only; nfet width
   at most 0.605 um, pfet 0.755 um (pfets are hvt as in the kit). Large flip-flops are limited by
   routing, not devices (see each cell's README).

@@ -5,15 +5,15 @@ kit cells through OpenROAD-flow-scripts on sky130hd, in `build/block/` (never in
 checks the result. `make xor` (also in `make test`) is the kit-copy test.
 
 ## Which cells
-`block/chain.py` takes every cell in `cells/` that has
+`block/chain.py` takes **every** cell in `cells/`. Each must have
 - its committed LEF (`cells/<c>/<c>.lef`),
 - a cell in the committed tt Liberty (`char/lib/stoicell__tt_025C_1v80.lib`),
 - a width of at most 29.54 um (our `block/tapcell.tcl`: `tapcell -distance 15`, taps 30 um apart in a row),
 
 and `block/run.py` then builds each of them from source into `build/block/cells/` and extracts its
 **GDS** (the mask data the block merges, not the .mag) for LVS against its reference netlist. A cell
-that fails one of these is left out, and the reason is printed (`chain: <cell> LEFT OUT: ...`). Cells
-join the block on their own once their LEF and Liberty are committed.
+that fails one of these stops the block run with its reason (`chain: <cell> CANNOT GO IN: ...`): the
+block never passes without a cell of the library.
 
 ## The chain and why it keeps its function
 `din -> kit dfxtp_1 -> [per Stoicell flip-flop: the flip-flop, one combinational Stoicell cell, kit dfxtp_1] -> remaining combinational cells -> kit dfxtp_1 -> dout`
@@ -22,7 +22,7 @@ join the block on their own once their LEF and Liberty are committed.
 - voters `maj3_1/maj3_2`: all three inputs on the data bit, `MAJ(x, x, x) = x`;
 - clock-gated C-element `cgcelem2`: `CK = 1`, `CKN = 0` from a kit `conb_1`, so it is always
   transparent and inverts, `Y = !x`; a kit `inv_1` after it restores `x`;
-- falling-edge flip-flops (HRLPFF, once it lands) capture on the falling edge; the testbench's
+- falling-edge flip-flops (HRLPFF and its balanced variant) capture on the falling edge; the testbench's
   reference model uses `negedge` for them, and OpenSTA times the half-period paths into and out of
   them. `run.py` requires OpenSTA's endpoint of every flip-flop stage to say the chain's edge
   ("rising/falling edge-triggered"), as the kit's Liberty edge type is otherwise taken silently.

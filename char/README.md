@@ -12,8 +12,9 @@ ngspice runs on their **Magic R+C extraction** (`flow.rc_extract`), never the ha
 | `liberty.py` | `gen` (parallel characterization + Liberty writer), `update --cells` (characterize only those cells, keep every other block of char/lib), `write`, `compare` (subset, make test) / `compare --full`, `sta` |
 | `lef.py`, `lef.tcl` | LEF by Magic `lef write`, arranged as the kit's LEF; `compare`; geometric `check` |
 | `specify.py` | Verilog specify numbers from the tt Liberty (in place), `--check` |
-| `check_arc.py` | one arc per cell re-simulated in an independent batch deck, within 10 % of the Liberty |
-| `damaged.py` | damaged Liberty/LEF copies (`tests/cases/char_damaged.txt`), each must be caught |
+| `check_arc.py` | one arc per cell re-simulated at tt, ss and ff, output rising and falling, in an independent batch deck, within 10 % of the Liberty |
+| `libfunc.py` | the Liberty logic of every cell against its Verilog model (below) |
+| `damaged.py` | damaged Liberty/LEF copies (`tests/cases/char_damaged.txt`, and the checker's cases), each must be caught |
 | `ffbench.py`, `timing.py` | all flip-flops + the kit's dfxtp_1 in one bench; `reports/timing.md`; `timing.py --check` (make test): CLK->Q of the bench within 2 % of the Liberty, hrlpffb_1 better balanced than hrlpff_1 |
 | `sensitivity.py` | Eq. 5 average slope over supply and temperature; `reports/sensitivity.md`; `selftest` on Table IV |
 | `datasheet.py` | `cells/<cell>/datasheet.md` with `layout.png` (KLayout) and `waveform.png` |
@@ -108,26 +109,37 @@ differs from the tt Liberty at the report point. `$hold` limits below 0 are writ
 
 ## Damaged copies
 
-`tests/cases/char_damaged.txt`: a cell's checked cell_rise table halved (caught by the re-simulated
-arc), a LEF pin rectangle moved off its li1 (caught by the geometric check; the text compare catches
-any change), a flip-flop's Q arc typed with the other edge (OpenSTA reads it silently; caught by our
-report_checks test).
+`tests/cases/char_damaged.txt`: a cell's checked cell_rise table halved, a flip-flop's cell_fall
+tables halved at ss, a voter's delays halved at ff (caught by the re-simulated arcs), a LEF pin
+rectangle moved off its li1 (caught by the geometric check; the text compare catches any change),
+a flip-flop's Q arc typed with the other edge (OpenSTA reads it silently; caught by our
+report_checks test), a flip-flop's Q function inverted, a voter's function changed, a C-element's
+state_function inverted (caught by `libfunc.py`), one subset entry moved 1 ps (caught by the
+regenerated subset), a flip-flop's cell_rise 3 % slow (caught by the 2 % bench check). Each must be
+caught by its check and for the damaged cell only. `char/damaged.py CASE.txt` reads a checker's case
+(`file | cell | change in words`) and requires each damage to be caught by one of the Liberty checks.
 
-## Status and measured cost (issue 5 helper, this session)
+## Liberty logic (`libfunc.py`)
 
-- `char/lib/` still holds the earlier five-cell Liberty (celem2, cgcelem2, maj3_1/2, tgff_1, from
-  layouts and an extraction that have changed since): it must be regenerated (`make lib`, i.e.
-  `liberty.py gen`, for every cell with a stimulus, now including hrlpff_1) before
-  `liberty.py compare --jobs $(JOBS)` and `timing.py --check` join `build/test/char.ok` and the two
-  commented damaged copies in `tests/cases/char_damaged.txt` are switched on.
-- Shown: a full `gen` (flip-flop in parts, canonical netlist) followed by the subset `compare` gives
-  the committed text exactly (tgff_1 and maj3_1 at ff); a 1 ps nudge of one subset entry is caught
-  with that line as the only difference; split and unsplit flip-flop runs agree to 1e-13 relative
-  (far below the written 1e-6 ns).
-- Measured (wall unless stated; the 8-core machine was shared, load 15-27 most of the time, so
-  2-core CI figures could not be measured with taskset and are not given): tgff_1 tt whole
-  characterization on an idle core 156 s (143 s CPU: CLK->Q 36 runs 61 s, setup/hold 386 runs 81 s);
-  tgff_1 ff in 10 parts on 4 jobs 128 s; maj3_1 ff 24 s. Subset compare: maj3_1 tt 20 s, maj3_1 ff
-  11 s, tgff_1 ff 16 s (load ~5); diceff_1 tt 346 s CPU and drrhff_1 tt 432 s CPU at load ~27.
-  tmrff_1 ss CLK->Q rows 13-16 min each at load ~18. Cost is dominated by the CLK->Q and
-  clock/D-energy runs, whose 5 ps step cap is needed (10 ps moved a 44 ps transition by 3 %).
+The Liberty's own description of each cell (function, `ff` clocked_on/next_state, `statetable`
+with state_function) is evaluated row by row on the cell's stimulus followed by a seeded 300-row
+random walk (one input, or a complementary pair, changes per row) and, for combinational cells,
+every input combination; it must give what iverilog gives on `cells/<cell>/<cell>.v` wherever the
+model's output is 0 or 1.
+
+## Status
+
+- `char/lib/` holds every cell of `cells/` at tt, ss and ff, written by one `liberty.py gen` (7 jobs)
+  from the layouts as committed; `make test` requires every cell of `cells/` in every view and check
+  (OpenSTA read, specify, Liberty logic, arc re-simulation at every corner, regenerated subset at
+  every corner, the routed block): a missing cell stops the check.
+- CLK->Q with D settled: the CLK->Q runs (and the setup/hold reference run, the flip-flop bench of
+  `timing.py`/`sensitivity.py`, the arc check) switch D while the master is opaque, half a phase
+  after the previous active edge, so the master is open for a whole phase before the measured edge.
+  Before, D switched half a phase before the edge (0.79 ns at tt in the characterization), inside the
+  setup push-out of the slower masters: hrlpff_1's rise read 495 ps where D settled gives 464 ps
+  (6.7 %), hrlpffb_1 500 vs 478 ps, diceff_1's fall at ss 813 vs 745 ps (9 %); and the setup
+  reference was itself pushed out, so the 10 % push-out criterion of setup/hold was measured from a
+  slow reference.
+- Not regenerated in make test: the entries outside the subset (above); `compare --full` or
+  `make lib` does that.
