@@ -12,11 +12,7 @@ import sys
 
 import numpy as np
 
-# libngspice is built with OpenMP (device evaluation): one thread per session. Several threads per
-# session on shared cores spin against each other (a run took 10x longer with two sessions on two
-# cores), and a fixed thread count keeps the summation order, hence the numbers, reproducible.
-# Set before libngspice is loaded (libgomp reads it once).
-os.environ["OMP_NUM_THREADS"] = "1"
+# one OpenMP thread per libngspice session: seu/ngshared.py sets ngspice's num_threads (flow.NGSPICE_THREADS)
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)

@@ -14,7 +14,6 @@ Without CELLS: every cell of cells/, each must be a cell of the Liberty file(s),
 """
 import os
 import re
-import shutil
 import subprocess
 import sys
 import time
@@ -195,7 +194,7 @@ def check(lib, corner, cells, nets, d, full):
     deck += [".tran 5p %.6g" % tstop, ".end"]
     cir = os.path.join(d, "check_arc_%s.cir" % tagf)
     open(cir, "w").write("\n".join(deck) + "\n")
-    shutil.copy(flow.SPINIT, os.path.join(d, ".spiceinit"))
+    flow.spiceinit(d)
     rc, txt = flow.run(["ngspice", "-b", cir], d, os.path.join(d, "check_arc_%s.log" % tagf))
     vals = {m.group(1).lower(): float(m.group(2)) for m in
             re.finditer(r"^(d_\w+)\s*=\s*([-+0-9.eE]+)", txt, re.M)}

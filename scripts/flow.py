@@ -108,6 +108,25 @@ def need_file(path, newer_than=None, what="output"):
         raise FlowError("%s is stale (older than this run): %s" % (what, path))
 
 
+# ngspice sets its OpenMP team to its variable num_threads, 2 when unset, whatever OMP_NUM_THREADS
+# says. make test runs JOBS ngspice sessions on JOBS cores: two such two-thread teams on two cores
+# waited on each other's spinning threads at every device-evaluation barrier (a 2 s run took 116 s,
+# a characterization job 225 s instead of 22 s). One thread per session; the numbers are the same
+# (the device evaluation is summed in the same order).
+NGSPICE_THREADS = "set num_threads=1"
+
+
+def spiceinit(d):
+    """The kit's spinit as d/.spiceinit (ngspice -b reads it from its working folder), plus one
+    thread per session (NGSPICE_THREADS)."""
+    path = os.path.join(d, ".spiceinit")
+    txt = open(SPINIT).read().rstrip("\n") + "\n* one OpenMP thread per session (scripts/flow.py)\n" + NGSPICE_THREADS + "\n"
+    if not os.path.isfile(path) or open(path).read() != txt:
+        with open(path, "w") as f:
+            f.write(txt)
+    return path
+
+
 # ---------------------------------------------------------------- build
 def build(cell, out=None, root=ROOT):
     out = out or celldir(cell)
@@ -570,7 +589,7 @@ def spice_sim(cell, corner, netlist, ins, outs, period, rows, d, tag):
     deck = os.path.join(d, "%s.cir" % tag)
     with open(deck, "w") as f:
         f.write("\n".join(L) + "\n")
-    shutil.copy(SPINIT, os.path.join(d, ".spiceinit"))
+    spiceinit(d)
     log = os.path.join(d, "%s.ngspice.log" % tag)
     rc, txt = run(["ngspice", "-b", deck], d, log)
     vals = {}

@@ -237,10 +237,7 @@ def margin(cells):
             L += [".endc", ".end"]
             deck = os.path.join(d, "%s_%s.cir" % (cell, corner))
             open(deck, "w").write("\n".join(L) + "\n")
-            spinit = os.path.join(d, ".spiceinit")
-            if not os.path.exists(spinit):
-                import shutil
-                shutil.copy(flow.SPINIT, spinit)
+            flow.spiceinit(d)
             out = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True, cwd=d).stdout
             res = {}
             for m in re.finditer(r"^m_(\d)_(\d+)\s*=\s*([-+0-9.eE]+)", out, re.M):

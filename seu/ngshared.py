@@ -4,7 +4,11 @@ import bisect
 import ctypes
 import ctypes.util
 import os
+import sys
 import time
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "scripts"))
+import flow  # noqa: E402
 
 
 class _VecInfo(ctypes.Structure):
@@ -61,6 +65,9 @@ class NgSpice:
         self.lib.ngSpice_Init(self._cb[0], self._cb[1], self._cb[2], None, None, self._cb[3], None)
         self.lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VecInfo)
         self.lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        # one OpenMP thread (ngspice's own default is 2, whatever OMP_NUM_THREADS says; see
+        # flow.NGSPICE_THREADS): set before any circuit is read
+        self.cmd(flow.NGSPICE_THREADS)
 
     def cmd(self, c):
         self.errors = []
