@@ -270,7 +270,7 @@ def cache_key(cell, net, corner, part):
         h.update(f.encode())
         txt = open(f, "rb").read() if os.path.isfile(f) else b"-"
         if f.endswith(".v"):            # specify.py rewrites the delay numbers: not an input
-            txt = re.sub(rb"specify\b.*?endspecify", b"specify", txt, flags=re.S)
+            txt = re.sub(rb"(?ms)^\s*specify\b.*?^\s*endspecify\b", b"specify", txt)   # the block, not a comment
         h.update(txt)
     h.update(repr((cell, corner, part)).encode())
     return h.hexdigest()

@@ -10,7 +10,9 @@ character of the file is kept. Values: the Liberty tables interpolated at the re
   $setup(D, posedge CLK, t)          the larger of setup rise/fall (CLK and D slew 0.05 ns)
   $hold(posedge CLK, D, t)           the larger of hold rise/fall, at least 0 (a Verilog $hold
                                      limit cannot be negative)
-usage: specify.py [--check] [CELLS]   --check: change nothing, fail if a number differs
+usage: specify.py [--check] [CELLS]   --check: change nothing, fail if a number differs; then
+                                      every number of each block moved 1 ps in a copy must be seen
+A statement of a specify block that is none of the three forms above stops the run.
 """
 import os
 import re
@@ -27,8 +29,11 @@ SLEW, LOAD = 0.05, 0.005
 
 PATH = re.compile(r"^(\s*)\(\s*(?:(posedge|negedge)\s+)?(\w+)\s*[+-]?\*?=>\s*\(?\s*(\w+)[^)]*\)?\s*\)\s*=\s*"
                   r"\(\s*([-\d.]+)\s*,\s*([-\d.]+)\s*\)\s*;", re.M)
-SETUP = re.compile(r"^(\s*)\$setup\s*\(\s*(\w+)\s*,\s*(posedge|negedge)\s+(\w+)\s*,\s*([-\d.]+)\s*\)\s*;", re.M)
-HOLD = re.compile(r"^(\s*)\$hold\s*\(\s*(posedge|negedge)\s+(\w+)\s*,\s*(\w+)\s*,\s*([-\d.]+)\s*\)\s*;", re.M)
+# a timing check may name a notifier after its limit ($setup(D, posedge CLK, 0.150, notifier);)
+SETUP = re.compile(r"^(\s*)\$setup\s*\(\s*(\w+)\s*,\s*(posedge|negedge)\s+(\w+)\s*,\s*([-\d.]+)\s*(?:,\s*\w+\s*)?\)\s*;", re.M)
+HOLD = re.compile(r"^(\s*)\$hold\s*\(\s*(posedge|negedge)\s+(\w+)\s*,\s*(\w+)\s*,\s*([-\d.]+)\s*(?:,\s*\w+\s*)?\)\s*;", re.M)
+BLOCK = re.compile(r"^\s*specify\b(.*?)^\s*endspecify\b", re.M | re.S)     # the keywords, not a comment
+NUMBER = re.compile(r"\d+\.\d+")
 
 
 def arc(cell, src, dst, edge):
@@ -64,7 +69,7 @@ def ns(x):
 
 
 def rewrite(text, cell):
-    blocks = list(re.finditer(r"specify\b(.*?)endspecify", text, re.S))
+    blocks = list(BLOCK.finditer(text))
     if len(blocks) != 1:
         raise FlowError("%s: %d specify blocks" % (cell.args[0], len(blocks)))
     b = blocks[0]
@@ -82,7 +87,29 @@ def rewrite(text, cell):
     n = len(PATH.findall(b.group(1))) + len(SETUP.findall(b.group(1))) + len(HOLD.findall(b.group(1)))
     if n == 0:
         raise FlowError("%s: no path delay in the specify block" % cell.args[0])
+    # every statement of the block must be one that is rewritten (and so checked): a form the
+    # patterns do not read stops the run instead of keeping its numbers unchecked
+    for line in b.group(1).splitlines():
+        st = line.strip()
+        if st and not st.startswith("//") and not any(p.match(line) for p in (PATH, SETUP, HOLD)):
+            raise FlowError("%s: specify statement not understood (its numbers would go unchecked): %s"
+                            % (cell.args[0], st))
     return text[:b.start(1)] + body + text[b.end(1):]
+
+
+def damaged_copies(text, cell):
+    """Copies of a model that agrees with the Liberty, each with one specify number moved by 1 ps
+    (every number of the block in turn): rewrite() must give back a different text for each."""
+    b = BLOCK.search(text)
+    missed = []
+    nums = list(NUMBER.finditer(b.group(1)))
+    for m in nums:
+        a, e = b.start(1) + m.start(), b.start(1) + m.end()
+        dmg = text[:a] + "%.3f" % (float(m.group(0)) + 0.001) + text[e:]
+        if rewrite(dmg, cell) == dmg:
+            line = text[:a].count("\n") + 1
+            missed.append("line %d" % line)
+    return len(nums), missed
 
 
 def main(argv):
@@ -93,6 +120,7 @@ def main(argv):
         lib = libparse.read(LIB)
         cells = names or flow.cells()          # every cell of the library: one missing stops the check
         bad = []
+        ndmg = 0
         for c in cells:
             lc = lib.one("cell", c)
             if lc is None:
@@ -104,6 +132,12 @@ def main(argv):
                 if new != old:
                     bad.append(c)
                     print("%s: specify numbers differ from the tt Liberty" % os.path.relpath(v, ROOT))
+                else:
+                    k, missed = damaged_copies(old, lc)
+                    ndmg += k
+                    if missed:
+                        bad.append(c)
+                        print("%s: a number moved 1 ps is not caught (%s)" % (os.path.relpath(v, ROOT), ", ".join(missed)))
             elif new != old:
                 open(v, "w").write(new)
                 print("rewrote specify numbers of %s" % os.path.relpath(v, ROOT))
@@ -112,8 +146,8 @@ def main(argv):
         if bad:
             raise FlowError("SPECIFY CHECK FAIL: %s" % " ".join(bad))
         if check:
-            print("SPECIFY CHECK PASS: %d cells, delays equal the tt Liberty at %.2f ns / %.3f pF"
-                  % (len(cells), SLEW, LOAD))
+            print("SPECIFY CHECK PASS: %d cells, delays and setup/hold limits equal the tt Liberty at %.2f ns / "
+                  "%.3f pF; %d damaged copies (each specify number moved 1 ps) caught" % (len(cells), SLEW, LOAD, ndmg))
     except FlowError as e:
         flow.die(str(e))
     return 0

@@ -11,10 +11,15 @@ usage: timing.py [--corners tt,ss] [--cells a,b] [--reuse]   (default: every fli
                                                    --reuse: the bench results of the last run when
                                                    the cells and netlists are the same)
        timing.py --check [--lib CORNER=FILE]       make test: the CLK->Q runs only (no power runs),
-                                                   the two checks above, no report written
+                                                   the two checks above, no report written; without
+                                                   --lib also the committed reports: CLK->Q rise and
+                                                   fall of every flip-flop in reports/timing.md (tt,
+                                                   ss) and its Liberty column, and the 1.8 V delay of
+                                                   reports/sensitivity.md, equal to this bench (0.1 ps)
 """
 import json
 import os
+import re
 import sys
 import time
 
@@ -60,6 +65,7 @@ def check(corners, names, libs):
     ffs = ffbench.flip_flops(d, names)
     bad = []
     n = 0
+    bench = {}
     for k in corners:
         tk = time.time()
         lib = libs.get(k) or os.path.join(HERE, "lib", "stoicell__%s.lib" % CORNER_NAME[k])
@@ -74,6 +80,7 @@ def check(corners, names, libs):
             if x is None:
                 bad.append("%s %s: not measured by the bench" % (f.name, k))
                 continue
+            bench[(k, f.name)] = x
             if f.name == ffbench.KIT_DFF:
                 continue
             got[f.name] = x
@@ -100,7 +107,102 @@ def check(corners, names, libs):
         elif all(p in flow.cells() for p in PAIR):
             bad.append("%s: the balance of %s against %s was not measured" % (k, PAIR[1], PAIR[0]))
         print("[time] timing check bench %s (%d flip-flops): %.1f s" % (k, len(ffs), time.time() - tk), flush=True)
-    return bad, n
+    return bad, n, bench, [f.name for f in ffs]
+
+
+# ---------------------------------------------------------------- the committed reports
+REPORT_RES = 0.1e-12      # the reports print CLK->Q to 0.1 ps: a value may round the other way
+
+
+def report_rows(txt, corner):
+    """reports/timing.md: {cell: (rise, fall, Liberty text)} of the corner's table (s, ps as written)."""
+    m = re.search(r"^## %s \(.*?$(.*?)(?=^## |\Z)" % corner, txt, re.M | re.S)
+    rows = {}
+    for line in (m.group(1) if m else "").splitlines():
+        f = [x.strip() for x in line.strip().strip("|").split("|")]
+        if len(f) == 13 and f[0] not in ("cell", "---"):
+            rows[f[0]] = (float(f[2]) * 1e-12, float(f[3]) * 1e-12, f[11])
+    return rows
+
+
+def sens_delay(txt, cell):
+    """reports/sensitivity.md: the cell's delay at 1.80 V, 25 C (the supply sweep's tt sample)."""
+    head = re.search(r"^\| cell \| 1\.6 V \|.*$", txt, re.M)
+    m = re.search(r"^\| %s delay \(ps\) \|(.*)$" % re.escape(cell), txt[head.end():] if head else "", re.M)
+    if not head or not m:
+        return None
+    cols = [x.strip() for x in head.group(0).strip().strip("|").split("|")][1:]
+    vals = [x.strip() for x in m.group(1).strip().strip("|").split("|")]
+    return float(vals[cols.index("1.8 V")]) * 1e-12 if "1.8 V" in cols and len(vals) == len(cols) else None
+
+
+def report_problems(timing_txt, sens_txt, bench, names, libs):
+    """The committed reports against this bench: every flip-flop's CLK->Q rise and fall in
+    reports/timing.md at tt and ss, its Liberty column, and its 1.80 V delay in
+    reports/sensitivity.md (the same bench at tt: (rise + fall) / 2) equal to what `make timing`
+    and `make sensitivity` write from the current cells (to the 0.1 ps they print)."""
+    bad = []
+    for k in sorted({k for k, c in bench}):
+        rows = report_rows(timing_txt, k)
+        for c in names:
+            x = bench.get((k, c))
+            if x is None:
+                continue
+            r = rows.get(c)
+            if r is None:
+                bad.append("reports/timing.md %s: no row for %s" % (k, c))
+                continue
+            for what, got, want in (("rise", r[0], x["rise"]), ("fall", r[1], x["fall"])):
+                if abs(got - want) > REPORT_RES:
+                    bad.append("reports/timing.md %s %s: CLK->Q %s %.1f ps, the bench gives %.1f ps (make timing)"
+                               % (k, c, what, got * 1e12, want * 1e12))
+            if c != ffbench.KIT_DFF:
+                lv = lib_clkq(libs[k], c)
+                want = "-" if lv is None else "%.1f / %.1f" % (lv[0] * 1e12, lv[1] * 1e12)
+                if r[2] != want:
+                    bad.append("reports/timing.md %s %s: Liberty column %s, %s gives %s" % (
+                        k, c, r[2], os.path.relpath(libs[k], ROOT), want))
+            if k == "tt":
+                sd = sens_delay(sens_txt, c)
+                want = (x["rise"] + x["fall"]) / 2
+                if sd is None:
+                    bad.append("reports/sensitivity.md: no 1.8 V delay for %s" % c)
+                elif abs(sd - want) > REPORT_RES:
+                    bad.append("reports/sensitivity.md %s: 1.8 V delay %.1f ps, the bench gives %.1f ps "
+                               "(make sensitivity)" % (c, sd * 1e12, want * 1e12))
+    return bad
+
+
+def report_check(bench, names, libs):
+    """report_problems on the committed reports, then on damaged copies that it must catch."""
+    rt = os.path.join(ROOT, "reports", "timing.md")
+    rs = os.path.join(ROOT, "reports", "sensitivity.md")
+    for p in (rt, rs):
+        flow.need_file(p, what="committed report")
+    tt, st = open(rt).read(), open(rs).read()
+    bad = report_problems(tt, st, bench, names, libs)
+    if bad:
+        return bad
+    last = [c for c in names if c != ffbench.KIT_DFF][-1]
+
+    def bump(txt, pat, col):
+        """the first row of the cell matching pat: column col (0 = cell) raised by 1.0"""
+        m = re.search(pat, txt, re.M)
+        f = m.group(0).split("|")
+        f[col + 1] = " %.1f " % (float(f[col + 1]) + 1.0)
+        return txt[:m.start()] + "|".join(f) + txt[m.end():]
+    cols = [x.strip() for x in re.search(r"^\| cell \| 1\.6 V \|.*$", st, re.M).group(0).strip().strip("|").split("|")]
+    for what, t2, s2 in (("%s's ss CLK->Q fall 1 ps slower in timing.md" % last,
+                          re.sub(r"(?s)(^## ss .*)", lambda m: bump(m.group(1), r"^\| %s \|.*$" % re.escape(last), 3), tt,
+                                 count=1, flags=re.M), st),
+                         ("%s's 1.8 V delay 1 ps slower in sensitivity.md" % last, tt,
+                          bump(st, r"^\| %s delay \(ps\) \|.*$" % re.escape(last), cols.index("1.8 V")))):
+        if (t2, s2) == (tt, st) or not report_problems(t2, s2, bench, names, libs):
+            return ["the report check missed a damaged copy: %s" % what]
+        print("TIMING REPORT damaged copy (%s) CAUGHT" % what)
+    print("TIMING REPORT PASS: reports/timing.md (tt, ss) and the 1.8 V column of reports/sensitivity.md "
+          "equal this bench and the committed Liberty for %d flip-flops" % len(names))
+    return []
 
 
 def main(argv):
@@ -113,7 +215,11 @@ def main(argv):
                 libs[k] = os.path.abspath(f)
         try:
             flow.need_env()
-            bad, n = check(["tt", "ss"] if not libs else sorted(libs), None, libs)
+            bad, n, bench, names = check(["tt", "ss"] if not libs else sorted(libs), None, libs)
+            if not libs and not bad:
+                # the committed reports: made from the current cells (make test; not for damaged copies)
+                bad = report_check(bench, names, {k: os.path.join(HERE, "lib", "stoicell__%s.lib" % CORNER_NAME[k])
+                                                  for k in ("tt", "ss")})
             if bad:
                 print("\n".join(bad))
                 raise FlowError("TIMING CHECK FAIL (%d problems)" % len(bad))

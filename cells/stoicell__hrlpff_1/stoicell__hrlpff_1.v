@@ -1,8 +1,7 @@
 // stoicell__hrlpff_1: HRLPFF (Yan et al.), radiation-hardened D flip-flop.
 // FALLING edge: Q takes D at the CLK 1->0 edge (the master is transparent while
 // CLK = 1, the slave while CLK = 0), as the paper's Fig. 5 describes.
-// Specify numbers: CLK->Q measured on the R+C extraction at tt (char/ffbench.py bench,
-// 5 fF, 50 ps); char/specify.py rewrites them from the tt Liberty once it holds this cell.
+// Specify numbers: the tt Liberty at 0.05 ns slew, 5 fF (written and checked by char/specify.py).
 `timescale 1ns/1ps
 `celldefine
 module stoicell__hrlpff_1 (Q, CLK, D
@@ -19,9 +18,9 @@ module stoicell__hrlpff_1 (Q, CLK, D
     always @(negedge CLK) q <= D;
     buf (Q, q);
     specify
-        (negedge CLK => (Q +: D)) = (0.495, 0.609);
-        $setup(D, negedge CLK, 0.150);
-        $hold(negedge CLK, D, 0.100);
+        (negedge CLK => (Q +: D)) = (0.496, 0.607);
+        $setup(D, negedge CLK, 0.317);
+        $hold(negedge CLK, D, 0.160);
     endspecify
 endmodule
 `endcelldefine

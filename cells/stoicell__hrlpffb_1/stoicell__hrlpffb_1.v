@@ -1,8 +1,7 @@
 // stoicell__hrlpffb_1: HRLPFF (Yan et al.), radiation-hardened D flip-flop.
 // FALLING edge: Q takes D at the CLK 1->0 edge (the master is transparent while
 // CLK = 1, the slave while CLK = 0), as the paper's Fig. 5 describes.
-// Specify numbers: CLK->Q measured on the R+C extraction at tt (char/ffbench.py bench,
-// 5 fF, 50 ps); char/specify.py rewrites them from the tt Liberty once it holds this cell.
+// Specify numbers: the tt Liberty at 0.05 ns slew, 5 fF (written and checked by char/specify.py).
 `timescale 1ns/1ps
 `celldefine
 module stoicell__hrlpffb_1 (Q, CLK, D
@@ -19,9 +18,9 @@ module stoicell__hrlpffb_1 (Q, CLK, D
     always @(negedge CLK) q <= D;
     buf (Q, q);
     specify
-        (negedge CLK => (Q +: D)) = (0.500, 0.478);
-        $setup(D, negedge CLK, 0.150);
-        $hold(negedge CLK, D, 0.100);
+        (negedge CLK => (Q +: D)) = (0.502, 0.476);
+        $setup(D, negedge CLK, 0.360);
+        $hold(negedge CLK, D, 0.093);
     endspecify
 endmodule
 `endcelldefine

@@ -1,6 +1,6 @@
 // stoicell__tgff_1: unhardened master-slave transmission-gate D flip-flop (TUFF)
 // Rising edge: Q takes D at the rising CLK edge (as sky130_fd_sc_hd__dfxtp_1).
-// Path delays and checks are placeholders until characterisation.
+// Specify numbers: the tt Liberty at 0.05 ns slew, 5 fF (written and checked by char/specify.py).
 `timescale 1ns/1ps
 `celldefine
 module stoicell__tgff_1 (Q, CLK, D
@@ -17,9 +17,9 @@ module stoicell__tgff_1 (Q, CLK, D
     always @(posedge CLK) q <= D;
     buf (Q, q);
     specify
-        (posedge CLK => (Q +: D)) = (0.394, 0.427);
-        $setup(D, posedge CLK, 0.163);
-        $hold(posedge CLK, D, 0.073);
+        (posedge CLK => (Q +: D)) = (0.401, 0.429);
+        $setup(D, posedge CLK, 0.164);
+        $hold(posedge CLK, D, 0.076);
     endspecify
 endmodule
 `endcelldefine

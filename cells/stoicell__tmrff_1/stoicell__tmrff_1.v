@@ -1,8 +1,8 @@
 // stoicell__tmrff_1: TMR flip-flop (the papers' TMR-FF): three TG flip-flops
 // sampling D at the rising CLK edge and a majority voter, Q = MAJ(qa, qb, qc).
 // Without upsets the three copies agree, so Q takes D at the rising edge
-// (as sky130_fd_sc_hd__dfxtp_1). Path delays and checks are placeholders
-// until characterisation.
+// (as sky130_fd_sc_hd__dfxtp_1).
+// Specify numbers: the tt Liberty at 0.05 ns slew, 5 fF (written and checked by char/specify.py).
 `timescale 1ns/1ps
 `celldefine
 module stoicell__tmrff_1 (Q, CLK, D
@@ -29,9 +29,9 @@ module stoicell__tmrff_1 (Q, CLK, D
     or  (v, vab, vbc, vca);
     buf (Q, v);
     specify
-        (posedge CLK => (Q +: D)) = (0.150, 0.150);
-        $setup(D, posedge CLK, 0.100);
-        $hold(posedge CLK, D, 0.050);
+        (posedge CLK => (Q +: D)) = (0.952, 0.839);
+        $setup(D, posedge CLK, 0.000);
+        $hold(posedge CLK, D, 0.134);
     endspecify
 endmodule
 `endcelldefine

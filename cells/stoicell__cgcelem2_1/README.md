@@ -149,8 +149,8 @@ sets 6 sites; the devices alone would fit in 5.
 
 `stoicell__cgcelem2_1.v`: a reg updated only while the cell drives (CK = 1, CKN = 0, A == B, both
 known) to !A; otherwise it keeps its value, so the model never outputs Z; Y is X until first driven.
-It does not model the non-complementary clock states or the leakage time above. Specify: 0.15 ns
-placeholders on A, B, CK, CKN -> Y.
+It does not model the non-complementary clock states or the leakage time above. Specify: A, B, CK, CKN -> Y
+from the tt Liberty (char/specify.py).
 
 ## Checks
 

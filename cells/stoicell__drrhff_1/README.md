@@ -207,6 +207,6 @@ failures, `some-fail` on the single nodes M1A ; S1 reports no failure in 8 strik
 ## Files
 
 `stoicell__drrhff_1.tcl` (layout), `stoicell__drrhff_1.spice` (reference netlist, hand-written),
-`stoicell__drrhff_1.v` (model with specify: CLK->Q 0.30 ns placeholders, setup 0.15 ns, hold 0.05 ns),
+`stoicell__drrhff_1.v` (model with specify: CLK->Q, setup and hold from the tt Liberty, char/specify.py),
 `../../tests/cases/stoicell__drrhff_1.stim` (captures of 0 and 1, holds while CLK = 0 and while
 CLK = 1, repeated captures; D never changes in a step where CLK rises).

@@ -94,8 +94,8 @@ pad, and the pad would break the 0.455 um pad-to-edge rule by 0.015 um.
 
 ## Verilog model
 
-`stoicell__maj3_1.v`: three ANDs and an OR (the paper's description), buffered; specify 0.15 ns
-placeholders, positive unate A, B, C -> X.
+`stoicell__maj3_1.v`: three ANDs and an OR (the paper's description), buffered; specify from
+the tt Liberty (char/specify.py), positive unate A, B, C -> X.
 
 ## Checks
 

@@ -76,7 +76,7 @@ second inverter finger fits in the space maj3_1 spends on its second gap.
 
 ## Verilog model
 
-`stoicell__maj3_2.v`: three ANDs and an OR, buffered; specify 0.15 ns placeholders, positive unate.
+`stoicell__maj3_2.v`: three ANDs and an OR, buffered; specify from the tt Liberty (char/specify.py), positive unate.
 
 ## Checks
 
