@@ -27,7 +27,7 @@ module stoicell__cgcelem2_1 (Y, A, B, CK, CKN
             state = ~A;
     buf (Y, state);
     specify
-        (A => Y) = (0.309, 0.140);
+        (A => Y) = (0.309, 0.139);
         (B => Y) = (0.324, 0.147);
         (CK => Y) = (0.261, 0.113);
         (CKN => Y) = (0.261, 0.113);

@@ -18,9 +18,9 @@ module stoicell__diceff_1 (Q, CLK, D
     always @(posedge CLK) q <= D;
     buf (Q, q);
     specify
-        (posedge CLK => (Q +: D)) = (0.270, 0.460);
-        $setup(D, posedge CLK, 0.450);
-        $hold(posedge CLK, D, 0.050);
+        (posedge CLK => (Q +: D)) = (0.274, 0.463);
+        $setup(D, posedge CLK, 0.721);
+        $hold(posedge CLK, D, 0.000);
     endspecify
 endmodule
 `endcelldefine

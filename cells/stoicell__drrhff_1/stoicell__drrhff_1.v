@@ -19,9 +19,9 @@ module stoicell__drrhff_1 (Q, CLK, D
     always @(notifier) state <= 1'bx;
     buf (Q, state);
     specify
-        (posedge CLK => (Q +: D)) = (0.300, 0.300);
-        $setup(D, posedge CLK, 0.150, notifier);
-        $hold(posedge CLK, D, 0.050, notifier);
+        (posedge CLK => (Q +: D)) = (0.781, 0.354);
+        $setup(D, posedge CLK, 0.386, notifier);
+        $hold(posedge CLK, D, 0.000, notifier);
     endspecify
 endmodule
 `endcelldefine

@@ -18,9 +18,9 @@ module stoicell__hrlpff_1 (Q, CLK, D
     always @(negedge CLK) q <= D;
     buf (Q, q);
     specify
-        (negedge CLK => (Q +: D)) = (0.496, 0.607);
-        $setup(D, negedge CLK, 0.317);
-        $hold(negedge CLK, D, 0.160);
+        (negedge CLK => (Q +: D)) = (0.464, 0.607);
+        $setup(D, negedge CLK, 0.539);
+        $hold(negedge CLK, D, 0.295);
     endspecify
 endmodule
 `endcelldefine

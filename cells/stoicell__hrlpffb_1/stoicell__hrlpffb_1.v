@@ -18,9 +18,9 @@ module stoicell__hrlpffb_1 (Q, CLK, D
     always @(negedge CLK) q <= D;
     buf (Q, q);
     specify
-        (negedge CLK => (Q +: D)) = (0.502, 0.476);
-        $setup(D, negedge CLK, 0.360);
-        $hold(negedge CLK, D, 0.093);
+        (negedge CLK => (Q +: D)) = (0.479, 0.473);
+        $setup(D, negedge CLK, 0.378);
+        $hold(negedge CLK, D, 0.152);
     endspecify
 endmodule
 `endcelldefine

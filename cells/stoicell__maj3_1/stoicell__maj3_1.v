@@ -19,7 +19,7 @@ module stoicell__maj3_1 (X, A, B, C
     or  (maj, ab, bc, ac);
     buf (X, maj);
     specify
-        (A +=> X) = (0.220, 0.333);
+        (A +=> X) = (0.219, 0.332);
         (B +=> X) = (0.218, 0.323);
         (C +=> X) = (0.206, 0.286);
     endspecify

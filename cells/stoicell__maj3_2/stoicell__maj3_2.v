@@ -19,8 +19,8 @@ module stoicell__maj3_2 (X, A, B, C
     or  (maj, ab, bc, ac);
     buf (X, maj);
     specify
-        (A +=> X) = (0.207, 0.352);
-        (B +=> X) = (0.204, 0.342);
+        (A +=> X) = (0.207, 0.351);
+        (B +=> X) = (0.204, 0.341);
         (C +=> X) = (0.193, 0.303);
     endspecify
 endmodule

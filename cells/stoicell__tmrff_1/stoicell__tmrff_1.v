@@ -29,7 +29,7 @@ module stoicell__tmrff_1 (Q, CLK, D
     or  (v, vab, vbc, vca);
     buf (Q, v);
     specify
-        (posedge CLK => (Q +: D)) = (0.952, 0.839);
+        (posedge CLK => (Q +: D)) = (0.953, 0.838);
         $setup(D, posedge CLK, 0.000);
         $hold(posedge CLK, D, 0.134);
     endspecify

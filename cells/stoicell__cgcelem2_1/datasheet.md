@@ -30,6 +30,31 @@ Complementary input pair(s): CK/CKN (switched together in every characterization
 | Y | output | max load 30 fF |
 | VPWR, VGND, VPB, VNB | supply | as the sky130_fd_sc_hd cells |
 
+## Known limits
+
+**Charge sharing (issue 14).** The cell is dynamic (Fig. 1(b), no keeper): a held Y is joined to
+the stack nodes by every later "hold" row that turns on the clock device and one data device, and
+those nodes may sit at the other rail. Measured by `make test` (`flow.py limits`, the list
+`tests/cases/known_limits.txt`; ngspice on the R+C extraction, 5 fF on Y, 2 ns per row):
+
+- Held 1 (A = B = 0 drove it), clock off, A = B = 1 (discharges n1, n2 through MN1, MN2; MN3 off
+  keeps Y apart), then A = 0 and the clock back on with B = 1: Y joins n1, n2 through MN2 and MN3
+  and drops to 1.600 V at tt (outside the 10 % band, 1.62 V) and 1.414 V at ss (band 1.44 V)
+  (`../shared/cases/c-cgcelem2-hold`). The mirror for a held 0 goes through the pull-up nodes p1, p2
+  (A = B = 0 with the clock off, then A = 1, B = 0 with the clock on).
+- Repeated, every such clock-on takes another share: the held 1 is read as 0 after the fifth
+  (row 21 of `tests/cases/stoicell__cgcelem2_1.pump.stim`: 0.748 V at tt), the held 0 as 1 after
+  the third (row 35), at tt and at ss.
+
+So "Z (holds)" in the truth table holds for a clock-on hold and for a clock-off hold with no data
+change; across a clock-off interval in which A = B takes the opposite value of Y's driving value,
+the next clock-on with A != B loses part of Y, and repeated sequences of this kind lose Y. The
+Verilog model and the Liberty `statetable` (N, hold) describe the ideal hold only: they do not
+model this loss, and a user that can produce the sequence must not rely on the held value (or must
+add a keeper, as HRLPFF's slave latch does). Not mended in this cell: the bare clock-gated element
+of Fig. 1(b) has no device that could restore Y, and any stack order shares Y with one internal
+node or another.
+
 ## Topology
 
 The figure is missing; the topology comes from the text:
@@ -77,10 +102,10 @@ cell is used with its clock pair connected either way round (CLK/NCK or NCK/CLK)
 
 | arc | delay rise tt / ss (ps) | delay fall tt / ss (ps) | transition rise tt / ss (ps) | transition fall tt / ss (ps) | internal energy rise / fall tt (fJ) |
 |---|---|---|---|---|---|
-| A -> Y (negative_unate) | 308.8 / 448.2 | 139.6 / 247.4 | 314.2 / 453.4 | 129.8 / 234.5 | 8.96 / 2.80 |
-| B -> Y (negative_unate) | 324.3 / 471.1 | 147.3 / 260.3 | 314.2 / 453.4 | 129.8 / 234.6 | 8.66 / 4.36 |
-| CK -> Y (non_unate) | 260.5 / 375.3 | 113.2 / 200.1 | 314.3 / 453.5 | 129.5 / 234.5 | 6.42 / 2.28 |
-| CKN -> Y (non_unate) | 260.5 / 375.3 | 113.2 / 200.1 | 314.3 / 453.5 | 129.5 / 234.5 | - / - |
+| A -> Y (negative_unate) | 308.8 / 448.1 | 139.5 / 247.2 | 314.2 / 453.4 | 129.7 / 234.3 | 8.94 / 2.79 |
+| B -> Y (negative_unate) | 324.2 / 470.9 | 147.2 / 260.1 | 314.2 / 453.4 | 129.7 / 234.3 | 8.64 / 4.35 |
+| CK -> Y (non_unate) | 260.6 / 375.3 | 113.0 / 199.9 | 314.3 / 453.5 | 129.4 / 234.3 | 6.41 / 2.27 |
+| CKN -> Y (non_unate) | 260.6 / 375.3 | 113.0 / 199.9 | 314.3 / 453.5 | 129.4 / 234.3 | - / - |
 
 Leakage over 14 reachable states: tt 0.0 .. 6.6 pW, ss 0.0 .. 6.2 pW.
 For scale: sky130_fd_sc_hd__dfxtp_1 is 20.02 um2.

@@ -69,13 +69,18 @@ by much in the pull-up direction: an nfet of any length that fits the row is str
 series hvt pfets; the remaining width went to that margin.
 
 ## Measured (R+C extraction)
-- CLK->Q (char/ffbench.py bench, 5 fF, 50 ps): tt 495 ps rise / 609 ps fall; ss 703 / 962 ps
-  (dfxtp_1 kit netlist in the same bench: 219 / 187, 347 / 296 ps).
+- CLK->Q (`make timing`, `reports/timing.md`: char/ffbench.py bench, 5 fF, 50 ps, D settled a
+  whole open phase before the edge): tt 463.7 ps rise / 608.6 ps fall; ss 680.5 / 962.0 ps
+  (dfxtp_1 kit netlist in the same bench: 219.3 / 187.3, 346.7 / 296.2 ps).
 - `sim ss`: the tightest sample is a rising Q at 1.454 V against the 1.44 V limit (row 22);
   rise t90 at ss is about 1.66 ns of the 1.8 ns step: the cell has little timing margin at ss.
 - Upset strikes at 20 fC, tt, every storage node singly and the paper's Case A and Case B slave
-  pairs, both phases, both stored values: 0 of 144 fail. The copy with N11 cut (damaged.txt
-  cut_inner_N11) fails 8 of the 144 (among them <N10,Q> <N11,Q> <N12,Q>, CLK = 1).
+  pairs, both phases, both stored values (`make test`'s acceptance rules, `tests/cases/
+  seu_acceptance.txt`): 0 of 144 fail. The copy with N11 cut (damaged.txt cut_inner_N11), struck
+  with the same 144, fails 7 (among them <N10,Q> <N11,Q> <N12,Q>, Q stored 1, slave holding).
+  The full campaign (`make seu`, `reports/seu_tt.md`, `seu_ff.md`: every node and every pair within
+  a latch, 256 strikes): 0 fail at tt and ff; at ss the cell is not struck (master node N4 at
+  -0.168 V, beyond the bench's settling criterion; see the top README).
 - Keeper check (`make keeper`, seu/keeper.py: data captured, slave holding, then CE6's inputs N11
   and N12 forced apart so CE6 floats; Q must stay within 10 % of VDD of its rail for 1 ms): holds,
   Q at most 0.084 V (tt) / 0.073 V (ss) from its rail; the copy without the keeper (damaged.txt

@@ -5,7 +5,7 @@ as stoicell__hrlpff_1 (see its README.md; the .tcl sources stoicell__hrlpff_1.tc
 sizes). Q takes D at the FALLING edge of CLK. Storage-node list: tests/cases/stoicell__hrlpffb_1.seu.
 
 ## What differs from stoicell__hrlpff_1, and why
-hrlpff_1's fall is slower than its rise (tt 495 / 609 ps, difference 114 ps): after the falling
+hrlpff_1's fall is slower than its rise (tt 463.7 / 608.6 ps, difference 144.9 ps): after the falling
 edge Q is driven only through slave TG5 (M -> Q); a rising Q passes its pfet, gated by CLK itself,
 a falling Q its nfet, gated by NCK, one INV1 delay later. So the variant makes NCK earlier and
 TG5's nfet stronger, and gives up the row space this needs from the keeper's length.
@@ -17,13 +17,16 @@ TG5's nfet stronger, and gives up the row space this needs from the keeper's len
 72 transistors (INV1's second finger adds 2 to hrlpff_1's 70); everything else as hrlpff_1.
 
 ## Measured (R+C extraction)
-- CLK->Q (char/ffbench.py bench, 5 fF, 50 ps): tt 500.0 ps rise / 477.8 ps fall (difference
-  22.3 ps, 4.6 %); ss 717.2 / 746.7 ps (difference 29.5 ps, 4.0 %). hrlpff_1 in the same bench:
-  tt 494.7 / 609.1, ss 703.1 / 961.9 ps.
+- CLK->Q (`make timing`, `reports/timing.md`: char/ffbench.py bench, 5 fF, 50 ps, D settled a
+  whole open phase before the edge): tt 478.5 ps rise / 477.0 ps fall (difference 1.4 ps); ss
+  702.4 / 746.5 ps (difference 44.2 ps). hrlpff_1 in the same bench: tt 463.7 / 608.6 (144.9 ps),
+  ss 680.5 / 962.0 ps (281.5 ps): use case 2's acceptance (smaller difference at tt and ss) holds.
 - `sim tt`, `sim ss` pass; tightest ss sample a rising Q at 1.458 V against the 1.44 V limit (row 22).
 - Upset strikes at 20 fC, tt, every storage node singly and the paper's Case A and Case B slave
-  pairs, both phases, both stored values: 0 of 144 fail. The copy with N11 cut
-  (damaged.txt cut_inner_N11_b) fails 3 of 12 strikes of <N10,Q> <N11,Q> <N12,Q>.
+  pairs, both phases, both stored values (`make test`'s acceptance rules): 0 of 144 fail. The
+  copy with N11 cut (damaged.txt cut_inner_N11_b), struck with the same 144, fails 7 (among them
+  <N10,Q> <N11,Q> <N12,Q>, Q stored 1). Full campaign (`make seu`): 0 of 256 at tt and ff; not
+  struck at ss (the bench is not settled at the strike: see the top README, Known limits).
 - Keeper margin (`python3 seu/keeper.py margin stoicell__hrlpffb_1`, hand netlist, held 1; see
   hrlpff_1's README for the method): tt 1.30x, ss 1.50x, ff 1.05x, fs 1.25x, sf 1.40x (held 0:
   above 3x). Thinner than hrlpff_1 (tt 1.60x, ff 1.30x) because of the shorter keeper: at ff the

@@ -54,11 +54,11 @@ the output drive of maj3_1 with the same voter (the voter only sees twice the in
 
 | arc | delay rise tt / ss (ps) | delay fall tt / ss (ps) | transition rise tt / ss (ps) | transition fall tt / ss (ps) | internal energy rise / fall tt (fJ) |
 |---|---|---|---|---|---|
-| A -> X (positive_unate) | 207.2 / 328.9 | 351.7 / 538.4 | 70.3 / 102.8 | 70.7 / 102.4 | 18.31 / 27.64 |
-| B -> X (positive_unate) | 204.0 / 324.9 | 341.5 / 523.4 | 71.0 / 103.7 | 70.7 / 102.4 | 18.98 / 26.39 |
-| C -> X (positive_unate) | 192.8 / 301.6 | 303.4 / 466.5 | 75.0 / 110.4 | 69.4 / 101.2 | 14.26 / 23.64 |
+| A -> X (positive_unate) | 207.1 / 328.7 | 351.4 / 537.9 | 70.2 / 102.7 | 70.7 / 102.3 | 18.28 / 27.61 |
+| B -> X (positive_unate) | 203.9 / 324.6 | 341.3 / 523.1 | 70.9 / 103.6 | 70.7 / 102.3 | 18.96 / 26.37 |
+| C -> X (positive_unate) | 192.7 / 301.4 | 303.2 / 466.2 | 74.9 / 110.3 | 69.3 / 101.1 | 14.24 / 23.62 |
 
-Leakage over 8 reachable states: tt 3.7 .. 8.7 pW, ss 7.6 .. 14.0 pW.
+Leakage over 8 reachable states: tt 3.7 .. 8.8 pW, ss 7.6 .. 14.0 pW.
 For scale: sky130_fd_sc_hd__dfxtp_1 is 20.02 um2.
 
 Full tables: char/lib/stoicell__tt_025C_1v80.lib, stoicell__ss_100C_1v60.lib, stoicell__ff_n40C_1v95.lib.

@@ -8,12 +8,12 @@ D flip-flop, Q takes D at the rising edge of CLK (Liberty `ff`, clocked_on `CLK`
 
 ## Pins
 
-| pin | direction | capacitance tt (fF) rise / fall |
-|---|---|---|
-| D | input | 6.60 / 6.58 |
-| CLK | input | 1.97 / 1.97 |
-| Q | output | max load 30 fF |
-| VPWR, VGND, VPB, VNB | supply | as the sky130_fd_sc_hd cells |
+| pin | direction | capacitance tt (fF) rise / fall | dfxtp_1 tt (kit Liberty) |
+|---|---|---|---|
+| D | input | 6.59 / 6.57 | 1.67 / 1.68 |
+| CLK | input | 1.97 / 1.97 | 1.88 / 1.71 |
+| Q | output | max load 30 fF | max load 162 fF |
+| VPWR, VGND, VPB, VNB | supply | as the sky130_fd_sc_hd cells | |
 
 ## Topology
 
@@ -52,18 +52,20 @@ See [README.md](README.md).
 
 | figure | stoicell__tgff_1 tt | stoicell__tgff_1 ss | dfxtp_1 tt (kit Liberty) | dfxtp_1 ss (kit Liberty) |
 |---|---|---|---|---|
-| CLK->Q rise (ps) | 394.3 | 606.6 | 316.2 | 639.6 |
-| Q rise transition (ps) | 108.4 | 154.6 | - | - |
-| CLK->Q fall (ps) | 426.5 | 713.2 | 302.4 | 582.4 |
-| Q fall transition (ps) | 109.9 | 172.8 | - | - |
-| setup, worse of D rise/fall, CLK and D slew 0.15 ns (ps) | 174.4 | 234.9 | 111.6 (at 0.05 ns) | 266.1 (at 0.05 ns) |
-| hold, worse of D rise/fall, CLK and D slew 0.15 ns (ps) | 103.9 | 137.8 | -31.7 (at 0.05 ns) | -70.5 (at 0.05 ns) |
-| min pulse, active level (ps) | 155.7 | 240.1 | - | - |
-| min pulse, inactive level (ps) | 281.0 | 464.3 | - | - |
-| Q rise internal energy at the clock edge (fJ) | 24.22 | 19.26 | - | - |
-| Q fall internal energy at the clock edge (fJ) | 26.20 | 21.03 | - | - |
-| leakage, mean of the 8 states (pW) | 21.4 | 38.2 | 8.4 | 14652.0 |
+| CLK->Q rise (ps) | 400.5 | 614.4 | 316.2 | 639.6 |
+| Q rise transition (ps) | 108.6 | 154.9 | 61.3 | 100.9 |
+| CLK->Q fall (ps) | 428.7 | 715.7 | 302.4 | 582.4 |
+| Q fall transition (ps) | 109.6 | 172.5 | 36.8 | 67.8 |
+| setup, worse of D rise/fall (ps) | 164.4 | 250.2 | 111.6 | 266.1 |
+| hold, worse of D rise/fall (ps) | 76.4 | 116.9 | -31.7 | -70.5 |
+| min pulse, active level, clock slew 0.01 ns (ps) | 156.5 | 244.1 | 168.7 | 375.2 |
+| min pulse, inactive level, clock slew 0.01 ns (ps) | 286.3 | 469.1 | 208.2 | 454.3 |
+| Q rise internal energy at the clock edge (fJ) | 26.58 | 21.18 | 25.98 | 21.14 |
+| Q fall internal energy at the clock edge (fJ) | 26.15 | 21.00 | 13.02 | 10.77 |
+| leakage, mean of the 8 states (pW) | 21.3 | 38.2 | 8.4 | 14652.0 |
 | area (um2) | 25.02 | 25.02 | 20.02 | 20.02 |
+
+Setup and hold: the Liberty's 3 x 3 tables (CLK slew x D slew 0.01, 0.15, 1.0 ns) read at 0.05 ns / 0.05 ns as OpenSTA reads them; the kit's at the same point. The kit's internal energy and leakage follow its own characterization's definitions.
 
 Balanced-timing, power (paper definition) and PDAP beside dfxtp_1 simulated in the same bench: [reports/timing.md](../../reports/timing.md); sensitivity: [reports/sensitivity.md](../../reports/sensitivity.md).
 
@@ -71,7 +73,42 @@ Full tables: char/lib/stoicell__tt_025C_1v80.lib, stoicell__ss_100C_1v60.lib, st
 
 ## Upset (Qcrit)
 
-The upset campaign (seu/campaign.py) has not reported on this cell yet.
+tt (from [reports/seu_tt.md](../../reports/seu_tt.md)):
+
+| cell | nodes | pairs | strikes | failing strikes | single-node failures | pair failures | longest Q glitch, failing strike (ps) | longest Q glitch, surviving strike (ps) |
+|---|---|---|---|---|---|---|---|---|
+| stoicell__tgff_1 | 7 | 9 | 64 | 25 | 7 | 18 | 1874 | 374 |
+| sky130_fd_sc_hd__dfxtp_1 | 5 | 4 | 36 | 13 | 6 | 7 | 1660 | 190 |
+
+| cell | nodes | lowest Qcrit, fC (node) | Qcrit per node (fC) |
+|---|---|---|---|
+| stoicell__tgff_1 | 7 | 9.69 (S2) | M1 11.13, M2 21.99, M3 24.34, S1 11.80, S2 9.69, S3 17.07, Q >40 |
+| sky130_fd_sc_hd__dfxtp_1 | 5 | 4.65 (a_891_413#) | a_466_413# 4.73, a_634_159# 16.99, a_891_413# 4.65, a_1059_315# 13.09, Q >40 |
+
+ss (from [reports/seu_ss.md](../../reports/seu_ss.md)):
+
+| cell | nodes | pairs | strikes | failing strikes | single-node failures | pair failures | longest Q glitch, failing strike (ps) | longest Q glitch, surviving strike (ps) |
+|---|---|---|---|---|---|---|---|---|
+| stoicell__tgff_1 | 7 | 9 | 64 | 27 | 7 | 20 | 2205 | 829 |
+| sky130_fd_sc_hd__dfxtp_1 | 5 | 4 | 36 | 11 | 4 | 7 | 1741 | 300 |
+
+| cell | nodes | lowest Qcrit, fC (node) | Qcrit per node (fC) |
+|---|---|---|---|
+| stoicell__tgff_1 | 7 | 9.02 (M1) | M1 9.02, M2 18.83, M3 27.07, S1 9.92, S2 20.16, S3 16.56, Q >40 |
+| sky130_fd_sc_hd__dfxtp_1 | 5 | 3.87 (a_466_413#) | a_466_413# 3.87, a_634_159# >40, a_891_413# 3.87, a_1059_315# 25.16, Q >40 |
+
+ff (from [reports/seu_ff.md](../../reports/seu_ff.md)):
+
+| cell | nodes | pairs | strikes | failing strikes | single-node failures | pair failures | longest Q glitch, failing strike (ps) | longest Q glitch, surviving strike (ps) |
+|---|---|---|---|---|---|---|---|---|
+| stoicell__tgff_1 | 7 | 9 | 64 | 25 | 7 | 18 | 1759 | 209 |
+| sky130_fd_sc_hd__dfxtp_1 | 5 | 4 | 36 | 13 | 6 | 7 | 1610 | 140 |
+
+| cell | nodes | lowest Qcrit, fC (node) | Qcrit per node (fC) |
+|---|---|---|---|
+| stoicell__tgff_1 | 7 | 11.25 (S2) | M1 12.42, M2 24.18, M3 24.96, S1 12.97, S2 11.25, S3 17.85, Q >40 |
+| sky130_fd_sc_hd__dfxtp_1 | 5 | 5.31 (a_891_413#) | a_466_413# 5.43, a_634_159# 13.83, a_891_413# 5.31, a_1059_315# 13.01, Q >40 |
+
 
 ## Layout
 
