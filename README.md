@@ -18,7 +18,7 @@ A missing tool or kit file stops with one `ERROR:` line.
 | target | what |
 |---|---|
 | `make` / `make report` | build every cell (build/cells/<cell>/), write `reports/cells.md` (area, sites, transistors, ratio to dfxtp_1) |
-| `make test` | rebuild every cell from source; per cell: Magic drc(full) between two kit tap cells and the kit KLayout deck `sky130A_mr.drc` (feol, beol, offgrid) on the same GDS, both 0; netgen LVS of the Magic extraction of the cell's GDS (written by Magic, read back by `gds read` in a fresh session) against `cells/<cell>/<cell>.spice` (pass only on "Circuits match uniquely", no property errors, equivalent pins); ngspice on the R+C extraction (of the same GDS) at tt 25 C 1.8 V and ss 100 C 1.6 V against iverilog on `<cell>.v` with one stimulus (`tests/cases/<cell>.stim`), outputs within 10 % of a rail; then the abutment array and the damaged copies; the known limits (`tests/cases/known_limits.txt`: stimuli on which the same sim check must report exactly the problems the README states); the upset acceptance rules at tt; the HRLPFF keeper; LEF and pin access; the characterization views, **every cell of `cells/` required in each** (a cell missing from a view stops the check, never passes unchecked): OpenSTA reads the tt, ss and ff Liberty, specify numbers equal the tt Liberty, the Liberty logic (function, ff, statetable) equals the Verilog model on the stimulus plus a 300-row random walk (`char/libfunc.py`), one arc per cell re-simulated at tt, ss and ff, output rising and falling, within 10 % (`char/check_arc.py`), the committed Liberty equal to its regenerated subset at every corner (`liberty.py compare`), flip-flop CLK->Q within 2 % of the flip-flop bench at tt and ss (`timing.py --check`), damaged Liberty/LEF copies; the routed block with every cell; the kit-copy XOR; the checker's cases in `../shared/cases` (`tests/cases/shared_cases.txt`: a case folder not listed there stops the run). Prints wall time per stage and `N passed, 0 failed` |
+| `make test` | rebuild every cell from source; per cell: Magic drc(full) between two kit tap cells and the kit KLayout deck `sky130A_mr.drc` (feol, beol, offgrid) on the same GDS, both 0; netgen LVS of the Magic extraction of the cell's GDS (written by Magic, read back by `gds read` in a fresh session) against `cells/<cell>/<cell>.spice` (pass only on "Circuits match uniquely", no property errors, equivalent pins); ngspice on the R+C extraction (of the same GDS) at tt 25 C 1.8 V and ss 100 C 1.6 V against iverilog on `<cell>.v` with one stimulus (`tests/cases/<cell>.stim`), outputs within 10 % of a rail; then the abutment array and the damaged copies; the known limits (`tests/cases/known_limits.txt`: stimuli on which the same sim check must report exactly the problems the README states); the upset acceptance rules at tt; the HRLPFF keeper; LEF and pin access; the characterization views, **every cell of `cells/` required in each** (a cell missing from a view stops the check, never passes unchecked): OpenSTA reads the tt, ss and ff Liberty, specify numbers equal the tt Liberty (every statement of each specify block is read, `$setup`/`$hold` with a notifier too; each number moved 1 ps in a copy must be caught), the Liberty logic (function, ff, statetable) equals the Verilog model on the stimulus plus a 300-row random walk (`char/libfunc.py`), one arc per cell re-simulated at tt, ss and ff, output rising and falling, within 10 % (`char/check_arc.py`), the committed Liberty equal to its regenerated subset at every corner (`liberty.py compare`), flip-flop CLK->Q within 2 % of the flip-flop bench at tt and ss (`timing.py --check`), and the committed `reports/timing.md` (CLK->Q rise and fall at tt and ss, its Liberty column) and the 1.8 V delays of `reports/sensitivity.md` equal to that bench (0.1 ps), `reports/cells.md` equal to its regeneration and every flip-flop named in the timing, sensitivity and upset reports (`flow.py report --check`), damaged Liberty/LEF copies; the routed block with every cell; the kit-copy XOR; the checker's cases in `../shared/cases` (`tests/cases/shared_cases.txt`: a case folder not listed there stops the run). Prints wall time per stage and `N passed, 0 failed` |
 | `make cells` | build only |
 | `make seu` | upset campaign on the R+C extractions of every flip-flop and the kit's dfxtp_1 netlist: Eq. 1 of the HRLPFF paper (20 fC, 0.1/3 ps), every storage node singly and every node pair of a latch, both clock phases, both stored values; two critical charges per node by bisection to 0.05 fC (Q fails; the struck node flips); one ngspice session (libngspice) per corner, tt, ss and ff in parallel, after `seu/campaign.py selftest`; writes `reports/seu_tt.md`, `reports/seu_ss.md`, `reports/seu_ff.md`. Storage nodes per cell are written by hand in `tests/cases/<cell>.seu`; a name missing from the extraction stops the run. See "Upset campaign" below |
 | `make keeper` (`python3 seu/keeper.py tt`, `ss`) | keeper / high-impedance hold check of the HRLPFF slave (CE6 inputs forced apart, Q within 10 % of its rail for 1 ms); tt also in `make test` |
@@ -87,10 +87,9 @@ A strike named by several rules runs once; copies of a cell in the bench share i
 
 A cell whose strike-free bench fails the settling check at a corner is left out of `make seu` at
 that corner and named in its report with the node and voltage that stopped it (never struck as if
-settled). At ss this is HRLPFF and its variant: master node N4 (a TG output that floats while the
-master holds) sits at -0.168 V / -0.161 V 0.5 ns after the storing edge (charge injection of the
-closing TG), beyond 10 % of VDD (0.16 V) from the rail; 1 ns after it, still -0.165 V. So
-`reports/seu_ss.md` has no HRLPFF result (see Known limits).
+settled). At ss this is HRLPFF and its variant (see Known limits): the bench's 1 ns phases are too
+short for them at ss (CLK->Q fall 962 / 747 ps). `reports/seu_ss.md` names them with the node that
+stopped the run and has no HRLPFF result.
 
 ## The checks can fail
 `make test` builds damaged copies listed in `tests/cases/damaged.txt` and requires each check to
@@ -107,23 +106,42 @@ simulation equal to the Verilog model at tt and ss, every pin reachable by OpenR
 | stoicell__cgcelem2_1 | 7.51 | 6 | 6 | 0.37 |
 | stoicell__diceff_1 | 52.55 | 42 | 38 | 2.62 |
 | stoicell__drrhff_1 | 50.05 | 40 | 38 | 2.50 |
+| stoicell__hrlpff_1 | 80.08 | 64 | 70 | 4.00 |
+| stoicell__hrlpffb_1 | 80.08 | 64 | 72 | 4.00 |
 | stoicell__maj3_1 | 11.26 | 9 | 12 | 0.56 |
 | stoicell__maj3_2 | 11.26 | 9 | 14 | 0.56 |
 | stoicell__tgff_1 | 25.02 | 20 | 22 | 1.25 |
 | stoicell__tmrff_1 | 80.08 | 64 | 80 | 4.00 |
 
-tmrff_1 is 29.44 um wide: wider than the 28 um between taps that OpenROAD's sky130hd tapcell leaves
+tmrff_1, hrlpff_1 and hrlpffb_1 are 29.44 um wide: wider than the 28 um between taps that OpenROAD's sky130hd tapcell leaves
 in a row; the block uses its own tapcell (`block/tapcell.tcl`, 30 um pitch, checkerboard; Magic's
 LU rules on the final GDS stay 0) so that it fits.
 
 Upset campaign (`reports/seu_tt.md`, `seu_ss.md`, `seu_ff.md`, 20 fC, every node and pair within a
-latch, both phases and values; failing strikes tt / ss / ff): tgff_1 25 / 27 / 25 of 64, tmrff_1
-0 / 0 / 0 of 192, diceff_1 10 / 9 / 12 of 80 (pairs only, except SX2 stored 0 at ss, Qcrit 19.96
+latch, both phases and values; failing strikes tt / ss / ff): hrlpff_1 and hrlpffb_1 0 / - / 0 of
+256 (not struck at ss: Known limits), tgff_1 25 / 27 / 25 of 64, tmrff_1 0 / 0 / 0 of 192, diceff_1 10 / 9 / 12 of 80 (pairs only, except SX2 stored 0 at ss, Qcrit 19.96
 fC), drrhff_1 12 / 14 / 10 of 100 (pairs only, except Q stored 1 at ss, 17.15 fC), dfxtp_1 13 / 11
 / 13 of 36. Qcrit of sky130_fd_sc_hd__dfxtp_1 (kit netlist, Q fails) 4.73 fC master / 4.65 fC
-slave storage node at tt, 3.87 / 3.87 fC at ss. Timing at tt (`reports/timing.md`, 5 fF,
-50 ps clock slew): tgff_1 CLK-Q 394 / 427 ps (rise / fall), dfxtp_1 kit netlist 219 / 187 ps in the
-same bench.
+slave storage node at tt, 3.87 / 3.87 fC at ss.
+
+Timing (`reports/timing.md`, `make timing`: every flip-flop in one ngspice bench, R+C extraction,
+5 fF, 50 ps clock slew, D settled a whole open phase before the edge; CLK->Q rise / fall in ps;
+power = (dynamic at 100 MHz + static) / 2 as the HRLPFF paper; PDAP = Eq. 2 delay x power x area):
+
+| cell | tt rise / fall | tt abs(r - f) | tt power (uW) | tt PDAP | ss rise / fall | ss abs(r - f) |
+|---|---|---|---|---|---|---|
+| stoicell__hrlpff_1 | 463.7 / 608.6 | 144.9 | 10.085 | 432994 | 680.5 / 962.0 | 281.5 |
+| stoicell__hrlpffb_1 | 478.5 / 477.0 | 1.4 | 10.186 | 389684 | 702.4 / 746.5 | 44.2 |
+| stoicell__tmrff_1 | 946.0 / 838.4 | 107.6 | 14.603 | 1043290 | 1576.7 / 1413.2 | 163.5 |
+| stoicell__diceff_1 | 273.9 / 463.2 | 189.3 | 14.573 | 282237 | 444.4 / 745.6 | 301.2 |
+| stoicell__drrhff_1 | 781.1 / 353.7 | 427.4 | 5.726 | 162608 | 1329.7 / 602.7 | 726.9 |
+| stoicell__tgff_1 | 400.5 / 428.7 | 28.2 | 4.937 | 51222 | 614.4 / 715.7 | 101.3 |
+| sky130_fd_sc_hd__dfxtp_1 (kit netlist) | 219.3 / 187.3 | 32.0 | 2.375 | 9666 | 346.7 / 296.2 | 50.5 |
+
+Use case 2's acceptance (`reports/timing.md`): the balanced variant hrlpffb_1 has the smaller
+|rise - fall| at tt (1.4 vs 144.9 ps) and at ss (44.2 vs 281.5 ps): PASS; the Liberty agrees with
+this bench within 0.9 % for every flip-flop. Eq. 5 slopes over supply and temperature:
+`reports/sensitivity.md` (`make sensitivity`).
 
 ## Routed block (`make block`, `block/README.md`)
 OpenROAD-flow-scripts sky130hd, our LEF/Liberty/GDS built from source, die 90 x 90 um. Measured on a
@@ -141,8 +159,15 @@ uniquely", gate-level sim 37 cycles 0 mismatches; 136 s. tmrff_1 has no Liberty 
   The Verilog model and the Liberty statetable hold the ideal value there. Not mended (it would be
   another cell, with a keeper); measured by `make test` (`flow.py limits`: exactly these rows must
   fail, so a change either way is seen); cell README "Known limits", datasheet.
-- HRLPFF (both variants) has no upset result at ss: its floating master node N4 sits beyond the
-  bench's settling criterion (above); no criterion was widened for it.
+- HRLPFF (both variants) has no upset result at ss (`reports/seu_ss.md`): the campaign bench's
+  clock (a phase of 0.9-1 ns, strikes 0.5 ns after the storing edge) is too fast for it at ss.
+  Measured on hrlpff_1's extraction alone with the bench's clock (ss, D = 0, the operating point
+  at Q = 1): Q is at 0.90 V when the slave closes 0.9 ns after the initialising edge, 0.35 V at the
+  storing edge (2.0 ns), 0.33 V at the master-hold strike (2.5 ns), 0.06 V only at 3.0 ns. The
+  settling check stops the run (the first node it reads out of its band is master node N4, a
+  floating TG output at -0.168 V / -0.161 V, below VGND by the closing TG's charge). Striking it at
+  ss needs a bench with longer phases at ss, which moves every ss result and takes hours; not done,
+  and no criterion was widened for it.
 - Row template: one row of gate pads between the nfet and pfet rows, li1 and met1 only; nfet width
   at most 0.605 um, pfet 0.755 um (pfets are hvt as in the kit). Large flip-flops are limited by
   routing, not devices (see each cell's README).

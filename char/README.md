@@ -70,8 +70,11 @@ ngspice runs on their **Magic R+C extraction** (`flow.rc_extract`), never the ha
   Verilog (without its specify numbers), the corner and the part; an interrupted run resumes.
   `compare` never reads it.
 - **Determinism**: one process per (cell, corner[, part]) (`maxtasksperchild=1`), one OpenMP thread per
-  libngspice session (`OMP_NUM_THREADS=1`, set in bench.py: with the default thread count two
-  sessions on two cores spun against each other and a run took about 10 x longer), every table
+  ngspice session (`set num_threads=1`, `flow.NGSPICE_THREADS`, in every libngspice session and
+  every `.spiceinit` the flow writes: ngspice sets its OpenMP team to its own `num_threads`, 2 when
+  unset, and ignores `OMP_NUM_THREADS`; two such sessions on two cores waited on each other's
+  spinning threads, a characterization probe took 225 s instead of 26 s; the numbers are the same
+  to the last digit), every table
   entry from its own run(s) started from the same phase length (a CLK->Q point that needed a longer
   phase does not lengthen the next one), setup/hold brackets started on a 1 ps grid, fixed number
   formatting: the same inputs give the same bytes.
