@@ -144,11 +144,12 @@ this bench within 0.9 % for every flip-flop. Eq. 5 slopes over supply and temper
 `reports/sensitivity.md` (`make sensitivity`).
 
 ## Routed block (`make block`, `block/README.md`)
-OpenROAD-flow-scripts sky130hd, our LEF/Liberty/GDS built from source, die 90 x 90 um. Measured on a
-work tree (2 cores): 5 Stoicell cells (celem2_1, cgcelem2_1, maj3_1, maj3_2, tgff_1) between kit
-dfxtp_1 stages, none swapped at any stage; clock 10 ns, setup slack 7.194 ns, hold slack 0.256 ns
-(tt); Magic DRC 0, KLayout DRC 0, LVS (our cells flattened, no pin-list exception) "Circuits match
-uniquely", gate-level sim 37 cycles 0 mismatches; 136 s. tmrff_1 has no Liberty yet. The kit-copy XOR finds no cell equal to a kit cell (closest: 28 % of the area differs).
+OpenROAD-flow-scripts sky130hd, our LEF/Liberty/GDS built from source, die 90 x 90 um. Measured in
+a clean-clone `make test` (2 cores): all 10 Stoicell cells, one instance each, between kit dfxtp_1
+stages, none swapped at any stage; clock 10 ns, setup slack 3.667 ns, hold slack 0.260 ns (tt;
+hrlpff_1 and hrlpffb_1 capture at the falling edge); Magic DRC 0, KLayout DRC 0, LVS (our cells
+flattened, no pin-list exception) "Circuits match uniquely", gate-level sim 37 cycles 0 mismatches;
+347 s. The kit-copy XOR finds no cell equal to a kit cell (closest: 28 % of the area differs).
 
 ## Known limits
 - stoicell__cgcelem2_1 is dynamic (the bare Fig. 1(b) element, no keeper): a held Y shares its

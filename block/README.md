@@ -58,20 +58,16 @@ instances' same-named labels from joining nets by name), and netgen `flatten cla
 cells in the reference. Kit cells stay subcircuits on both sides. Our cells' transistors are thus
 compared one by one in the block; each cell's own GDS is also LVS-checked before the flow (gate above).
 
-## Results (measured, `taskset -c 0,1 make block` in the work tree, machine shared with ~6 jobs)
-- Cells in the block: celem2_1, cgcelem2_1, maj3_1, maj3_2, tgff_1 (5 Stoicell instances, 8 chain
-  stages, 4 flip-flops) with 3 kit dfxtp_1, conb_1, inv_1 and CTS/IO buffers; 762 components with
-  taps and fill; die 90 x 90 um, core 79.12 x 78.88 um, design area 302 um2 (5 % utilization).
-- Left out: tmrff_1 (no Liberty yet: it joins by itself once `char/lib` has it), diceff_1, drrhff_1
-  (not in the committed Liberty), hrlpff_1, bcdmrff_1 (no committed LEF).
-- Clock 10 ns: setup slack 7.194 ns, hold slack 0.256 ns (tt 25 C 1.8 V, routed parasitics).
+## Results (measured, `make test` on a clean clone, `taskset -c 6,7 make test JOBS=2`, machine shared with other jobs)
+- Cells in the block: every cell of `cells/`: celem2_1, cgcelem2_1, diceff_1, drrhff_1, hrlpff_1,
+  hrlpffb_1, maj3_1, maj3_2, tgff_1, tmrff_1 (10 Stoicell instances, 10 masters, in every stage
+  1_synth .. 6_final; none swapped), with kit dfxtp_1, conb_1, inv_1 and CTS/IO buffers; die 90 x 90 um.
+- Clock 10 ns: setup slack 3.667 ns, hold slack 0.260 ns (tt 25 C 1.8 V, routed parasitics);
+  hrlpff_1 and hrlpffb_1 capture at the falling edge (st7, st10), every other stage at the rising one.
 - Taps: 77 in 29 rows, widest gap in a row 29.90 um. DRC: Magic drc(full) 0 (LU rules included),
   KLayout 0. LVS (flattened, strict): Circuits match uniquely, every pin list equivalent.
   Gate-level: 37 cycles, 0 mismatches.
-- Wall time: 136 s on 2 cores (ORFS 84 s, DRC 28 s, LVS 6 s).
-- tmrff_1 trial (not a committed result): the same flow with a stand-in Liberty (tgff_1's tables
-  under tmrff_1's name, in build/ only, to get it placed) put tmrff_1 in a row between 30 um taps;
-  Magic drc(full) 0 and KLayout 0 on that GDS, LVS unique match. Its timing numbers mean nothing.
+- Wall time: 347 s (ORFS 305 s) on 2 cores shared with the rest of `make test`.
 
 ## Found here and fixed: stoicell__tgff_1's GDS
 The GDS of tgff_1 had no licon in the shared source strip of its two clock-inverter nfets (widths
