@@ -32,9 +32,10 @@ TSTEP = 5e-12             # solver's largest step during timing runs (see README
 def canonical(netlist):
     """A copy of an extracted netlist with its element lines in a canonical order. Two Magic
     extractions of the same GDS give the same elements in another order (the capacitor lines were
-    seen permuted), and the order changes the node numbering and so the last digits of every
-    result: sorted by their text after the instance name and renamed in that order, the same
-    layout always gives the same deck. Returns the copy's path (beside the netlist)."""
+    seen permuted, and a capacitor's two nodes swapped), and the order changes the node numbering
+    and so the last digits of every result: the two nodes of each capacitor and resistor in name
+    order, the lines sorted by their text after the instance name and renamed in that order, the
+    same layout always gives the same deck. Returns the copy's path (beside the netlist)."""
     out = netlist[:-len(".spice")] + ".canon.spice" if netlist.endswith(".spice") else netlist + ".canon"
     head, body, tail = [], [], []
     state = 0
@@ -53,6 +54,11 @@ def canonical(netlist):
             if line[0] not in "XxCcRr" or line.startswith("+"):
                 raise FlowError("%s: unexpected line in the subckt: %s" % (netlist, line[:60]))
             name, rest = line.split(None, 1)
+            if name[0] in "CcRr":
+                # a two-terminal element: the same capacitor was written 'C B A' by one extraction
+                # and 'C A B' by another, which renumbered the nodes (last digits of the results)
+                f = rest.split()
+                rest = " ".join(sorted(f[:2]) + f[2:])
             body.append((name[0].upper(), rest))
         else:
             tail.append(line)
