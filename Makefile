@@ -79,17 +79,28 @@ build/test/views.ok: $(foreach c,$(CELLS),build/test/$(c).ok)
 
 # characterization views, every cell of cells/ in every Liberty file: Eq. 5 routine on Table IV,
 # OpenSTA reads every Liberty with no warning, specify numbers equal the tt Liberty, the Liberty
-# logic equals the Verilog model, one arc per cell re-simulated within 10 % at tt, ss and ff (rise
-# and fall), the committed Liberty equal to its regenerated subset, flip-flop CLK->Q within 2 % of
-# a bench at tt and ss, damaged copies
-build/test/char.ok: $(foreach c,$(CELLS),build/test/$(c).ok)
+# logic equals the Verilog model (charviews.ok); one arc per cell re-simulated within 10 % at tt, ss
+# and ff, rise and fall (arc.ok); the committed Liberty equal to its regenerated subset (compare.ok);
+# flip-flop CLK->Q within 2 % of a bench at tt and ss, and the committed timing and sensitivity
+# reports equal to that bench (timing.ok). These three work in their own build/char folders and run
+# side by side; the damaged copies (char.ok) reuse those folders, so they come after.
+CELLS_OK := $(foreach c,$(CELLS),build/test/$(c).ok)
+build/test/charviews.ok: $(CELLS_OK)
 	@$(PY) char/sensitivity.py selftest
 	@$(PY) char/liberty.py sta
 	@$(PY) char/specify.py --check
-	@$(PY) char/libfunc.py
-	@$(PY) char/check_arc.py
-	@$(PY) char/liberty.py compare --corners $(COMPARE_CORNERS) --jobs $(JOBS)
-	@$(PY) char/timing.py --check
+	@$(PY) char/libfunc.py && touch $@
+
+build/test/arc.ok: build/test/charviews.ok
+	@$(PY) char/check_arc.py && touch $@
+
+build/test/compare.ok: build/test/charviews.ok
+	@$(PY) char/liberty.py compare --corners $(COMPARE_CORNERS) --jobs $(JOBS) && touch $@
+
+build/test/timing.ok: build/test/charviews.ok
+	@$(PY) char/timing.py --check && touch $@
+
+build/test/char.ok: build/test/arc.ok build/test/compare.ok build/test/timing.ok
 	@$(PY) char/damaged.py && touch $@
 
 # routed block (issue 6): ORFS sky130hd shift chain, counts, DRC, LVS, STA, gate-level sim; kit-copy XOR

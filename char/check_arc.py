@@ -77,7 +77,8 @@ def main(argv):
             flow.build(c, out=bd)
             nets[c] = flow.rc_extract(c, bd)
         record = os.path.join(d, "passed.txt")      # the cells and corners of the last full pass
-        if os.path.exists(record):
+        full = not names and not lib
+        if full and os.path.exists(record):          # a damaged copy's run leaves it alone
             os.remove(record)
         bad = []
         n = 0
@@ -88,7 +89,7 @@ def main(argv):
             n += m
         if bad:
             raise FlowError("ARC CHECK FAIL: %s" % "; ".join(bad))
-        if not names and not lib:
+        if full:
             with open(record, "w") as f:
                 f.write("".join("%s %s\n" % (k, c) for k in corners for c in cells))
         print("ARC CHECK PASS: %d arcs (%d cells, rise and fall, %s) within %d %% of the Liberty"
@@ -112,8 +113,9 @@ def check(lib, corner, cells, nets, d, full):
     T = STEP[corner]
     tagf = re.sub(r"\W", "_", os.path.basename(lib))
     os.makedirs(d, exist_ok=True)
+    # KLU, as the characterization: the tt deck ran 30 s instead of 152 s with the default solver
     deck = [".title check_arc", ".lib %s %s" % (flow.SPICE_LIB, cfg["lib"]), ".temp %g" % cfg["temp"],
-            ".option method=gear", ".option gmin=%g" % GMIN, "Vdd vpwr 0 %g" % vdd]
+            ".option method=gear klu", ".option gmin=%g" % GMIN, "Vdd vpwr 0 %g" % vdd]
     incs = []
     meas = []          # (cell, name, liberty value)
     tstop = 0
