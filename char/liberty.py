@@ -152,6 +152,30 @@ def fill_from_lib(d, lc):
                 _fill(h[e], r and r[0], "%s internal power of %s" % (e, p))
 
 
+# The regeneration re-extracts the GDS, and Magic's extraction of one GDS is not bit-identical from
+# run to run: a capacitor of hrlpffb_1 came out 0.01918 fF in one run and 0.01919 fF in another
+# (the rounding of a value on the edge of its last digit). That moved HRLPFF's leakage states by up
+# to 1.2e-4 relative (their floating master nodes drift through the 20 us dwell), every other
+# number by less than its last digit. So numbers are compared to REL_TOL of their size (or ABS_TOL,
+# two units of the last written digit, near 0); the text around them must be equal.
+REL_TOL = 1e-3
+ABS_TOL = 2.5e-6                 # two units of the last written digit (1e-6), with room for float rounding
+NUMBER = re.compile(r"-?\d+\.\d+(?:[eE][-+]?\d+)?")
+
+
+def same_line(x, y):
+    """x and y (Liberty lines) equal but for numbers within REL_TOL / ABS_TOL."""
+    if x == y:
+        return True
+    if NUMBER.sub("#", x) != NUMBER.sub("#", y):
+        return False
+    for a, b in zip(NUMBER.findall(x), NUMBER.findall(y)):
+        a, b = float(a), float(b)
+        if abs(a - b) > max(ABS_TOL, REL_TOL * max(abs(a), abs(b))):
+            return False
+    return True
+
+
 def _subset_job(args):
     cell, corner, committed = args
     import characterize
@@ -179,9 +203,9 @@ def _subset_job(args):
         with open(os.path.join(sd, cell + ".lib"), "w") as f:
             f.write("\n".join(w.lines) + "\n")
         new = "\n".join(w.lines).split("\n")      # a table's values() rows are one element of w.lines
-        if new != old:
+        if len(new) != len(old) or not all(same_line(x, y) for x, y in zip(new, old)):
             for k, (x, y) in enumerate(zip(new, old)):
-                if x != y:
+                if not same_line(x, y):
                     diffs.append("  %s line %d: committed %r, regenerated %r" % (cell, k + 1, y.strip()[:90], x.strip()[:90]))
                     if len(diffs) > 5:
                         break
@@ -763,11 +787,11 @@ def compare_files(new, old):
         return ["%s missing (committed file)" % old]
     a = open(new).read().splitlines()
     b = open(old).read().splitlines()
-    if a == b:
+    if len(a) == len(b) and all(same_line(x, y) for x, y in zip(a, b)):
         return []
     diffs = ["%s differs from the regenerated %s:" % (old, new)]
     for k, (x, y) in enumerate(zip(a, b)):
-        if x != y:
+        if not same_line(x, y):
             diffs.append("  line %d: committed %r, regenerated %r" % (k + 1, y.strip()[:100], x.strip()[:100]))
             if len(diffs) > 6:
                 break

@@ -158,10 +158,11 @@ def report_problems(timing_txt, sens_txt, bench, names, libs):
                                % (k, c, what, got * 1e12, want * 1e12))
             if c != ffbench.KIT_DFF:
                 lv = lib_clkq(libs[k], c)
-                want = "-" if lv is None else "%.1f / %.1f" % (lv[0] * 1e12, lv[1] * 1e12)
-                if r[2] != want:
+                col = re.findall(r"-?\d+\.\d+", r[2])
+                if lv is None or len(col) != 2 or any(abs(float(x) * 1e-12 - v) > REPORT_RES for x, v in zip(col, lv)):
                     bad.append("reports/timing.md %s %s: Liberty column %s, %s gives %s" % (
-                        k, c, r[2], os.path.relpath(libs[k], ROOT), want))
+                        k, c, r[2], os.path.relpath(libs[k], ROOT),
+                        "-" if lv is None else "%.1f / %.1f" % (lv[0] * 1e12, lv[1] * 1e12)))
             if k == "tt":
                 sd = sens_delay(sens_txt, c)
                 want = (x["rise"] + x["fall"]) / 2
@@ -196,7 +197,10 @@ def report_check(bench, names, libs):
                           re.sub(r"(?s)(^## ss .*)", lambda m: bump(m.group(1), r"^\| %s \|.*$" % re.escape(last), 3), tt,
                                  count=1, flags=re.M), st),
                          ("%s's 1.8 V delay 1 ps slower in sensitivity.md" % last, tt,
-                          bump(st, r"^\| %s delay \(ps\) \|.*$" % re.escape(last), cols.index("1.8 V")))):
+                          bump(st, r"^\| %s delay \(ps\) \|.*$" % re.escape(last), cols.index("1.8 V"))),
+                         ("%s's tt Liberty column 1 ps slower in timing.md" % last,
+                          re.sub(r"^(\| %s \|(?:[^|]*\|){10} )(-?\d+\.\d+)" % re.escape(last),
+                                 lambda m: m.group(1) + "%.1f" % (float(m.group(2)) + 1.0), tt, count=1, flags=re.M), st)):
         if (t2, s2) == (tt, st) or not report_problems(t2, s2, bench, names, libs):
             return ["the report check missed a damaged copy: %s" % what]
         print("TIMING REPORT damaged copy (%s) CAUGHT" % what)

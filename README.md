@@ -18,7 +18,7 @@ A missing tool or kit file stops with one `ERROR:` line.
 | target | what |
 |---|---|
 | `make` / `make report` | build every cell (build/cells/<cell>/), write `reports/cells.md` (area, sites, transistors, ratio to dfxtp_1) |
-| `make test` | rebuild every cell from source; per cell: Magic drc(full) between two kit tap cells and the kit KLayout deck `sky130A_mr.drc` (feol, beol, offgrid) on the same GDS, both 0; netgen LVS of the Magic extraction of the cell's GDS (written by Magic, read back by `gds read` in a fresh session) against `cells/<cell>/<cell>.spice` (pass only on "Circuits match uniquely", no property errors, equivalent pins); ngspice on the R+C extraction (of the same GDS) at tt 25 C 1.8 V and ss 100 C 1.6 V against iverilog on `<cell>.v` with one stimulus (`tests/cases/<cell>.stim`), outputs within 10 % of a rail; then the abutment array and the damaged copies; the known limits (`tests/cases/known_limits.txt`: stimuli on which the same sim check must report exactly the problems the README states); the upset acceptance rules at tt; the HRLPFF keeper; LEF and pin access; the characterization views, **every cell of `cells/` required in each** (a cell missing from a view stops the check, never passes unchecked): OpenSTA reads the tt, ss and ff Liberty, specify numbers equal the tt Liberty (every statement of each specify block is read, `$setup`/`$hold` with a notifier too; each number moved 1 ps in a copy must be caught), the Liberty logic (function, ff, statetable) equals the Verilog model on the stimulus plus a 300-row random walk (`char/libfunc.py`), one arc per cell re-simulated at tt, ss and ff, output rising and falling, within 10 % (`char/check_arc.py`), the committed Liberty equal to its regenerated subset at every corner (`liberty.py compare`), flip-flop CLK->Q within 2 % of the flip-flop bench at tt and ss (`timing.py --check`), and the committed `reports/timing.md` (CLK->Q rise and fall at tt and ss, its Liberty column) and the 1.8 V delays of `reports/sensitivity.md` equal to that bench (0.1 ps), `reports/cells.md` equal to its regeneration and every flip-flop named in the timing, sensitivity and upset reports (`flow.py report --check`), damaged Liberty/LEF copies; the routed block with every cell; the kit-copy XOR; the checker's cases in `../shared/cases` (`tests/cases/shared_cases.txt`: a case folder not listed there stops the run). Prints wall time per stage and `N passed, 0 failed` |
+| `make test` | rebuild every cell from source; per cell: Magic drc(full) between two kit tap cells and the kit KLayout deck `sky130A_mr.drc` (feol, beol, offgrid) on the same GDS, both 0; netgen LVS of the Magic extraction of the cell's GDS (written by Magic, read back by `gds read` in a fresh session) against `cells/<cell>/<cell>.spice` (pass only on "Circuits match uniquely", no property errors, equivalent pins); ngspice on the R+C extraction (of the same GDS) at tt 25 C 1.8 V and ss 100 C 1.6 V against iverilog on `<cell>.v` with one stimulus (`tests/cases/<cell>.stim`), outputs within 10 % of a rail; then the abutment array and the damaged copies; the known limits (`tests/cases/known_limits.txt`: stimuli on which the same sim check must report exactly the problems the README states); the upset acceptance rules at tt; the HRLPFF keeper; LEF and pin access; the characterization views, **every cell of `cells/` required in each** (a cell missing from a view stops the check, never passes unchecked): OpenSTA reads the tt, ss and ff Liberty, specify numbers equal the tt Liberty (every statement of each specify block is read, `$setup`/`$hold` with a notifier too; each number moved 1 ps in a copy must be caught), the Liberty logic (function, ff, statetable) equals the Verilog model on the stimulus plus a 300-row random walk (`char/libfunc.py`), one arc per cell re-simulated at tt, ss and ff, output rising and falling, within 10 % (`char/check_arc.py`), the committed Liberty equal to its regenerated subset at every corner (`liberty.py compare`; text equal, numbers within 1e-3 of their size, since Magic's extraction of one GDS is not bit-identical from run to run: `char/README.md`), flip-flop CLK->Q within 2 % of the flip-flop bench at tt and ss (`timing.py --check`), and the committed `reports/timing.md` (CLK->Q rise and fall at tt and ss, its Liberty column) and the 1.8 V delays of `reports/sensitivity.md` equal to that bench (0.1 ps), `reports/cells.md` equal to its regeneration and every flip-flop named in the timing, sensitivity and upset reports (`flow.py report --check`), damaged Liberty/LEF copies; the routed block with every cell; the kit-copy XOR; the checker's cases in `../shared/cases` (`tests/cases/shared_cases.txt`: a case folder not listed there stops the run). Prints wall time per stage and `N passed, 0 failed` |
 | `make cells` | build only |
 | `make seu` | upset campaign on the R+C extractions of every flip-flop and the kit's dfxtp_1 netlist: Eq. 1 of the HRLPFF paper (20 fC, 0.1/3 ps), every storage node singly and every node pair of a latch, both clock phases, both stored values; two critical charges per node by bisection to 0.05 fC (Q fails; the struck node flips); one ngspice session (libngspice) per corner, tt, ss and ff in parallel, after `seu/campaign.py selftest`; writes `reports/seu_tt.md`, `reports/seu_ss.md`, `reports/seu_ff.md`. Storage nodes per cell are written by hand in `tests/cases/<cell>.seu`; a name missing from the extraction stops the run. See "Upset campaign" below |
 | `make keeper` (`python3 seu/keeper.py tt`, `ss`) | keeper / high-impedance hold check of the HRLPFF slave (CE6 inputs forced apart, Q within 10 % of its rail for 1 ms); tt also in `make test` |

@@ -84,8 +84,14 @@ ngspice runs on their **Magic R+C extraction** (`flow.rc_extract`), never the ha
 The whole characterization does not fit CI (measured below), so `liberty.py compare` (in
 `make test`) regenerates, for **every cell at every corner**, a fixed subset with the same code and
 writes the cell with the same writer, taking only the entries outside the subset from the
-committed file; the text must equal the committed cell block line for line, and the library header
-and the cell list (every cell with a stimulus, in order) must equal the writer's:
+committed file; the text must equal the committed cell block line for line, every number within
+1e-3 of its size (or 2 units of its last digit near 0), and the library header and the cell list
+(every cell with a stimulus, in order) must equal the writer's. Why the numbers are not compared
+digit for digit: the regeneration re-extracts the GDS, and Magic's extraction of one GDS is not
+bit-identical from run to run (a capacitor of hrlpffb_1 written 0.01918 fF by one run and 0.01919 fF
+by another). Measured in two clean clones against the committed files: every number equal except
+HRLPFF's leakage states (hrlpff_1, hrlpffb_1; their floating master nodes drift through the 20 us
+dwell), which moved by up to 1.2e-4 of their value (4-5 units of the last digit). The subset:
 
 - delay, transition and internal-energy tables: the entries at (slew, load) = (0.01 ns, 0.5 fF),
   (0.05 ns, 5 fF) (the report point) and (1.0 ns, 30 fF), every arc in every context (so every
