@@ -140,8 +140,20 @@ power = (dynamic at 100 MHz + static) / 2 as the HRLPFF paper; PDAP = Eq. 2 dela
 
 Use case 2's acceptance (`reports/timing.md`): the balanced variant hrlpffb_1 has the smaller
 |rise - fall| at tt (1.4 vs 144.9 ps) and at ss (44.2 vs 281.5 ps): PASS; the Liberty agrees with
-this bench within 0.9 % for every flip-flop. Eq. 5 slopes over supply and temperature:
-`reports/sensitivity.md` (`make sensitivity`).
+this bench within 0.9 % for every flip-flop.
+
+Eq. 5 average slopes (`reports/sensitivity.md`, `make sensitivity`: the same bench, tt models;
+supply 1.60-2.00 V at 25 C, temperature -40-125 C at 1.80 V):
+
+| cell | supply vs delay (ps / 0.05 V) | supply vs power (uW / 0.05 V) | temperature vs delay (ps / 15 C) | temperature vs power (nW / 15 C) |
+|---|---|---|---|---|
+| stoicell__hrlpff_1 | 33.98 | 0.5851 | 9.44 | 39.02 |
+| stoicell__hrlpffb_1 | 29.79 | 0.5877 | 8.05 | 39.85 |
+| stoicell__tmrff_1 | 49.58 | 0.8386 | 2.28 | 45.17 |
+| stoicell__diceff_1 | 19.83 | 0.7811 | 2.04 | 147.42 |
+| stoicell__drrhff_1 | 35.43 | 0.3300 | 4.56 | 19.40 |
+| stoicell__tgff_1 | 23.73 | 0.2787 | 2.33 | 14.10 |
+| sky130_fd_sc_hd__dfxtp_1 (kit netlist) | 10.53 | 0.1399 | 0.34 | 13.48 |
 
 ## Routed block (`make block`, `block/README.md`)
 OpenROAD-flow-scripts sky130hd, our LEF/Liberty/GDS built from source, die 90 x 90 um. Measured in
