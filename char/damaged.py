@@ -149,6 +149,11 @@ def reason(check, cell, out, corner="tt"):
     return None
 
 
+def run(cmd):
+    p = subprocess.run([sys.executable] + cmd, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    return p.returncode, p.stdout
+
+
 OPS = {"halve": halve, "flip_edge": flip_edge, "nudge": nudge, "scale3": scale3,
        "halve_tables": halve_tables, "function": set_function}
 LIB_CHECKS = ("sta", "func", "arc", "compare", "timing")
@@ -170,7 +175,7 @@ def read_list(lst):
         line = line.strip()
         if not line or line.startswith("#"):
             continue
-        f = [x.strip() for x in line.split("|")]
+        f = [x.strip() for x in line.split("|", 3)]       # an operation may hold '|' (a function)
         if len(f) != 4:
             raise FlowError("%s:%d: want 'name | cell | check[@corner] | operation'" % (lst, n))
         name, cell, check, op = f
