@@ -87,9 +87,8 @@ A strike named by several rules runs once; copies of a cell in the bench share i
 
 A cell whose strike-free bench fails the settling check at a corner is left out of `make seu` at
 that corner and named in its report with the node and voltage that stopped it (never struck as if
-settled). At ss this is HRLPFF and its variant (see Known limits): the bench's 1 ns phases are too
-short for them at ss (CLK->Q fall 962 / 747 ps). `reports/seu_ss.md` names them with the node that
-stopped the run and has no HRLPFF result.
+settled). At ss this is HRLPFF and its variant (see Known limits). `reports/seu_ss.md` names them
+with the node that stopped the run and has no HRLPFF result.
 
 ## The checks can fail
 `make test` builds damaged copies listed in `tests/cases/damaged.txt` and requires each check to
@@ -172,15 +171,17 @@ flattened, no pin-list exception) "Circuits match uniquely", gate-level sim 37 c
   The Verilog model and the Liberty statetable hold the ideal value there. Not mended (it would be
   another cell, with a keeper); measured by `make test` (`flow.py limits`: exactly these rows must
   fail, so a change either way is seen); cell README "Known limits", datasheet.
-- HRLPFF (both variants) has no upset result at ss (`reports/seu_ss.md`): the campaign bench's
-  clock (a phase of 0.9-1 ns, strikes 0.5 ns after the storing edge) is too fast for it at ss.
-  Measured on hrlpff_1's extraction alone with the bench's clock (ss, D = 0, the operating point
-  at Q = 1): Q is at 0.90 V when the slave closes 0.9 ns after the initialising edge, 0.35 V at the
-  storing edge (2.0 ns), 0.33 V at the master-hold strike (2.5 ns), 0.06 V only at 3.0 ns. The
-  settling check stops the run (the first node it reads out of its band is master node N4, a
-  floating TG output at -0.168 V / -0.161 V, below VGND by the closing TG's charge). Striking it at
-  ss needs a bench with longer phases at ss, which moves every ss result and takes hours; not done,
-  and no criterion was widened for it.
+- HRLPFF (both variants) has no upset result at ss (`reports/seu_ss.md`): the settling check of
+  the strike-free bench stops both. The first node it reads out of its band is master node N4, a
+  TG output that floats while the master holds, at -0.168 V (hrlpff_1) / -0.161 V (hrlpffb_1):
+  below VGND by the closing TG's charge, further from the rail than 10 % of VDD (0.16 V). For
+  hrlpff_1 the bench is also too fast at ss: measured on its extraction alone with the bench's
+  clock (ss, D = 0, the operating point at Q = 1), Q is at 0.90 V when the slave closes 0.9 ns
+  after the initialising edge, 0.35 V at the storing edge (2.0 ns), 0.33 V at the master-hold
+  strike (2.5 ns), 0.06 V only at 3.0 ns (its CLK->Q fall at ss is 962 ps). hrlpffb_1's Q is at
+  0.09 V at 2.5 ns: N4 alone stops it. Striking them at ss needs a bench with longer phases at ss
+  (and a rule for nodes held beyond a rail), which moves every ss result and takes hours of
+  campaign; not done, and no criterion was widened for them.
 - Row template: one row of gate pads between the nfet and pfet rows, li1 and met1 only; nfet width
   at most 0.605 um, pfet 0.755 um (pfets are hvt as in the kit). Large flip-flops are limited by
   routing, not devices (see each cell's README).

@@ -79,8 +79,9 @@ series hvt pfets; the remaining width went to that margin.
   seu_acceptance.txt`): 0 of 144 fail. The copy with N11 cut (damaged.txt cut_inner_N11), struck
   with the same 144, fails 7 (among them <N10,Q> <N11,Q> <N12,Q>, Q stored 1, slave holding).
   The full campaign (`make seu`, `reports/seu_tt.md`, `seu_ff.md`: every node and every pair within
-  a latch, 256 strikes): 0 fail at tt and ff; at ss the cell is not struck (master node N4 at
-  -0.168 V, beyond the bench's settling criterion; see the top README).
+  a latch, 256 strikes): 0 fail at tt and ff; at ss the cell is not struck (the settling check
+  stops it on master node N4 at -0.168 V, and Q is still at 0.33 V at the 2.5 ns strike: the
+  bench's phases are too short for it at ss; see the top README, Known limits).
 - Keeper check (`make keeper`, seu/keeper.py: data captured, slave holding, then CE6's inputs N11
   and N12 forced apart so CE6 floats; Q must stay within 10 % of VDD of its rail for 1 ms): holds,
   Q at most 0.084 V (tt) / 0.073 V (ss) from its rail; the copy without the keeper (damaged.txt

@@ -26,7 +26,8 @@ TG5's nfet stronger, and gives up the row space this needs from the keeper's len
   pairs, both phases, both stored values (`make test`'s acceptance rules): 0 of 144 fail. The
   copy with N11 cut (damaged.txt cut_inner_N11_b), struck with the same 144, fails 7 (among them
   <N10,Q> <N11,Q> <N12,Q>, Q stored 1). Full campaign (`make seu`): 0 of 256 at tt and ff; not
-  struck at ss (the bench is not settled at the strike: see the top README, Known limits).
+  struck at ss (the settling check stops it on N4 at -0.161 V, below VGND: see the top README,
+  Known limits).
 - Keeper margin (`python3 seu/keeper.py margin stoicell__hrlpffb_1`, hand netlist, held 1; see
   hrlpff_1's README for the method): tt 1.30x, ss 1.50x, ff 1.05x, fs 1.25x, sf 1.40x (held 0:
   above 3x). Thinner than hrlpff_1 (tt 1.60x, ff 1.30x) because of the shorter keeper: at ff the
