@@ -111,8 +111,8 @@ def need_file(path, newer_than=None, what="output"):
 # ngspice sets its OpenMP team to its variable num_threads, 2 when unset, whatever OMP_NUM_THREADS
 # says. make test runs JOBS ngspice sessions on JOBS cores: two such two-thread teams on two cores
 # waited on each other's spinning threads at every device-evaluation barrier (a 2 s run took 116 s,
-# a characterization job 225 s instead of 22 s). One thread per session; the numbers are the same
-# (the device evaluation is summed in the same order).
+# two characterization probes side by side 225 s instead of 26 s). One thread per session; the
+# numbers came out the same (a CLK->Q probe equal to 16 digits, a sim deck's samples identical).
 NGSPICE_THREADS = "set num_threads=1"
 
 
