@@ -77,7 +77,7 @@ def halve_tables(txt, cell, kinds="cell_rise,cell_fall"):
     def one(m):
         vals = re.sub(r"-?\d+\.\d+", lambda n: "%.6f" % (float(n.group(0)) / 2), m.group(2))
         return m.group(1) + vals
-    pat = r'((?:%s) \("delay_5x5"\) \{.*?values\()(.*?)(?=\);)' % "|".join(kinds.split(","))
+    pat = r'((?:%s) \("[^"]*"\) \{.*?values\()(.*?)(?=\);)' % "|".join(kinds.split(","))
     blk2 = re.sub(pat, one, blk, flags=re.S)
     if blk2 == blk:
         raise FlowError("%s: no %s table" % (cell, kinds))
@@ -202,7 +202,8 @@ def read_case(path):
         if len(f) != 3 or f[0] not in files:
             raise FlowError("%s:%d: want 'stoicell__<corner>.lib | cell | change'" % (path, n))
         lib, cell, what = f
-        kinds = re.findall(r"\b(cell_rise|cell_fall|rise_transition|fall_transition)\b", what)
+        kinds = re.findall(r"\b(cell_rise|cell_fall|rise_transition|fall_transition|rise_constraint|"
+                           r"fall_constraint|rise_power|fall_power)\b", what)
         m = re.search(r'pin (\w+) (?:state_)?function "([^"]*)" replaced by "([^"]*)"', what)
         if kinds and "halved" in what:
             op = ["halve_tables", ",".join(kinds)]

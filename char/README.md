@@ -126,7 +126,11 @@ report_checks test), a flip-flop's Q function inverted, a voter's function chang
 state_function inverted (caught by `libfunc.py`), one subset entry moved 1 ps (caught by the
 regenerated subset), a flip-flop's cell_rise 3 % slow (caught by the 2 % bench check). Each must be
 caught by its check and for the damaged cell only. `char/damaged.py CASE.txt` reads a checker's case
-(`file | cell | change in words`) and requires each damage to be caught by one of the Liberty checks.
+(`file | cell | change in words`) and requires each damage to be caught by one of the Liberty checks;
+it reads "every value of the ... tables halved" (cell_rise, cell_fall, rise/fall_transition,
+rise/fall_constraint, rise/fall_power) and `pin P function "X" replaced by "Y"`; a change it cannot
+read stops the run. Tried beyond the checker's case: drrhff_1's constraint tables halved at ff and
+maj3_2's transition tables halved at ss, both caught by the regenerated subset.
 
 ## Liberty logic (`libfunc.py`)
 
