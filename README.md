@@ -12,7 +12,7 @@ make          # main job: build every cell from source, write reports/cells.md
 make test     # full check (what .ci/run runs)
 ```
 Measured: `bash .ci/run` (= `make test`) on a clean clone with ../shared beside it, pinned to 2 cores
-(`taskset -c 6,7`, so `nproc` = 2 = JOBS): 1337 s, `24 passed, 0 failed`.
+(`taskset -c 6,7`, so `nproc` = 2 = JOBS): 1337 s and 1382 s in two runs, `24 passed, 0 failed`.
 Needs on PATH: magic, netgen, ngspice, klayout, iverilog/vvp, python3; `PDK_ROOT` with sky130A.
 A missing tool or kit file stops with one `ERROR:` line.
 
