@@ -148,7 +148,8 @@ def main(corner, files=None):
         if not ok:
             bad.append(ref)
     camp.bench.close()
-    print("[seu accept %s] %d runs, %.0f s of transient" % (corner, camp.bench.runs, camp.bench.t_sim))
+    print("[seu accept %s] %d runs, %.0f s of transient (%.0f s of CPU; limit per run %.0f s of CPU)" % (
+        corner, camp.bench.runs, camp.bench.t_sim, camp.bench.cpu_sim, camp.bench.cpu_limit))
     if bad:
         raise FlowError("SEU ACCEPT FAIL: %s" % " ".join(bad))
     print("SEU ACCEPT PASS (%s): %d rules" % (corner, len(rules)))

@@ -8,18 +8,19 @@ run of the same bench). The injected charge is measured in every bench (the same
 drives a source into a 0 V sense source, at both strike times) and must be Q within 1 %, or the
 run stops.
 
-Bench (every flip-flop at once, each with its own clock and data, 5 fF on Q): D is held at the
-value v for the whole run; an active edge at 0.2 ns initialises both latches (the operating point
-leaves an opaque latch in either state) and the edge at 2.0 ns stores v; the clock then toggles
-every 1 ns. The strike-free runs check that every storage node is within 10 % of VDD of a rail at
-both strike times, and every run that each struck cell's storage nodes are within 2 % of VDD of
-their strike-free values (nothing else in the bench, nor the operating point, decides the state a
-strike meets); else the run stops. The strike comes at 2.5 ns (the master
-latch holds: rising-edge cells CLK = 1, falling-edge cells CLK = 0) or 3.5 ns (the slave holds).
-A strike fails when Q is wrong (other side of VDD/2) at the next sampling point (3.9 ns, before
-the next active edge at 4.0 ns) or when the state held is corrupted after that edge (Q wrong at
-5.0 ns, 1 ns after it). The time Q spends on the wrong side of VDD/2 after the strike is the
-glitch width; storage nodes still on the wrong side 0.4 ns after a strike that did not fail
+Bench (every flip-flop at once, each with its own clock and data, 5 fF on Q), in clock phases P
+(1 ns at tt and ff, 2.4 ns at ss: PHASE): D is held at the value v for the whole run; an active
+edge at 0.2 ns initialises both latches (the operating point leaves an opaque latch in either
+state) and the edge at 2P stores v; the clock then toggles every P. The strike-free runs check
+that every storage node is within 10 % of VDD of a rail (or beyond it) at both strike times, and
+every run that each struck cell's storage nodes are within 2 % of VDD of their strike-free values
+(nothing else in the bench, nor the operating point, decides the state a strike meets); else the
+run stops. The strike comes at 2.5P (the master latch holds: rising-edge cells CLK = 1,
+falling-edge cells CLK = 0) or 3.5P (the slave holds). A strike fails when Q is wrong (other side
+of VDD/2) at the next sampling point (3.9P, before the next active edge at 4P) or when the state
+held is corrupted after that edge (Q wrong at 5P, a phase after it). The time Q spends on the
+wrong side of VDD/2 after the strike is the glitch width; storage nodes still on the wrong side
+0.4P after a strike that did not fail
 (before its phase ends) are recorded too.
 
 All flip-flops are struck in the same transient run (they share nothing but the ideal supply), and
@@ -55,22 +56,46 @@ Q_FC = 20.0
 TAU1 = 0.1e-12
 TAU2 = 3.0e-12
 Q_TOL = 0.01                     # injected charge within 1 %
-# Timeline (ns): active edge at T_INIT initialises both latches, the edge at T_STORE stores D,
-# the clock toggles every 1 ns after it; strikes T_A (master holds) and T_B (slave holds).
+# Timeline, in clock phases of PHASE[corner]: an active edge at T_INIT initialises both latches,
+# the edge at T_STORE (2 phases) stores D, the clock toggles every phase after it; strikes at T_A
+# (half a phase after T_STORE: the master holds) and T_B (1.5 phases: the slave holds); Q sampled at
+# T_SAMPLE (1.9 phases, before the next active edge) and T_AFTER (3 phases: the state held after
+# that edge); storage nodes compared T_NODE (0.4 phase) after a strike. The phase is 1 ns at tt
+# and ff. At ss it is 2.4 ns: with 1 ns phases the slowest cells had not settled when the first
+# phase ended (stoicell__hrlpff_1's Q at 0.90 V when its slave closed 0.9 ns after the initialising
+# edge, 0.33 V at the 2.5 ns strike; its CLK->Q fall at ss is 962 ps, tmrff_1's rise 1577 ps).
+PHASE = {"tt": 1.0e-9, "ff": 1.0e-9, "ss": 2.4e-9}
 T_INIT = 0.2e-9
 D_PULSE = None                   # (the selftest puts a pulse on D to damage the bench)
-T_STORE = 2.0e-9                 # the active edge that stores D (selftest moves it to damage the bench)
-T_A = T_STORE + 0.5e-9
-T_B = T_STORE + 1.5e-9
-T_STRIKE = {T_A: "A", T_B: "B"}
-T_SAMPLE = T_STORE + 1.9e-9      # next sampling point (the next active edge is at T_STORE + 2 ns)
-T_NODE = 0.4e-9                  # storage nodes compared 0.4 ns after the strike (end of the phase)
-SETTLE_RAIL = 0.10               # strike-free run: every storage node within 10 % of VDD of a rail
+SETTLE_RAIL = 0.10               # strike-free run: every storage node within 10 % of VDD of a rail (or beyond it)
 SETTLE_REF = 0.02                # every run: within 2 % of VDD of the strike-free value
-T_AFTER = T_STORE + 3.0e-9      # 1 ns after the next active edge
-T_STOP = T_AFTER + 0.1e-9
-TRAN = "tran 2p %.4g 0 50p" % T_STOP
-RUN_TIMEOUT = 30.0               # s of wall time (at least 40 strike-free runs) before a run is halted
+
+
+def set_timeline(corner):
+    """The strike, sampling and stop times of the bench at this corner (module globals: every
+    bench of one process runs at one corner)."""
+    global PH, T_STORE, T_A, T_B, T_STRIKE, T_SAMPLE, T_NODE, T_AFTER, T_STOP, TRAN
+    PH = PHASE[corner]
+    T_STORE = 2 * PH
+    T_A = T_STORE + 0.5 * PH
+    T_B = T_STORE + 1.5 * PH
+    T_STRIKE = {T_A: "A", T_B: "B"}
+    T_SAMPLE = T_STORE + 1.9 * PH
+    T_NODE = 0.4 * PH
+    T_AFTER = T_STORE + 3.0 * PH
+    T_STOP = T_AFTER + 0.1e-9
+    TRAN = "tran 2p %.4g 0 50p" % T_STOP
+
+
+set_timeline("tt")
+# A transient is halted when it has used this much CPU time (not wall time: a run that is only slow
+# because other jobs share the cores uses the same CPU time, so the load of the machine decides
+# nothing). The strike-free runs get CPU_LIMIT_FIRST (measured: about 20 s of CPU for the make test
+# acceptance bench at tt); every later run 40 x their mean CPU time, at least CPU_LIMIT_MIN. A run
+# that is halted is unresolved: never a pass, never a product failure (a strike-free run that does
+# not finish stops the campaign).
+CPU_LIMIT_FIRST = 900.0
+CPU_LIMIT_MIN = 60.0
 QMAX_FC = 40.0
 MAX_COPIES = 2                   # copies of one cell in the campaign bench
 QRES_FC = 0.05
@@ -281,6 +306,8 @@ class Bench:
     def __init__(self, cells, corner, d, tolerate=()):
         self.cells = cells
         self.corner = corner
+        if PH != PHASE[corner]:
+            raise FlowError("the bench timeline is set for another corner (set_timeline(%r) first)" % corner)
         cfg = flow.CORNERS[corner]
         self.vdd = cfg["vdd"]
         self.d = d
@@ -298,8 +325,9 @@ class Bench:
         self.runs = 0
         self.unresolved = 0
         self.t_sim = 0.0
+        self.cpu_sim = 0.0
         self.charges = None
-        self.timeout = RUN_TIMEOUT
+        self.cpu_limit = CPU_LIMIT_FIRST
         # damaged copies (an alias) that may fail with no strike need not settle either
         self.tolerate = {i for i in tolerate if cells[i].alias != cells[i].name}
         self.ref = {}                     # (cell, v): storage-node voltages of the strike-free run
@@ -331,8 +359,8 @@ class Bench:
             # leaves the opaque latch in either state), so the edge at T_STORE stores D without a
             # toggle and every cell is settled at the strike, whatever else is in the bench
             tf = 0.5 * (T_INIT + T_STORE)
-            pts = [(0, lo), (T_INIT, lo), (T_INIT + s, hi), (tf, hi), (tf + s, lo), (T_STORE, lo), (T_STORE + s, hi), (T_STORE + 1e-9, hi), (T_STORE + 1e-9 + s, lo),
-                   (T_STORE + 2e-9, lo), (T_STORE + 2e-9 + s, hi)]
+            pts = [(0, lo), (T_INIT, lo), (T_INIT + s, hi), (tf, hi), (tf + s, lo), (T_STORE, lo), (T_STORE + s, hi), (T_STORE + PH, hi), (T_STORE + PH + s, lo),
+                   (T_STORE + 2 * PH, lo), (T_STORE + 2 * PH + s, hi)]
             L.append("Vclk%d clk%d 0 PWL(%s)" % (i, i, " ".join("%.6g %g" % p for p in pts)))
             if D_PULSE is None:
                 L.append("Vd%d d%d 0 DC 0" % (i, i))
@@ -407,8 +435,9 @@ class Bench:
         if check_charge:
             set_check(self.ng)
         t = time.time()
-        status = self.ng.run(TRAN, self.timeout)
+        status = self.ng.run(TRAN, self.cpu_limit)
         self.t_sim += time.time() - t
+        self.cpu_sim += self.ng.last_cpu
         self.runs += 1
         ts = self.ng.vec("time")
         if status == "ok" and ts[-1] < T_STOP * (1 - 1e-6):
@@ -417,7 +446,8 @@ class Bench:
             self.unresolved += 1
             self.ng.cmd("destroy all")
             if check_charge or not jobs:
-                raise FlowError("the strike-free bench did not finish (%s)" % status)
+                raise FlowError("the strike-free bench did not finish (%s%s)" % (
+                    status, ", after %.0f s of CPU time" % self.ng.last_cpu if status == "timeout" else ""))
             return {i: dict(status=status, fail=None, glitch=0.0) for i in jobs}
         if check_charge:
             self.charges = measured_charges(self.ng)
@@ -459,8 +489,11 @@ class Bench:
             for tt in ([t0] if ref is not None else sorted(T_STRIKE)):
                 x = val[tt]
                 if ref is None:
-                    bad = min(abs(x), abs(x - self.vdd)) > SETTLE_RAIL * self.vdd
-                    what = "is %.3f V, not within %g %% of a rail" % (x, 100 * SETTLE_RAIL)
+                    # settled: within SETTLE_RAIL x VDD of a rail, or beyond it (a floating node that a
+                    # closing TG's charge left below VGND, as HRLPFF's N4 at ss, holds a 0); not
+                    # settled: anywhere between the two bands
+                    bad = SETTLE_RAIL * self.vdd < x < (1 - SETTLE_RAIL) * self.vdd
+                    what = "is %.3f V, not within %g %% of VDD of a rail" % (x, 100 * SETTLE_RAIL)
                 else:
                     bad = abs(x - ref[node][tt]) > SETTLE_REF * self.vdd
                     what = "is %.3f V, %.3f V without the rest of this run" % (x, ref[node][tt])
@@ -493,7 +526,7 @@ class Campaign:
                 self.bench.ref[(i, v)] = res[i]["nodes"]
 
         self.qcheck = self.bench.charges
-        self.bench.timeout = max(RUN_TIMEOUT, 40 * self.bench.t_sim / max(self.bench.runs, 1))
+        self.bench.cpu_limit = max(CPU_LIMIT_MIN, 40 * self.bench.cpu_sim / max(self.bench.runs, 1))
         self.t_ready = time.time()
 
     def direction(self, i, v, node, t0):
@@ -781,12 +814,12 @@ def campaign_full(corner, names, d, t_start, unsettled):
          "fails when Q is wrong at %s ns (the next active edge is at %s ns) or at %s ns (the state "
          "held after that edge); an active edge at %s ns initialises both latches, the one at %s ns "
          "stores D." % (corner, Q_FC, " / ".join("%.3f" % q for q in camp.qcheck), ns(T_A), ns(T_B),
-                        ns(T_SAMPLE), ns(T_STORE + 2e-9), ns(T_AFTER), ns(T_INIT), ns(T_STORE)), "",
+                        ns(T_SAMPLE), ns(T_STORE + 2 * PH), ns(T_AFTER), ns(T_INIT), ns(T_STORE)), "",
          "One ngspice session (libngspice, KLU, one thread) for all cells: model and netlist load "
          "%.0f s; %d campaign strikes and %d Qcrit bisection strikes in %d transient runs (every cell "
          "struck in each run; copies in the bench, to share a cell's work: %s; a copy starts its "
          "bisections when its strikes are done) in %.0f s: "
-         "%.2f strikes/s (%.1f s per run); %d runs did not finish within the time limit; total %.0f s "
+         "%.2f strikes/s (%.1f s per run); %d runs did not finish within the CPU-time limit; total %.0f s "
          "including the extraction check and strike-free runs." % (
              camp.bench.t_load, n_strikes, n_bis[0], runs,
              ", ".join("%s %d" % (c.alias, copies[i]) for i, c in enumerate(cells)), t_end - t_ready,
@@ -832,13 +865,13 @@ def campaign_full(corner, names, d, t_start, unsettled):
                     wrong[nd] = wrong.get(nd, 0) + 1
         if wrong:
             detail.append("")
-            detail.append("Surviving strikes that left storage nodes wrong 0.4 ns after the strike "
-                          "(node: strikes): %s." % ", ".join("%s: %d" % kv for kv in wrong.items()))
+            detail.append("Surviving strikes that left storage nodes wrong %s ns after the strike "
+                          "(node: strikes): %s." % (ns(T_NODE), ", ".join("%s: %d" % kv for kv in wrong.items())))
     for name, why in unsettled:
         L.append("| %s | not struck at this corner: the strike-free bench is not settled (below) | | | | | | | |" % name)
     if unsettled:
         detail.append("\n### Not struck at %s\n" % corner)
-        detail.append("The settling check (every storage node within %g %% of VDD of a rail at both strike "
+        detail.append("The settling check (every storage node within %g %% of VDD of a rail, or beyond it, at both strike "
                       "times in the strike-free runs) stopped the bench on these cells, which were then left "
                       "out of it; no result of theirs at this corner is claimed:" % (100 * SETTLE_RAIL))
         detail += ["- %s" % why for name, why in unsettled]
@@ -847,13 +880,13 @@ def campaign_full(corner, names, d, t_start, unsettled):
           "Single node, Eq. 1 scaled, in the phase where its latch holds (master %s ns, slave %s ns), "
           "for each stored value, by bisection to %.2f fC between 0 and %g fC (> %g: not at %g fC). "
           "*Q fails*: the smallest charge at which the strike fails as defined above. *node flips*: the "
-          "smallest charge at which the struck node itself is on the wrong side of VDD/2 0.4 ns after the "
+          "smallest charge at which the struck node itself is on the wrong side of VDD/2 %s ns after the "
           "strike (%s or %s ns, before its phase ends) "
           "(a hardened cell may survive it). Table I of the HRLPFF paper gives one number per "
           "flip-flop (22 nm, 0.8 V; a node-level critical charge, since it lists 1.02 fC for HRLPFF, "
           "which tolerates every single-node upset), shown for comparison only. The kit's "
           "dfxtp_1 netlist has no diffusion areas, so no junction capacitance: it is not an "
-          "extraction." % (ns(T_A), ns(T_B), QRES_FC, QMAX_FC, QMAX_FC, QMAX_FC, ns(T_A + T_NODE),
+          "extraction." % (ns(T_A), ns(T_B), QRES_FC, QMAX_FC, QMAX_FC, QMAX_FC, ns(T_NODE), ns(T_A + T_NODE),
                            ns(T_B + T_NODE)), "",
           "| cell | node | latch | Qcrit, Q fails (min) | Q fails, stored 0 | Q fails, stored 1 "
           "| node flips, stored 0 | node flips, stored 1 | node flips (min) | paper, Table I |",
@@ -889,6 +922,7 @@ def selftest():
        netlist and for every R+C extraction of a cell with a node list;
     3. a bench that is not settled at the strike (D pulses 0.1 ns before the slave-hold strike,
        while the master is transparent) stops the run."""
+    set_timeline("tt")                  # the selftest's benches run at tt
     d = os.path.join(flow.BUILD, "seu", "selftest")
     os.makedirs(d, exist_ok=True)
     deck = os.path.join(d, "charge.cir")
@@ -967,11 +1001,13 @@ def main(argv):
         if corner not in flow.CORNERS:
             raise FlowError("unknown corner %s" % corner)
         if argv[1] == "full":
+            set_timeline(corner)
             full(corner, campaign_cells())
         else:
             import accept
             files = [os.path.abspath(f) for f in argv[3:]] or None     # before the selftest moves the cwd
             selftest()
+            set_timeline(corner)
             accept.main(corner, files)
     except (FlowError, NgSpiceError) as e:
         flow.die(str(e))

@@ -77,22 +77,28 @@ class NgSpice:
         if self.errors:
             raise NgSpiceError("ngspice error on %s: %s" % (c, self.errors[:3]))
 
-    def run(self, c, timeout):
-        """Run an analysis command in ngspice's background thread (bg_ prefix), halting it after
-        timeout seconds. Returns "ok", "timeout" (halted: the vectors hold the part that was
-        done) or "error: <first error lines>" (e.g. timestep too small)."""
+    def run(self, c, cpu_limit):
+        """Run an analysis command in ngspice's background thread (bg_ prefix), halting it when it
+        has used cpu_limit seconds of CPU time. CPU time, not wall time: a transient that is merely
+        slow because the machine is busy (other jobs on the same cores) uses the same CPU time as
+        on an idle machine, so the verdict does not depend on the load. Returns "ok", "timeout"
+        (halted: the vectors hold the part that was done), or "error: <first error lines>" (e.g.
+        timestep too small). The CPU time is the process's (time.process_time: every thread; the
+        polling loop here sleeps and adds next to nothing)."""
         self.errors = []
         self.bg = "start"
+        c0 = time.process_time()
         if self.lib.ngSpice_Command(("bg_" + c).encode()) != 0:
             return "error: command failed"
-        t = time.time()
         while self.bg != "done":
-            if time.time() - t > timeout:
+            if time.process_time() - c0 > cpu_limit:
                 self.lib.ngSpice_Command(b"bg_halt")
                 while self.bg != "done":
                     time.sleep(0.001)
+                self.last_cpu = time.process_time() - c0
                 return "timeout"
-            time.sleep(0.001)
+            time.sleep(0.005)
+        self.last_cpu = time.process_time() - c0
         if self.exited:
             raise NgSpiceError("ngspice exited on %s: %s" % (c, self.errors[:3]))
         if self.errors:
