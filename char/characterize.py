@@ -8,9 +8,11 @@ Choices (see char/README.md):
   BISECT_RES on the criterion "CLK->Q delay no more than 10 % above its value with D settled early,
   and Q right at the end of the phase";
 - min_pulse_width: bisection on the clock high/low pulse at the middle slew, criterion Q right;
-- internal energy of an output arc = supply energy in the edge window - C_load*VDD^2 (output
-  rise) - the related pin's hidden energy at the same slew (its transition without an output
-  change); leakage x window (pW x ns) is negligible and not subtracted; input pins carry that hidden energy;
+- internal energy of an output arc = supply energy in the edge window - the charge the supply put
+  into the load there times VDD (C_load*dV*VDD, output rise; C_load*VDD^2 for a whole edge) - the
+  related pin's hidden energy at the same slew (its transition without an output change); a
+  flip-flop's rising-edge window ends where D next switches; leakage x window (pW x ns) is
+  negligible and not subtracted; input pins carry that hidden energy;
 - leakage: the mean supply current x VDD over the last 2 ns of a dwell in each reachable state.
 """
 import math
@@ -177,7 +179,10 @@ def run_nonff(spec, b, corner, log, points=None):
                         raise FlowError("%s %s: no output edge for arc %s" % (spec.cell, corner, e["pin"]))
                     en = vdd * (integral(r["t"], r["i_vdd"], *w))
                     if e["out_rise"]:
-                        en -= c * vdd * vdd
+                        # the charge the supply put into the load in the window, not C VDD^2:
+                        # the same when the window holds the whole edge, right when it does not
+                        en -= c * vdd * (value_at(r["t"], r["v"][e["out"]], w[1]) -
+                                         value_at(r["t"], r["v"][e["out"]], w[0]))
                     edir = "rise" if e["in_rise"] else "fall"
                     if e["pin"] in hidden:
                         en -= hidden[e["pin"]][edir][i] * len(e["pins"])
@@ -352,7 +357,13 @@ def ff_clkq(f, sc, load):
         t50, tr = f.q_edge(r, w[0], rising, w[1])
         if t50 is None or tr is None or f.q_at(r, w[1]) != rising:
             return None
-        en = f.vdd * (integral(r["t"], r["i_vdd"], *w))
+        # energy: the rising edge's window ends where D next switches (3.5 H: its own energy is
+        # D's, not the arc's); the charge the supply put into the load in the window (C dV VDD)
+        # is not internal energy (C VDD^2 only when the window holds the whole edge)
+        we = (w[0], 3.5 * H - FAST * FULL / 2) if rising else w
+        en = f.vdd * (integral(r["t"], r["i_vdd"], *we))
+        if rising:
+            en -= load * f.vdd * (value_at(r["t"], r["v"]["Q"], we[1]) - value_at(r["t"], r["v"]["Q"], we[0]))
         out[name] = {"delay": t50 - te, "trans": tr, "energy": en}
     return out
 
@@ -622,10 +633,7 @@ def run_ff(spec, b, corner, log, subset=None, part=None):
             for e in ("rise", "fall"):
                 tabs[e]["delay"][i][j] = m[e]["delay"]
                 tabs[e]["trans"][i][j] = m[e]["trans"]
-                en = m[e]["energy"] - clkh[i]["active"]
-                if e == "rise":
-                    en -= c * b.vdd ** 2
-                tabs[e]["energy"][i][j] = en
+                tabs[e]["energy"][i][j] = m[e]["energy"] - clkh[i]["active"]
     log("  CLK->Q done (%d runs)" % b.runs)
     out["timing"] = [{"out": "Q", "pin": "CLK", "sense": "non_unate", "rise": tabs["rise"], "fall": tabs["fall"]}]
     act, inact = ("rise", "fall") if spec.edge == "rising" else ("fall", "rise")

@@ -7,8 +7,11 @@ against the Verilog model; any: each of sta, func, arc, compare, timing in turn 
 it). check@corner damages that corner's Liberty (tt when not given).
 
 usage: damaged.py                 the list tests/cases/char_damaged.txt
-       damaged.py CASE.txt ...    a checker's case (file | cell | change in words), each line
-                                  caught by any of the Liberty checks"""
+       damaged.py [--only CHECK] CASE.txt ...
+                                  a checker's case (file | cell | change in words), each line
+                                  caught by any of the Liberty checks (or by CHECK: `--only arc`,
+                                  the independent re-simulation, for damages that a regeneration
+                                  by the characterization code itself would not see)"""
 import os
 import re
 import subprocess
@@ -155,7 +158,8 @@ def run(cmd):
 
 
 OPS = {"halve": halve, "flip_edge": flip_edge, "nudge": nudge, "scale3": scale3,
-       "halve_tables": halve_tables, "function": set_function}
+       "halve_tables": halve_tables, "function": set_function,
+       "words": lambda txt, cell, *what: apply_words(txt, cell, " ".join(what))}
 LIB_CHECKS = ("sta", "func", "arc", "compare", "timing")
 
 
@@ -189,9 +193,164 @@ def read_list(lst):
     return out
 
 
-def read_case(path):
+# ---------------------------------------------------------------- a checker's case, in words
+def children(txt, a, b):
+    """The groups directly inside txt[a:b]: (header, start of body, end of body) (our writer's
+    layout: 'header {' ... matching '}')."""
+    out, i = [], a
+    while True:
+        m = re.compile(r"([A-Za-z_]+ \([^()]*\)) \{").search(txt, i, b)
+        if not m:
+            return out
+        depth, k = 1, m.end()
+        while depth:
+            c = txt[k]
+            depth += (c == "{") - (c == "}")
+            k += 1
+        out.append((m.group(1), m.end(), k - 1))
+        i = k
+
+
+def find_groups(txt, a, b, path):
+    """Spans (start, end of body) of the groups reached by path: a list of (header regex, body
+    regex or None) from the cell block down."""
+    spans = [(a, b)]
+    for head, body in path:
+        nxt = []
+        for x, y in spans:
+            for h, s2, e2 in children(txt, x, y):
+                if re.fullmatch(head, h) and (body is None or re.search(body, txt[s2:e2])):
+                    nxt.append((s2, e2))
+        spans = nxt
+    return spans
+
+
+def table_spans(txt, cell, arc, kinds, timing_type=None):
+    """(start, end) of the values(...) text of every table of the cell of the given kinds; arc =
+    (related pin, pin) to keep one arc's tables only (timing and internal power), timing_type to
+    keep one timing group."""
+    a, b = cell_block(txt, cell)
+    _, a, b = children(txt, a, b)[0]          # the cell group's body
+    groups = []
+    for pin_head in (r'pin \("%s"\)' % re.escape(arc[1]) if arc else r'pin \("[^"]+"\)',):
+        for g in ("timing", "internal_power"):
+            body = None
+            if arc:
+                body = r'related_pin : "%s";' % re.escape(arc[0])
+            if timing_type:
+                body = r"timing_type : %s;" % re.escape(timing_type)
+                if g != "timing":
+                    continue
+            groups += find_groups(txt, a, b, [(pin_head, None), (r"%s \(\)" % g, body)])
+    out = []
+    for x, y in groups:
+        for h, s2, e2 in children(txt, x, y):
+            if h.split(" ")[0] in kinds:
+                m = re.search(r"values ?\((.*?)\);", txt[s2:e2], re.S)
+                out.append((h.split(" ")[0], s2 + m.start(1), s2 + m.end(1), txt[s2:e2]))
+    return out
+
+
+def entry_index(body, name, value):
+    """Index of value in the table's index_N (Liberty units), or an error."""
+    m = re.search(r'%s\("([^"]*)"\)' % name, body)
+    if not m:
+        raise FlowError("the table has no %s" % name)
+    vals = [float(x) for x in m.group(1).split(",")]
+    for k, v in enumerate(vals):
+        if abs(v - value) < 1e-9:
+            return k
+    raise FlowError("%g is not in %s %s" % (value, name, vals))
+
+
+def scale_values(txt, spans, factor, entry=None):
+    """Every number of each values(...) span times factor, or only the entry (row, column)."""
+    for kind, a, b, body in sorted(spans, key=lambda x: -x[1]):
+        if entry is None:
+            new = re.sub(r"-?\d+\.\d+", lambda n: "%.6f" % (float(n.group(0)) * factor), txt[a:b])
+        else:
+            i = entry_index(body, "index_1", entry[0])
+            j = entry_index(body, "index_2", entry[1]) if entry[1] is not None else 0
+            rows = txt[a:b].split("\\\n")
+            nums = list(re.finditer(r"-?\d+\.\d+", rows[i]))
+            n = nums[j]
+            rows[i] = rows[i][:n.start()] + "%.6f" % (float(n.group(0)) * factor) + rows[i][n.end():]
+            new = "\\\n".join(rows)
+        txt = txt[:a] + new + txt[b:]
+    return txt
+
+
+FACTOR = {"halved": 0.5, "doubled": 2.0}
+KINDS = r"cell_rise|cell_fall|rise_transition|fall_transition|rise_constraint|fall_constraint|rise_power|fall_power"
+
+
+def apply_words(txt, cell, what):
+    """A damage given in words (a checker's case) applied to the cell's block; a sentence this
+    reader does not understand stops the run."""
+    fac = [FACTOR[w] for w in FACTOR if re.search(r"\b%s\b" % w, what)]
+    arc = re.search(r"\b(\w+) ?-> ?(\w+)\b", what)
+    arc = (arc.group(1), arc.group(2)) if arc else None
+    m = re.search(r'pin (\w+) (?:state_)?function "([^"]*)" replaced by "([^"]*)"', what)
+    if m:
+        return set_function(txt, cell, m.group(1), m.group(3))
+    m = re.search(r"\b((?:setup|hold)_(?:rising|falling)) and ((?:setup|hold)_(?:rising|falling)) constraint tables swapped", what)
+    if m:
+        a, b = [table_spans(txt, cell, None, ("rise_constraint", "fall_constraint"), t) for t in m.groups()]
+        if len(a) != 2 or len(b) != 2:
+            raise FlowError("%s: no %s / %s tables to swap" % (cell, m.group(1), m.group(2)))
+        a, b = sorted(a, key=lambda x: x[0]), sorted(b, key=lambda x: x[0])     # rise with rise
+        repl = sorted([(x[1], x[2], txt[y[1]:y[2]]) for x, y in zip(a, b)] +
+                      [(y[1], y[2], txt[x[1]:x[2]]) for x, y in zip(a, b)], reverse=True)
+        for s0, e0, new in repl:
+            txt = txt[:s0] + new + txt[e0:]
+        return txt
+    if re.search(r"min_pulse_width rise_constraint and fall_constraint values swapped", what):
+        sp = sorted(table_spans(txt, cell, None, ("rise_constraint", "fall_constraint"), "min_pulse_width"),
+                    key=lambda x: x[1])
+        if len(sp) != 2:
+            raise FlowError("%s: no min_pulse_width pair" % cell)
+        (k1, a1, b1, _), (k2, a2, b2, _) = sp
+        v1, v2 = txt[a1:b1], txt[a2:b2]
+        return txt[:a1] + v2 + txt[b1:a2] + v1 + txt[b2:]
+    if len(fac) != 1:
+        raise FlowError("cannot read the damage %r (no 'halved' or 'doubled')" % what)
+    f = fac[0]
+    if re.search(r"\bevery leakage_power value\b", what):
+        a, b = cell_block(txt, cell)
+        blk = re.sub(r"(leakage_power \(\) \{\s*when : \"[^\"]*\";\s*value : )(-?\d+\.\d+)",
+                     lambda n: n.group(1) + "%.6f" % (float(n.group(2)) * f), txt[a:b])
+        return txt[:a] + blk + txt[b:]
+    if re.search(r"\bevery input pin capacitance\b", what):
+        a, b = cell_block(txt, cell)
+        blk = txt[a:b]
+        def pin(m):
+            body = m.group(0)
+            if "direction : input;" not in body:
+                return body
+            return re.sub(r"((?:rise_|fall_)?capacitance : )(-?\d+\.\d+)",
+                          lambda n: n.group(1) + "%.6f" % (float(n.group(2)) * f), body)
+        blk = re.sub(r'pin \("[^"]+"\) \{\n\s*direction : \w+;.*?(?=\n\s*(?:internal_power|timing|\}))', pin, blk, flags=re.S)
+        return txt[:a] + blk + txt[b:]
+    kinds = tuple(re.findall(r"\b(%s)\b" % KINDS, what))
+    if not kinds:
+        raise FlowError("cannot read the damage %r (no table kind)" % what)
+    tt = re.search(r"\b((?:setup|hold)_(?:rising|falling)|min_pulse_width)\b", what)
+    spans = table_spans(txt, cell, arc, kinds, tt.group(1) if tt else None)
+    if not spans:
+        raise FlowError("%s: no %s table for %r" % (cell, "/".join(kinds), what))
+    m = re.search(r"at (?:input|CLK) slew ([\d.]+) ns, (?:load ([\d.]+) fF|D slew ([\d.]+) ns)", what)
+    if m:
+        second = float(m.group(2)) / 1000 if m.group(2) else float(m.group(3))
+        return scale_values(txt, spans, f, (float(m.group(1)), second))
+    if re.search(r"\bentry\b", what):
+        raise FlowError("cannot read which entry in %r" % what)
+    return scale_values(txt, spans, f)
+
+
+def read_case(path, only=None):
     """A checker's case (file | cell | what is changed, in words) as damaged copies caught by any
-    of make test's Liberty checks; a line this reader does not understand stops the run."""
+    of make test's Liberty checks (only: by that one); a line this reader does not understand
+    stops the run."""
     out = []
     files = {"stoicell__%s.lib" % v: k for k, v in CORNER_NAME.items()}
     for n, line in enumerate(open(path), 1):
@@ -202,16 +361,8 @@ def read_case(path):
         if len(f) != 3 or f[0] not in files:
             raise FlowError("%s:%d: want 'stoicell__<corner>.lib | cell | change'" % (path, n))
         lib, cell, what = f
-        kinds = re.findall(r"\b(cell_rise|cell_fall|rise_transition|fall_transition|rise_constraint|"
-                           r"fall_constraint|rise_power|fall_power)\b", what)
-        m = re.search(r'pin (\w+) (?:state_)?function "([^"]*)" replaced by "([^"]*)"', what)
-        if kinds and "halved" in what:
-            op = ["halve_tables", ",".join(kinds)]
-        elif m:
-            op = ["function", m.group(1), m.group(3)]
-        else:
-            raise FlowError("%s:%d: cannot read the damage %r" % (path, n, what))
-        out.append(("%s_%d" % (os.path.basename(os.path.dirname(path)), n), cell, "any", files[lib], op))
+        out.append(("%s_%d" % (os.path.basename(os.path.dirname(path)), n), cell, only or "any", files[lib],
+                    ["words", what]))
     return out
 
 
@@ -224,10 +375,15 @@ def main(argv):
     try:
         todo = []
         cases = [a for a in argv[1:]]
+        only = None
+        if cases[:1] == ["--only"]:
+            only, cases = cases[1], cases[2:]
+            if only not in LIB_CHECKS:
+                raise FlowError("--only: one of %s" % " ".join(LIB_CHECKS))
         if cases:
             for c in cases:
                 flow.need_file(c, what="damaged-Liberty case")
-                todo += read_case(c)
+                todo += read_case(c, only)
         else:
             todo = read_list(os.path.join(ROOT, "tests", "cases", "char_damaged.txt"))
         for name, cell, check, corner, op in todo:

@@ -10,7 +10,13 @@ paper's Table IV (per 0.05 V step).
 usage: sensitivity.py [--cells a,b]  run the sweeps and write reports/sensitivity.md
        sensitivity.py selftest   Eq. 5 on Table IV (tests/fixtures/hrlpff_table4_slopes.txt):
                                  must give 0.237 (the paper's 0.24)
+       sensitivity.py --check    make test: the Eq. 2 delay of every flip-flop at the ends of both
+                                 sweeps (1.60 and 2.00 V at 25 C, -40 and 125 C at 1.80 V) from an
+                                 independent bench (char/check_arc.py's: the cell alone, its own
+                                 waveforms and measurements) into build/char/sens_check.json, for
+                                 scripts/reports.py to hold the report's samples against
 """
+import json
 import os
 import sys
 import time
@@ -51,11 +57,74 @@ def selftest():
     return a
 
 
+ENDS = {"vdd": [(VDDS[0], 25), (VDDS[-1], 25)], "temp": [(1.8, TEMPS[0]), (1.8, TEMPS[-1])]}
+
+
+def _ends(args):
+    """One flip-flop alone: Eq. 2 CLK->Q (ps) at the ends of both sweeps (0.05 ns, 5 fF)."""
+    name, net, edge, d = args
+    import check_arc as A
+    try:
+        dut = A.Dut(name, net, "tt", ["CLK", "D"], ["Q"], d)
+        f = A.FFRuns(dut, edge)
+        out = {}
+        for key, pts in ENDS.items():
+            out[key] = []
+            for vdd, temp in pts:
+                dut.vdd = vdd
+                f.vdd = vdd
+                dut.ng.cmd("alter @vsup[dc] = %g" % vdd)
+                dut.ng.cmd("option temp = %g" % temp)
+                m = f.clkq(A.CAP_SLEW, A.CAP_LOAD, A.PROBE_H["tt"] + A.CAP_SLEW * A.RAMP, 50e-12)
+                if m is None:
+                    raise FlowError("no CLK->Q edge at %g V %g C" % (vdd, temp))
+                e = max(("rise", "fall"), key=lambda e: m[e]["delay"] + 1.5 * m[e]["trans"])
+                H = A.ff_phase(max(m["rise"]["delay"], m["fall"]["delay"]), m[e]["delay"], m[e]["trans"]) + A.CAP_SLEW * A.RAMP
+                m = f.clkq(A.CAP_SLEW, A.CAP_LOAD, H, A.ff_tmax(min(m[e]["trans"] for e in ("rise", "fall"))))
+                if m is None:
+                    raise FlowError("no CLK->Q edge at %g V %g C" % (vdd, temp))
+                out[key].append((m["rise"]["delay"] + m["fall"]["delay"]) / 2 * 1e12)
+        dut.close()
+        return name, out, None
+    except FlowError as e:
+        return name, None, str(e)
+
+
+def check_ends():
+    import multiprocessing
+    import check_arc as A
+    import ffbench
+    from bench import canonical
+    d = os.path.join(ROOT, "build", "char", "sens_check")
+    args = []
+    for c in [c for c in flow.cells() if os.path.isfile(os.path.join(ROOT, "tests", "cases", c + ".seu"))]:
+        bd = os.path.join(d, "cells", c)
+        flow.build(c, out=bd)
+        args.append((c, canonical(flow.rc_extract(c, bd)), __import__("cellspec").clock_edge(c), d))
+    args.append((ffbench.KIT_DFF, flow.KIT_SPICE, "rising", d))
+    out = {}
+    jobs = max(1, min(int(os.environ.get("JOBS", "2")), len(args)))
+    with multiprocessing.get_context("fork").Pool(jobs, maxtasksperchild=1) as pool:
+        for name, res, err in pool.imap_unordered(_ends, args):
+            if err:
+                raise FlowError("SENSITIVITY CHECK: %s: %s" % (name, err))
+            out[name] = res
+            print("SENS ENDS %s: %s" % (name, "; ".join("%s %s ps" % (k, " / ".join("%.1f" % x for x in v))
+                                                        for k, v in res.items())), flush=True)
+    json.dump(out, open(os.path.join(ROOT, "build", "char", "sens_check.json"), "w"), indent=1)
+    print("SENSITIVITY ENDS written: build/char/sens_check.json (%d flip-flops)" % len(out))
+
+
 def main(argv):
     t0 = time.time()
     try:
         if len(argv) > 1 and argv[1] == "selftest":
             selftest()
+            return 0
+        if len(argv) > 1 and argv[1] == "--check":
+            flow.need_env()
+            check_ends()
+            print("[time] sensitivity check: %.1f s" % (time.time() - t0))
             return 0
         flow.need_env()
         a_t4 = selftest()

@@ -11,9 +11,11 @@ The project's own list must give every cell with a storage-node list (tests/case
 `seu` a `some-fail` rule: a flip-flop (or a damage) that no rule strikes stops the run instead of
 passing unstruck.
 """
-import copy
+import json
+import multiprocessing
 import os
 import itertools
+import time
 
 import campaign
 import flow
@@ -21,6 +23,24 @@ from flow import FlowError, ROOT
 
 
 OWN = os.path.join(ROOT, "tests", "cases", "seu_acceptance.txt")
+
+
+def _bench(args):
+    """One cell (and its damaged copies) struck with its plan in a bench of its own. Returns
+    ([results per cell], [strike-free bench failed per cell], runs, CPU s, error)."""
+    corner, d, cells, plans, broken = args
+    try:
+        campaign.set_timeline(corner)
+        c0 = time.process_time()
+        camp = campaign.Campaign(cells, corner, d, tolerate={k for k, b in enumerate(broken) if b})
+        out = [[] for _ in cells]
+        camp.drive({k: camp.strike_prog(k, plans[k], out[k]) for k in range(len(cells))})
+        golden = [bool(camp.golden_fail.get(k)) for k in range(len(cells))]
+        n = camp.bench.runs
+        camp.bench.close()
+        return out, golden, n, time.process_time() - c0, None
+    except (FlowError, campaign.NgSpiceError) as e:
+        return None, None, 0, 0.0, str(e)
 
 
 def parse(p):
@@ -100,26 +120,34 @@ def main(corner, files=None):
             if x not in have:
                 have.append(x)
         span.append(mine)
-    # copies of a cell with many strikes share its list (as in the full campaign), so the bench's
-    # transient count is not set by the longest list alone
-    copies = campaign.replicas(cells, plan, bisections=False)
-    inst, owner = [], []
-    for i, c in enumerate(cells):
-        for j in range(copies[i]):
-            inst.append(c if j == 0 else copy.copy(c))
-            owner.append(i)
-    camp = campaign.Campaign(inst, corner, d, tolerate={k for k, i in enumerate(owner) if i in expect_broken})
-    res = {i: [] for i in plan}
-    queue = {i: list(plan[i]) for i in plan}
-
-    def program(k):
-        i = owner[k]
-        while queue[i]:
-            yield from camp.strike_prog(k, [queue[i].pop(0)], res[i])
-    camp.drive({k: program(k) for k in range(len(inst))})
-    golden_fail = {i for k, i in enumerate(owner) if camp.golden_fail.get(k)}
-    print("[seu accept %s] copies in the bench: %s" % (corner, ", ".join(
-        "%s %d" % (c.alias, copies[i]) for i, c in enumerate(cells))))
+    # one bench per cell, with its damaged copies (they take the same strikes), in its own process:
+    # a cell whose strikes are done is not simulated on while another cell's go on
+    groups = {}
+    for i in plan:
+        groups.setdefault(cells[i].name, []).append(i)
+    todo = sorted(groups.items(), key=lambda g: -len(plan[g[1][0]]) * sum(len(cells[i]._body()) for i in g[1]))
+    res, golden_fail = {}, set()
+    runs = cpu = 0
+    jobs = max(1, min(int(os.environ.get("JOBS", "2")), len(todo)))
+    args = [(corner, os.path.join(d, name), [cells[i] for i in idx], [plan[i] for i in idx],
+             [i in expect_broken for i in idx]) for name, idx in todo]
+    with multiprocessing.get_context("fork").Pool(jobs, maxtasksperchild=1) as pool:
+        for (name, idx), (out, golden, n, c_s, err) in zip(todo, pool.imap(_bench, args)):
+            if err:
+                raise FlowError("%s: %s" % (name, err))
+            for k, i in enumerate(idx):
+                res[i] = out[k]
+                if golden[k]:
+                    golden_fail.add(i)
+            runs += n
+            cpu += c_s
+            print("[seu accept %s] %s: %d transient runs, %.0f s of CPU" % (corner, name, n, c_s), flush=True)
+    # the strikes of the intact cells, for the report check (scripts/reports.py: reports/seu_<corner>.md
+    # must say the same of every strike that is also a campaign strike)
+    rec = [{"cell": cells[i].name, "phase": campaign.T_STRIKE[t0], "nodes": list(nodes), "v": v,
+            "fail": r["fail"]} for i in sorted(res) if cells[i].alias == cells[i].name
+           for t0, nodes, v, r in res[i]]
+    json.dump(rec, open(os.path.join(d, "strikes.json"), "w"), indent=0)
     bad = []
     for (kind, ref, strikes), want in zip(rules, span):
         i = index[ref]
@@ -147,9 +175,7 @@ def main(corner, files=None):
         print("%-6s %s" % ("PASS" if ok else "FAIL", msg), flush=True)
         if not ok:
             bad.append(ref)
-    camp.bench.close()
-    print("[seu accept %s] %d runs, %.0f s of transient (%.0f s of CPU; limit per run %.0f s of CPU)" % (
-        corner, camp.bench.runs, camp.bench.t_sim, camp.bench.cpu_sim, camp.bench.cpu_limit))
+    print("[seu accept %s] %d runs, %.0f s of CPU in all" % (corner, runs, cpu))
     if bad:
         raise FlowError("SEU ACCEPT FAIL: %s" % " ".join(bad))
     print("SEU ACCEPT PASS (%s): %d rules" % (corner, len(rules)))

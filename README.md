@@ -101,6 +101,7 @@ removed (LVS), an inner node cut (LVS and simulation), two inputs of an asymmetr
 Cells (`reports/cells.md`), all DRC 0 (Magic full and KLayout), LVS unique match, extracted R+C
 simulation equal to the Verilog model at tt and ss, every pin reachable by OpenROAD:
 
+<!-- reports.py: cells -->
 | cell | area (um2) | sites | transistors | area / dfxtp_1 |
 |---|---|---|---|---|
 | stoicell__celem2_1 | 13.76 | 11 | 12 | 0.69 |
@@ -113,48 +114,48 @@ simulation equal to the Verilog model at tt and ss, every pin reachable by OpenR
 | stoicell__maj3_2 | 11.26 | 9 | 14 | 0.56 |
 | stoicell__tgff_1 | 25.02 | 20 | 22 | 1.25 |
 | stoicell__tmrff_1 | 80.08 | 64 | 80 | 4.00 |
+<!-- /reports.py -->
 
 tmrff_1, hrlpff_1 and hrlpffb_1 are 29.44 um wide: wider than the 28 um between taps that OpenROAD's sky130hd tapcell leaves
 in a row; the block uses its own tapcell (`block/tapcell.tcl`, 30 um pitch, checkerboard; Magic's
 LU rules on the final GDS stay 0) so that it fits.
 
-Upset campaign (`reports/seu_tt.md`, `seu_ss.md`, `seu_ff.md`, 20 fC, every node and pair within a
-latch, both phases and values; failing strikes tt / ss / ff): hrlpff_1 and hrlpffb_1 0 / - / 0 of
-256 (not struck at ss: Known limits), tgff_1 25 / 27 / 25 of 64, tmrff_1 0 / 0 / 0 of 192, diceff_1 10 / 9 / 12 of 80 (pairs only, except SX2 stored 0 at ss, Qcrit 19.96
-fC), drrhff_1 12 / 14 / 10 of 100 (pairs only, except Q stored 1 at ss, 17.15 fC), dfxtp_1 13 / 11
-/ 13 of 36. Qcrit of sky130_fd_sc_hd__dfxtp_1 (kit netlist, Q fails) 4.73 fC master / 4.65 fC
-slave storage node at tt, 3.87 / 3.87 fC at ss.
+<!-- reports.py: upset -->
+Upset campaign (`reports/seu_tt.md`, `seu_ss.md`, `seu_ff.md`, 20 fC, every node and pair within a latch, both phases and values; failing strikes tt / ss / ff): diceff_1 10 / 9 / 12 of 80, drrhff_1 12 / 14 / 10 of 100, hrlpff_1 0 / - / 0 of 256, hrlpffb_1 0 / - / 0 of 256, tgff_1 25 / 27 / 25 of 64, tmrff_1 0 / 0 / 0 of 192, dfxtp_1 13 / 11 / 13 of 36. Qcrit of sky130_fd_sc_hd__dfxtp_1 (kit netlist, Q fails) 4.73 fC master / 4.65 fC slave storage node at tt, 3.87 / 3.87 fC at ss, 5.43 / 5.31 fC at ff.
+<!-- /reports.py -->
 
 Timing (`reports/timing.md`, `make timing`: every flip-flop in one ngspice bench, R+C extraction,
 5 fF, 50 ps clock slew, D settled a whole open phase before the edge; CLK->Q rise / fall in ps;
 power = (dynamic at 100 MHz + static) / 2 as the HRLPFF paper; PDAP = Eq. 2 delay x power x area):
 
+<!-- reports.py: timing -->
 | cell | tt rise / fall | tt abs(r - f) | tt power (uW) | tt PDAP | ss rise / fall | ss abs(r - f) |
 |---|---|---|---|---|---|---|
-| stoicell__hrlpff_1 | 463.7 / 608.6 | 144.9 | 10.085 | 432994 | 680.5 / 962.0 | 281.5 |
-| stoicell__hrlpffb_1 | 478.5 / 477.0 | 1.4 | 10.186 | 389684 | 702.4 / 746.5 | 44.2 |
-| stoicell__tmrff_1 | 946.0 / 838.4 | 107.6 | 14.603 | 1043290 | 1576.7 / 1413.2 | 163.5 |
 | stoicell__diceff_1 | 273.9 / 463.2 | 189.3 | 14.573 | 282237 | 444.4 / 745.6 | 301.2 |
 | stoicell__drrhff_1 | 781.1 / 353.7 | 427.4 | 5.726 | 162608 | 1329.7 / 602.7 | 726.9 |
+| stoicell__hrlpff_1 | 463.7 / 608.6 | 144.9 | 10.085 | 432994 | 680.5 / 962.0 | 281.5 |
+| stoicell__hrlpffb_1 | 478.5 / 477.0 | 1.4 | 10.186 | 389684 | 702.4 / 746.5 | 44.2 |
 | stoicell__tgff_1 | 400.5 / 428.7 | 28.2 | 4.937 | 51222 | 614.4 / 715.7 | 101.3 |
+| stoicell__tmrff_1 | 946.0 / 838.4 | 107.6 | 14.603 | 1043290 | 1576.7 / 1413.2 | 163.5 |
 | sky130_fd_sc_hd__dfxtp_1 (kit netlist) | 219.3 / 187.3 | 32.0 | 2.375 | 9666 | 346.7 / 296.2 | 50.5 |
 
-Use case 2's acceptance (`reports/timing.md`): the balanced variant hrlpffb_1 has the smaller
-|rise - fall| at tt (1.4 vs 144.9 ps) and at ss (44.2 vs 281.5 ps): PASS; the Liberty agrees with
-this bench within 0.9 % for every flip-flop.
+Use case 2's acceptance (`reports/timing.md`): the balanced variant hrlpffb_1 has the smaller |rise - fall| at tt (1.4 vs 144.9 ps) and at ss (44.2 vs 281.5 ps): PASS; the Liberty agrees with this bench within 0.86 % for every flip-flop.
+<!-- /reports.py -->
 
 Eq. 5 average slopes (`reports/sensitivity.md`, `make sensitivity`: the same bench, tt models;
 supply 1.60-2.00 V at 25 C, temperature -40-125 C at 1.80 V):
 
+<!-- reports.py: slopes -->
 | cell | supply vs delay (ps / 0.05 V) | supply vs power (uW / 0.05 V) | temperature vs delay (ps / 15 C) | temperature vs power (nW / 15 C) |
 |---|---|---|---|---|
-| stoicell__hrlpff_1 | 33.98 | 0.5851 | 9.44 | 39.02 |
-| stoicell__hrlpffb_1 | 29.79 | 0.5877 | 8.05 | 39.85 |
-| stoicell__tmrff_1 | 49.58 | 0.8386 | 2.28 | 45.17 |
 | stoicell__diceff_1 | 19.83 | 0.7811 | 2.04 | 147.42 |
 | stoicell__drrhff_1 | 35.43 | 0.3300 | 4.56 | 19.40 |
+| stoicell__hrlpff_1 | 33.98 | 0.5851 | 9.44 | 39.02 |
+| stoicell__hrlpffb_1 | 29.79 | 0.5877 | 8.05 | 39.85 |
 | stoicell__tgff_1 | 23.73 | 0.2787 | 2.33 | 14.10 |
+| stoicell__tmrff_1 | 49.58 | 0.8386 | 2.28 | 45.17 |
 | sky130_fd_sc_hd__dfxtp_1 (kit netlist) | 10.53 | 0.1399 | 0.34 | 13.48 |
+<!-- /reports.py -->
 
 ## Routed block (`make block`, `block/README.md`)
 OpenROAD-flow-scripts sky130hd, our LEF/Liberty/GDS built from source, die 90 x 90 um. Measured in
