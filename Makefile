@@ -1,7 +1,8 @@
 # Stoicell: radiation-hardened flip-flop standard cells for SKY130 (sky130_fd_sc_hd row).
 #   make        build every cell from source and write reports/cells.md
 #   make test   the full check: rebuild every cell, DRC (Magic + KLayout), LVS, extracted R+C
-#               simulation against the Verilog model at tt and ss, abutment array, damaged copies
+#               simulation against the Verilog model at tt and ss, abutment array, damaged copies,
+#               the views, every Liberty entry re-simulated, the reports' figures, the checker's cases
 SHELL  := /bin/bash
 PY     ?= python3
 FLOW   := $(PY) scripts/flow.py
@@ -9,6 +10,7 @@ CELLS  := $(sort $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/*.tcl)))))
 JOBS   ?= $(shell nproc 2>/dev/null || echo 2)
 SRC_COMMON := tcl/stoicell.tcl scripts/build_cell.tcl
 COMPARE_CORNERS ?= tt,ss,ff
+export JOBS
 
 .PHONY: all cells report test checks array damaged refs clean check-env list help seu lib views timing sensitivity keeper block xor
 .DELETE_ON_ERROR:
@@ -63,10 +65,27 @@ build/test/limits.ok: $(foreach c,$(CELLS),build/test/$(c).ok)
 	@$(FLOW) limits && touch $@
 
 # the checker's cases that need the finished checks: every cell everywhere, damaged Liberty copies
-build/test/cases.ok: build/test/char.ok build/test/block.ok build/test/limits.ok build/test/seu.ok
+# (caught by any Liberty check; `libdamage-indep`: by the independent re-simulation), edited reports
+build/test/cases.ok: build/test/char.ok build/test/block.ok build/test/limits.ok build/test/seu.ok build/test/reports.ok
 	@$(PY) scripts/cases.py check
 	@$(PY) scripts/cases.py cells
-	@f=$$($(PY) scripts/cases.py files libdamage) && $(PY) char/damaged.py $$f && touch $@
+	@f=$$($(PY) scripts/cases.py files libdamage) && { [ -z "$$f" ] || $(PY) char/damaged.py $$f; }
+	@f=$$($(PY) scripts/cases.py files libdamage-indep) && { [ -z "$$f" ] || $(PY) char/damaged.py --only arc $$f; }
+	@for f in $$($(PY) scripts/cases.py files reports); do $(PY) scripts/reports.py case $$f || exit 1; done
+	@touch $@
+
+# the figures of the reports and the README's results (scripts/reports.py): README blocks equal the
+# reports, upset reports consistent, seu_tt.md against the acceptance strikes and against strikes that
+# bracket every critical charge (seu/verify.py), Eq. 5 slopes against their samples and the sweeps'
+# end samples against an independent bench (char/sensitivity.py --check)
+build/test/seuverify.ok: $(foreach c,$(CELLS),build/test/$(c).ok)
+	@$(PY) seu/verify.py qcrit tt && touch $@
+
+build/test/sensends.ok: $(foreach c,$(CELLS),build/test/$(c).ok)
+	@$(PY) char/sensitivity.py --check && touch $@
+
+build/test/reports.ok: build/test/seu.ok build/test/seuverify.ok build/test/sensends.ok
+	@$(PY) scripts/reports.py check && touch $@
 
 # HRLPFF keeper: Q held 1 ms by the keeper with CE6's inputs forced apart; the no_keeper copies fail
 build/test/keeper.ok: build/test/damaged.ok
@@ -79,8 +98,9 @@ build/test/views.ok: $(foreach c,$(CELLS),build/test/$(c).ok)
 
 # characterization views, every cell of cells/ in every Liberty file: Eq. 5 routine on Table IV,
 # OpenSTA reads every Liberty with no warning, specify numbers equal the tt Liberty, the Liberty
-# logic equals the Verilog model (charviews.ok); one arc per cell re-simulated within 10 % at tt, ss
-# and ff, rise and fall (arc.ok); the committed Liberty equal to its regenerated subset (compare.ok);
+# logic equals the Verilog model (charviews.ok); every entry of every cell re-simulated at tt, ss and
+# ff by a bench that shares no code with the characterization, with its gates (arc.ok:
+# char/check_arc.py); the committed Liberty equal to its regenerated subset (compare.ok);
 # flip-flop CLK->Q within 2 % of a bench at tt and ss, and the committed timing and sensitivity
 # reports equal to that bench (timing.ok). These three work in their own build/char folders and run
 # side by side; the damaged copies (char.ok) reuse those folders, so they come after.
@@ -110,7 +130,7 @@ build/test/block.ok: | check-env
 build/test/xor.ok: | check-env
 	@$(PY) block/xor.py && touch $@
 
-checks: build/test/array.ok build/test/damaged.ok build/test/seu.ok build/test/keeper.ok build/test/views.ok build/test/char.ok build/test/block.ok build/test/xor.ok build/test/limits.ok build/test/cases.ok
+checks: build/test/array.ok build/test/damaged.ok build/test/seu.ok build/test/keeper.ok build/test/views.ok build/test/char.ok build/test/block.ok build/test/xor.ok build/test/limits.ok build/test/reports.ok build/test/cases.ok
 	@$(FLOW) report --check
 
 test:

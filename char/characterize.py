@@ -196,7 +196,7 @@ def run_nonff(spec, b, corner, log, points=None):
         res.update(tabs)
         log("  arc %s %s -> %s %s (%d runs so far)" % (a["pin"], "rise" if a["in_rise"] else "fall",
                                                       a["out"], "rise" if a["out_rise"] else "fall", b.runs))
-    # merge contexts: per (out, pin, out edge) the worst delay, its transition and the worst energy
+    # merge contexts: per (out, pin, out edge) the worst delay, the worst transition, the worst energy
     timing = {}
     for k, tb in sorted(res.items()):
         a = akeys[k]
@@ -213,9 +213,11 @@ def run_nonff(spec, b, corner, log, points=None):
                 for j in range(len(LOADS)):
                     if tb["delay"][i][j] is None:
                         continue
-                    if tb["delay"][i][j] > cur["delay"][i][j]:
-                        cur["delay"][i][j] = tb["delay"][i][j]
-                        cur["trans"][i][j] = tb["trans"][i][j]
+                    # each table its own worst context (a transition taken from the context of the
+                    # worst delay depended on which of two nearly equal delays won: maj3_2's C->X
+                    # fall at ss, 0.225 or 0.253 ns)
+                    cur["delay"][i][j] = max(cur["delay"][i][j], tb["delay"][i][j])
+                    cur["trans"][i][j] = max(cur["trans"][i][j], tb["trans"][i][j])
                     cur["energy"][i][j] = max(cur["energy"][i][j], tb["energy"][i][j])
     for p in spec.inputs:
         if p not in caps:
@@ -274,27 +276,27 @@ def leakage_nonff(spec, b, corner):
 
 
 def leakage_states(spec, b, corner, states, dwell):
+    """Each state in a run of its own, from the operating point at the start of its path (a
+    combination that drives every output): walked there, then held for `dwell`. One run through
+    all states in turn read other values (maj3_1's !A&!B&C at tt: 6.2 pW, where the operating
+    point of that very state gives 2.8 pW): a stack node left floating by the previous state's
+    switching relaxes far slower than the dwell."""
     vdd = b.vdd
     step = SETTLE[corner]
-    init = dict(zip(spec.inputs, states[0][1][0]))
-    waves = {p: [] for p in spec.inputs}
-    t = 0.2e-9
-    cur = states[0][1][0]
-    marks = []
-    for (combo, st), path in states:
-        for c in path:
-            if c != cur:
-                for i, p in enumerate(spec.inputs):
-                    if c[i] != cur[i]:
-                        waves[p].append((t, c[i], FAST))
-                t += step
-                cur = c
-        t += dwell
-        marks.append(((combo, st), path, t))
-        t += 0.1e-9
-    r = b.run(waves, init, {o: REPORT_LOAD for o in spec.outputs}, t, tmax=dwell / 20)
     out, lost = [], []
-    for (combo, st), path, te in marks:
+    for (combo, st), path in states:
+        init = dict(zip(spec.inputs, path[0]))
+        waves = {p: [] for p in spec.inputs}
+        t = 0.2e-9
+        cur = path[0]
+        for c in path[1:]:
+            for i, p in enumerate(spec.inputs):
+                if c[i] != cur[i]:
+                    waves[p].append((t, c[i], FAST))
+            t += step
+            cur = c
+        te = t + dwell
+        r = b.run(waves, init, {o: REPORT_LOAD for o in spec.outputs}, te, tmax=dwell / 20)
         # a floating output takes coupling kicks from input edges: held = within flow.SWING
         if not all(settled(r, o, vdd, te, st[k], flow.SWING) for k, o in enumerate(spec.outputs)):
             lost.append(((combo, st), path))
@@ -316,7 +318,7 @@ class FF:
         self.b = b
         self.vdd = b.vdd
         self.act = 1 if spec.edge == "rising" else 0
-        self.H = H
+        self.H = self.Hnom = H
 
     def clk(self, times_slews, init_inactive=True):
         """Clock events: list of (t50, slew) alternating active, inactive, ... edges."""
@@ -341,13 +343,14 @@ class FF:
 
 def ff_clkq(f, sc, load):
     """CLK->Q rise then fall at clock slew sc: returns dict rise/fall with delay, trans, energy
-    windows; also the energy of the inactive edges."""
+    windows; also the energy of the inactive edges. f.Hnom: the phase before any doubling."""
     H = f.H
     rc = sc * FULL
     ce = f.clk([(H, FAST), (2 * H, FAST), (3 * H, sc), (4 * H, sc), (5 * H, sc), (6 * H, sc)])
     # D changes while the master is opaque (H / 2 after an active edge), so the master is open for a
     # whole phase before the measured edge: CLK->Q with D settled, not pushed out by a late D
-    # (D at 2.5 H, half a phase before the edge, read hrlpff_1's rise 6.7 % slow at tt)
+    # (D at 2.5 H, half a phase before the edge, read hrlpff_1's rise 6.7 % slow at tt; at 1.9 H,
+    # just before the master opens, its fall at ff, 0.01 ns and 30 fF, 3 % slow)
     de = [(1.5 * H, 1, FAST), (3.5 * H, 0, FAST)]
     tend = 6.5 * H
     r = f.run(ce, 0, de, load, tend)
@@ -357,10 +360,12 @@ def ff_clkq(f, sc, load):
         t50, tr = f.q_edge(r, w[0], rising, w[1])
         if t50 is None or tr is None or f.q_at(r, w[1]) != rising:
             return None
-        # energy: the rising edge's window ends where D next switches (3.5 H: its own energy is
-        # D's, not the arc's); the charge the supply put into the load in the window (C dV VDD)
-        # is not internal energy (C VDD^2 only when the window holds the whole edge)
-        we = (w[0], 3.5 * H - FAST * FULL / 2) if rising else w
+        # energy: the rising edge's window ends half the nominal phase after the edge, where D
+        # switches (its own energy is D's, not the arc's); half the *nominal* phase also when the
+        # phase was doubled for a slow edge (that doubled the window: hrlpffb_1's energy at 30 fF
+        # read 0.064 pJ where 12 fF read 0.043 pJ); the charge the supply put into the load in the
+        # window (C dV VDD) is not internal energy (C VDD^2 only when the window holds the whole edge)
+        we = (w[0], te + 0.5 * f.Hnom - FAST * FULL / 2) if rising else w
         en = f.vdd * (integral(r["t"], r["i_vdd"], *we))
         if rising:
             en -= load * f.vdd * (value_at(r["t"], r["v"]["Q"], we[1]) - value_at(r["t"], r["v"]["Q"], we[0]))
@@ -411,7 +416,10 @@ def ff_constraint_run(f, kind, v, sc, sd, x, tmax=None):
         de = [(te - x, v, sd)]
     else:
         d_init = 1 - v
-        de = [(2.3 * H, v, FAST), (te + x, 1 - v, sd)]
+        # D takes v while the master is opaque (1.5 H, as the settled reference), so that only its
+        # leaving v after the edge pushes Q out (at 2.3 H, 0.7 H before the edge, the hold runs of
+        # diceff_1 read a late-D push-out of 4.5 % with no hold violation at all)
+        de = [(1.5 * H, v, FAST), (te + x, 1 - v, sd)]
     tend = te + H
     r = f.run(ce, d_init, de, CONSTRAINT_LOAD, tend, tmax)
     rc = sc * FULL
@@ -516,7 +524,7 @@ def ff_pulse(f, high):
         if high:
             # active pulse: edge at 3H, back at 3H + w; Q must take 1 and keep it
             ce = f.clk([(H, FAST), (2 * H, FAST), (3 * H, sc), (3 * H + w, sc)])
-            de = [(2.3 * H, 1, FAST)]
+            de = [(1.5 * H, 1, FAST)]          # settled before the master opens (2 H)
             tend = 4.5 * H
         else:
             # inactive pulse between two active edges: clock active from H, inactive at 3H - w,
@@ -532,45 +540,23 @@ def ff_pulse(f, high):
 
 
 def ff_leakage(f):
-    H = f.H
+    """Each (CLK, D, Q) state in a run of its own: D = Q from the start (the master, open, takes
+    it), an active edge at 1 ns captures it, the clock goes to its level, D to its level, then the
+    dwell (one run through all states in turn left nodes floating from the previous state)."""
     vdd = f.vdd
-    step = 1.0e-9 if f.b.corner != "ss" else 2.0e-9
-    dwell = DWELL
-    ce, de = [], []
-    clk = 1 - f.act
-    d = 0
-    t = 0.5e-9
-    marks = []
+    out = []
     for q in (0, 1):
         for c in (0, 1):
             for dv in (0, 1):
-                # capture q: D = q, clock to inactive, then active
-                if d != q:
-                    de.append((t, q, FAST)); d = q
-                t += step
-                if clk == f.act:
-                    ce.append((t, 1 - f.act, FAST)); clk = 1 - f.act
-                    t += step
-                ce.append((t, f.act, FAST)); clk = f.act
-                t += step
-                if c != clk:
-                    ce.append((t, c, FAST)); clk = c
-                    t += step
-                if dv != d:
-                    de.append((t, dv, FAST)); d = dv
-                    t += step
-                t += dwell
-                marks.append((c, dv, q, t))
-                t += 0.1e-9
-    init = {"CLK": 1 - f.act, "D": 0}
-    r = f.b.run({"CLK": ce, "D": de}, init, {"Q": REPORT_LOAD}, t, tmax=1e-6)
-    out = []
-    for c, dv, q, te in marks:
-        if f.q_at(r, te) != (q == 1):
-            raise FlowError("%s: leakage state CLK=%d D=%d Q=%d not reached" % (f.spec.cell, c, dv, q))
-        i = integral(r["t"], r["i_vdd"], te - LEAK_AVG, te) / LEAK_AVG  # noqa
-        when = "%sCLK&%sD&%sQ" % ("" if c else "!", "" if dv else "!", "" if q else "!")
-        out.append({"when": when, "power": i * vdd})
+                ce = [(1e-9, f.act, FAST)] + ([(2e-9, 1 - f.act, FAST)] if c != f.act else [])
+                de = [(3e-9, dv, FAST)] if dv != q else []
+                te = 3.5e-9 + DWELL
+                r = f.b.run({"CLK": ce, "D": de}, {"CLK": 1 - f.act, "D": q}, {"Q": REPORT_LOAD}, te, tmax=1e-6)
+                if f.q_at(r, te) != (q == 1):
+                    raise FlowError("%s: leakage state CLK=%d D=%d Q=%d not reached" % (f.spec.cell, c, dv, q))
+                i = integral(r["t"], r["i_vdd"], te - LEAK_AVG, te) / LEAK_AVG
+                when = "%sCLK&%sD&%sQ" % ("" if c else "!", "" if dv else "!", "" if q else "!")
+                out.append({"when": when, "power": i * vdd})
     return out
 
 
@@ -622,7 +608,7 @@ def run_ff(spec, b, corner, log, subset=None, part=None):
         for j, c in enumerate(LOADS):
             if points is not None and (i, j) not in points:
                 continue
-            f.H = H + s * FULL
+            f.H = f.Hnom = H + s * FULL
             for attempt in range(3):
                 m = ff_clkq(f, s, c)
                 if m is not None:

@@ -61,6 +61,7 @@ CORNER_NAME = {"tt": "tt_025C_1v80", "ss": "ss_100C_1v60", "ff": "ff_n40C_1v95"}
 WORK = os.path.join(ROOT, "build", "char", "check_arc")
 RAMP = 1.0 / 0.6                 # full ramp time / 20-80 % time (the Liberty's slew thresholds)
 FAST = 0.05e-9                   # 20-80 % time of the edges that set a cell up
+T1 = 0.2e-9                      # setup/hold runs: the first active edge
 CAP_SLEW = 0.05e-9               # capacitance: charge at this input slew (the Liberty's convention)
 CAP_LOAD = 5e-15                 # ... and load, where an arc's run gives it
 CONS_LOAD = 5e-15                # setup/hold and pulse runs: load on Q
@@ -132,7 +133,13 @@ class Dut:
         self.ng.cmd("source " + deck)
         self.runs = 0
 
-    def run(self, waves, init, loads, tend, tmax):
+    def run(self, waves, init, loads, tend, tmax, tight=False):
+        """tight: the solver's own error control tightened (reltol 1e-4, trtol 1): with Hermite
+        crossings, edges within about 2 % at a largest step of 50 ps (tmrff_1: 2.3 s a CLK->Q run
+        instead of 7-14 s at a 4 ps step)."""
+        if tight != getattr(self, "_tight", False):
+            self.ng.cmd("option reltol=%s trtol=%s" % (("1e-4", "1") if tight else ("1e-3", "7")))
+            self._tight = tight
         for p in self.inputs:
             pts = pwl_points(waves.get(p, []), init[p], self.vdd, tend)
             self.ng.cmd("alter @vin_%s[pwl] = [ %s ]" % (p.lower(), " ".join("%.9g %.6g" % x for x in pts)))
@@ -220,24 +227,27 @@ class FFRuns:
         self.vdd = dut.vdd
         self.act = 1 if edge == "rising" else 0
 
-    def _run(self, clk, d0, dev, load, tend, tmax):
-        return self.d.run({"CLK": clk, "D": dev}, {"CLK": 1 - self.act, "D": d0}, {"Q": load}, tend, tmax)
+    def _run(self, clk, d0, dev, load, tend, tmax, tight=False):
+        return self.d.run({"CLK": clk, "D": dev}, {"CLK": 1 - self.act, "D": d0}, {"Q": load}, tend, tmax, tight)
 
-    def clkq(self, s, load, H, tmax):
+    def clkq(self, s, load, H, tmax, wrise=None, tight=False):
         """Q rises at the active edge te1 (D went to 1 half a phase after the previous active edge,
         while the master was opaque: a whole open phase before) and falls at te2 = te1 + 2H.
         {rise, fall: delay, trans, energy}. Energy: supply energy over the edge's window less the
         charge the supply put into the load there (C_load VDD dV); the rising edge's window ends
-        where D next switches (half a phase on), so D's own energy is not counted in it."""
+        wrise after the edge (the Liberty's window: see simulate_ff), before D next switches (half
+        a phase on), so D's own energy is not counted in it."""
         a = self.act
         t0 = 0.2e-9
         te1, te2 = t0 + 2 * H, t0 + 4 * H
         clk = [(t0, a, FAST), (t0 + H, 1 - a, FAST), (te1, a, s), (te1 + H, 1 - a, s), (te2, a, s)]
         dev = [(t0 + 0.5 * H, 1, FAST), (te1 + 0.5 * H, 0, FAST)]
-        r = self._run(clk, 0, dev, load, te2 + H + 0.05e-9, tmax)
+        r = self._run(clk, 0, dev, load, te2 + H + 0.05e-9, tmax, tight)
         out = {}
-        for name, te, rising, wend in (("rise", te1, True, te1 + 0.5 * H - FAST * RAMP / 2),
-                                       ("fall", te2, False, te2 + H)):
+        wr = 0.5 * H - FAST * RAMP / 2 if wrise is None else wrise
+        if wr > 0.5 * H - FAST * RAMP / 2 + 1e-15:
+            raise FlowError("the rising edge's energy window reaches D's next switch")
+        for name, te, rising, wend in (("rise", te1, True, te1 + wr), ("fall", te2, False, te2 + H)):
             w0 = te - s * RAMP / 2
             e = out_edge(r, "Q", self.vdd, w0, te + H - s * RAMP / 2, rising)
             if e is None:
@@ -248,11 +258,11 @@ class FFRuns:
             out[name] = {"delay": e[0] - te, "trans": e[1], "energy": en}
         return out
 
-    def clock_only(self, s, H, tmax):
+    def clock_only(self, s, H):
         """CLK edges with D = Q = 0: energy and CLK charge of its rising and falling edge."""
         a = self.act
         clk = [(H, a, FAST), (2 * H, 1 - a, FAST), (3 * H, a, s), (4 * H, 1 - a, s)]
-        r = self._run(clk, 0, [], CONS_LOAD, 5 * H, tmax)
+        r = self._run(clk, 0, [], CONS_LOAD, 5 * H, TIGHT_TMAX, True)
         if at(r, "Q", 4.9 * H) > self.vdd / 2:
             raise FlowError("Q switched in the clock-only run")
         out = {}
@@ -263,10 +273,11 @@ class FFRuns:
         out["active"] = "rise" if a == 1 else "fall"
         return out
 
-    def d_only(self, s, H, tmax):
+    def d_only(self, s, H):
         """D rises at 3H and falls at 4H with the clock inactive (master open): energy, D charge."""
         a = self.act
-        r = self._run([(H, a, FAST), (2 * H, 1 - a, FAST)], 0, [(3 * H, 1, s), (4 * H, 0, s)], CONS_LOAD, 5 * H, tmax)
+        r = self._run([(H, a, FAST), (2 * H, 1 - a, FAST)], 0, [(3 * H, 1, s), (4 * H, 0, s)], CONS_LOAD, 5 * H,
+                      TIGHT_TMAX, True)
         out = {}
         for te, name in ((3 * H, "rise"), (4 * H, "fall")):
             w0 = te - s * RAMP / 2
@@ -274,18 +285,30 @@ class FFRuns:
                          abs(integ(r, r["i_in"]["D"], w0, w0 + H)) / self.vdd)
         return out
 
-    def constraint(self, kind, v, sc, sd, x, H, tmax):
-        """setup: D goes to v x before the active edge at 3H; hold: D is v from 2.3H and leaves it x
-        after the edge. CLK->Q delay when Q was 1-v before and is v at the end, else None."""
+    def constraint(self, kind, v, sc, sd, x, H, P, tmax):
+        """An active edge at T1 captures 1-v, the inactive one P later opens the master for a whole
+        phase H, the active edge te ends it; the run ends H after te. setup: D goes to v x before te;
+        hold: D takes v in the middle of P (settled, while the master is opaque) and leaves it x after
+        te. CLK->Q delay when Q was 1-v before te and is v at the end, else None."""
         a = self.act
-        te = 3 * H
-        clk = [(H, a, FAST), (2 * H, 1 - a, FAST), (te, a, sc)]
-        dev = [(te - x, v, sd)] if kind == "setup" else [(2.3 * H, v, FAST), (te + x, 1 - v, sd)]
+        te = T1 + P + H
+        clk = [(T1, a, FAST), (T1 + P, 1 - a, FAST), (te, a, sc)]
+        dev = [(te - x, v, sd)] if kind == "setup" else [(T1 + P / 2, v, FAST), (te + x, 1 - v, sd)]
         r = self._run(clk, 1 - v, dev, CONS_LOAD, te + H, tmax)
-        if (at(r, "Q", 1.9 * H) > self.vdd / 2) == (v == 1) or (at(r, "Q", te + H) > self.vdd / 2) != (v == 1):
+        if (at(r, "Q", T1 + P - 0.01e-9) > self.vdd / 2) == (v == 1) or (at(r, "Q", te + H) > self.vdd / 2) != (v == 1):
             return None
         t50 = cross(r, "Q", self.vdd / 2, te - sc * RAMP / 2, v == 1, te + H)
         return None if t50 is None else t50 - te
+
+    @staticmethod
+    def cons_room(kind, sd, H, P):
+        """The x a constraint run can hold: (lowest, highest). Beyond, the outcome needs no run:
+        D long before the edge (setup) or long after it (hold) meets the criterion, long on the
+        other side misses it."""
+        te = T1 + P + H
+        if kind == "setup":
+            return -(H - 0.1e-9 - sd * RAMP / 2), te - (T1 + FAST * RAMP / 2 + 0.05e-9) - sd * RAMP / 2
+        return (T1 + P / 2 + FAST * RAMP / 2 + 0.05e-9 + sd * RAMP / 2) - te, H - 0.1e-9 - sd * RAMP / 2
 
     def pulse(self, high, w, H, tmax):
         """A clock pulse of width w (50 %-50 %) at level 1 (high) or 0: Q must take the new D. A
@@ -297,7 +320,7 @@ class FFRuns:
             return False
         if (1 if high else 0) == a:
             clk = [(H, a, FAST), (2 * H, 1 - a, FAST), (3 * H, a, PULSE_SLEW), (3 * H + w, 1 - a, PULSE_SLEW)]
-            dev = [(2.3 * H, 1, FAST)]
+            dev = [(1.5 * H, 1, FAST)]
         else:
             clk = [(H, a, FAST), (3 * H - w, 1 - a, PULSE_SLEW), (3 * H, a, PULSE_SLEW)]
             dev = [(1.8 * H, 1, FAST)]
@@ -316,10 +339,7 @@ class FFRuns:
         return integ(r, r["i_sup"], tend - AVG, tend) / AVG * self.vdd
 
 
-def ff_tmax(tr):
-    """Largest solver step for an edge of about tr (20-80 %): a quarter of it (with the Hermite
-    crossings the 20-80 % time is then within about 3 %), 4..25 ps."""
-    return min(25e-12, max(4e-12, tr / 4))
+TIGHT_TMAX = 50e-12           # largest step of the measured runs (with the tightened error control)
 
 
 def ff_phase(d0, d, tr):
@@ -332,24 +352,20 @@ def ff_phase(d0, d, tr):
 
 def ff_timeline(f, grid):
     """Phases of the runs from coarse probes (largest step 50 ps, phase PROBE_H): at the report
-    point the CLK->Q delay (constraint runs, the phase), the transition at the smallest and the
-    largest load (the solver step of each point, interpolated in load); per slew row the slowest
-    edge, at the largest load (the phase: ff_phase)."""
+    point the CLK->Q delay (constraint runs, the phase); per slew row the slowest edge, at the
+    largest load (the phase: ff_phase)."""
     H0 = PROBE_H[f.d.corner]
     m5 = f.clkq(CAP_SLEW, CAP_LOAD, H0 + CAP_SLEW * RAMP, 50e-12)
-    m = f.clkq(CAP_SLEW, grid["loads"][0], H0 + CAP_SLEW * RAMP, 50e-12)
-    if m is None or m5 is None:
+    if m5 is None:
         raise FlowError("no CLK->Q edge in the probe run")
     d0 = max(m5["rise"]["delay"], m5["fall"]["delay"])
-    trmin = min(m[e]["trans"] for e in ("rise", "fall"))
     rows = []
     for s in grid["slews"]:
         m = f.clkq(s, grid["loads"][-1], H0 + s * RAMP, 50e-12)
         if m is None:
             raise FlowError("no CLK->Q edge in the probe run at slew %g" % s)
         e = max(("rise", "fall"), key=lambda e: m[e]["delay"] + 1.5 * m[e]["trans"])
-        rows.append({"H": ff_phase(d0, m[e]["delay"], m[e]["trans"]) + s * RAMP,
-                     "tr": [trmin, min(m[x]["trans"] for x in ("rise", "fall"))]})
+        rows.append({"H": ff_phase(d0, m[e]["delay"], m[e]["trans"]) + s * RAMP})
     return rows, d0
 
 
@@ -367,17 +383,19 @@ def simulate_ff(f, grid, data, need, log):
         for i, s in enumerate(grid["slews"]):
             row = rows[i]
             H = row["H"]
-            co = f.clock_only(s, H, 20e-12)          # energies and charges: no edge timing
-            do = f.d_only(s, H, 20e-12)
+            co = f.clock_only(s, H)                  # energies and charges, tightened control
+            do = f.d_only(s, H)
             for e in ("rise", "fall"):
                 clk_e[e].append(co[e][0])
                 d_e[e].append(do[e][0])
             if abs(s - CAP_SLEW) < 1e-15:
                 caps = {"CLK": {e: co[e][1] for e in ("rise", "fall")}, "D": {e: do[e][1] for e in ("rise", "fall")}}
+            # the energy of the rising edge over the Liberty's stated window (char/README.md): from the
+            # clock ramp to where D switches in the characterization, half its phase (3 x the CLK->Q
+            # delay at the report point, at least 0.4 ns, plus the ramp) after the edge
+            wrise = 0.5 * (max(0.4e-9, 3 * d0) + s * RAMP) - FAST * RAMP / 2
             for j, c in enumerate(loads):
-                x = (c - loads[0]) / (loads[-1] - loads[0])
-                tr = row["tr"][0] + x * (row["tr"][1] - row["tr"][0])
-                m = f.clkq(s, c, H, ff_tmax(tr))
+                m = f.clkq(s, c, H, TIGHT_TMAX, wrise, tight=True)
                 if m is None:
                     raise FlowError("no CLK->Q edge at slew %g load %g" % (s, c))
                 for e in ("rise", "fall"):
@@ -402,6 +420,38 @@ def simulate_ff(f, grid, data, need, log):
     if "Hc" not in data:
         data["Hc"] = cons_phase(data["d0"], grid)
     Hc = data["Hc"]
+    data.setdefault("found", {})
+    todo = []
+    for item in need:
+        if item[0] == "bisect":
+            # ("bisect", an item at some x, lo, hi, res): the smallest passing x within res, a miss
+            # known at lo and a pass at hi (the gates' true value of an entry)
+            _, base, lo, hi, res = item
+            bk = bisect_key(item)
+            if bk not in data["found"]:
+                while hi - lo > res:
+                    m = 0.5 * (lo + hi)
+                    probe = base[:-1] + (m,)
+                    ff_bracket_runs(f, grid, data, [probe], log)
+                    if data["runs"][run_key(probe)]:
+                        hi = m
+                    else:
+                        lo = m
+                data["found"][bk] = hi
+        else:
+            todo.append(item)
+    ff_bracket_runs(f, grid, data, todo, log)
+    return data
+
+
+def bisect_key(item):
+    _, base, lo, hi, res = item
+    return "%s|%.3f|%.3f|%.4f" % (run_key(base[:-1] + (0.0,)), lo * 1e12, hi * 1e12, res * 1e12)
+
+
+def ff_bracket_runs(f, grid, data, need, log):
+    """The constraint and pulse runs of need not yet in data['runs']."""
+    Hc = data["Hc"]
     for item in need:
         key = run_key(item)
         if key in data["runs"]:
@@ -419,29 +469,31 @@ def simulate_ff(f, grid, data, need, log):
         v = (1 if dname == "rise" else 0) if kind == "setup" else (0 if dname == "rise" else 1)
         sc, sd = grid["cslews"][ci], grid["cslews"][di]
         H = Hc + (sc + sd) * RAMP
-        # beyond the room of the run the criterion is settled without a run: D long before the
-        # edge (setup) or long after it (hold) meets it, D long on the other side misses it
-        lo, hi = (-0.7 * H, 1.7 * H) if kind == "setup" else (-0.6 * H, 0.9 * H)
+        P = max(0.3e-9, 1.5 * data["d0"]) + FAST * RAMP
+        lo, hi = f.cons_room(kind, sd, H, P)
         if x >= hi or x <= lo:
             data["runs"][key] = bool(x >= hi)
             continue
         nk = "%d|%d" % (v, ci)
         if nk not in data["nom"]:
+            # the reference: D switched in the middle of P (settled), the same timeline
             Hn = Hc + sc * RAMP
-            nom = f.constraint("setup", v, sc, FAST, 1.5 * Hn, Hn, CONS_TMAX)
+            nom = f.constraint("setup", v, sc, FAST, Hn + P / 2, Hn, P, CONS_TMAX)
             if nom is None:
                 raise FlowError("no capture with D settled early (D=%d, CLK slew %g)" % (v, sc))
             data["nom"][nk] = nom
-        dl = f.constraint(kind, v, sc, sd, x, H, CONS_TMAX)
+        dl = f.constraint(kind, v, sc, sd, x, H, P, CONS_TMAX)
         data["runs"][key] = bool(dl is not None and dl <= (1 + PUSH) * data["nom"][nk])
     return data
 
 
 def cons_phase(d0, grid):
-    """Base phase of the setup/hold and pulse runs (their ramps are added to it): 1.5 x the CLK->Q
-    delay at the report point and room for every test point of the Liberty under test when the
-    cell is first simulated (|x| up to grid['xmax'] within 0.6 of the phase), at least 0.4 ns."""
-    return max(0.4e-9, 1.5 * d0, grid.get("xmax", 0.0) / 0.6)
+    """Base phase of the setup/hold and pulse runs (their ramps are added to it): 3 x the CLK->Q
+    delay at the report point (D settled: the Liberty's phase) and room for every test point of the
+    Liberty under test when the cell is first simulated (|x| up to grid['xmax'] within 0.6 of the
+    phase), at least 0.4 ns. (1.5 x left drrhff_1's master unsettled at ss: its high pulse read
+    430 ps where 3 x gives 385 ps.)"""
+    return max(0.4e-9, 3 * d0, grid.get("xmax", 0.0) / 0.6)
 
 
 def run_key(item):
@@ -492,7 +544,7 @@ def simulate_nonff(dut, spec, grid, corner, data, log):
                 t2 = t1 + rr + T
                 switch(spec, waves, q["to"], q["combo"], t2, s)
                 tend = t2 + rr / 2 + T
-                r = dut.run(waves, init, {o: CAP_LOAD for o in spec.outputs}, tend, 20e-12)
+                r = dut.run(waves, init, {o: CAP_LOAD for o in spec.outputs}, tend, TIGHT_TMAX, True)
                 if settled(r, tend, q["state"]):
                     break
                 # else a longer step; an output that floats there (a clock-gated C-element)
@@ -515,7 +567,6 @@ def simulate_nonff(dut, spec, grid, corner, data, log):
         tab = {k: [[None] * len(grid["loads"]) for _ in grid["slews"]] for k in ("delay", "trans", "energy")}
         for i, s in enumerate(grid["slews"]):
             rr = s * RAMP
-            tr_prev = 0.0                   # loads in increasing order: the last edge sets the step
             for j, c in enumerate(grid["loads"]):
                 for k in range(3):
                     T = T0 * 2 ** k
@@ -523,13 +574,12 @@ def simulate_nonff(dut, spec, grid, corner, data, log):
                     t1 = t + rr / 2
                     switch(spec, waves, a["combo"], a["to"], t1, s)
                     tend = t1 + rr / 2 + T
-                    r = dut.run(waves, init, {o: c for o in spec.outputs}, tend, ff_tmax(tr_prev))
+                    r = dut.run(waves, init, {o: c for o in spec.outputs}, tend, TIGHT_TMAX, True)
                     e = out_edge(r, a["out"], vdd, t1 - rr / 2, tend, a["out_rise"])
                     if e is not None and abs(at(r, a["out"], tend) - (vdd if a["out_rise"] else 0)) < 0.02 * vdd:
                         break
                 else:
                     raise FlowError("no settled %s edge for the arc from %s" % (a["out"], a["pin"]))
-                tr_prev = e[1]
                 w = (t1 - rr / 2, tend)
                 en = vdd * integ(r, r["i_sup"], *w)
                 if a["out_rise"]:
@@ -551,10 +601,8 @@ def simulate_nonff(dut, spec, grid, corner, data, log):
         g = {k: [[None] * len(grid["loads"]) for _ in grid["slews"]] for k in ("delay", "trans", "energy")}
         for i in range(len(grid["slews"])):
             for j in range(len(grid["loads"])):
-                worst = max(tabs, key=lambda tb: tb["delay"][i][j])
-                g["delay"][i][j] = worst["delay"][i][j]
-                g["trans"][i][j] = worst["trans"][i][j]
-                g["energy"][i][j] = max(tb["energy"][i][j] for tb in tabs)
+                for k in ("delay", "trans", "energy"):          # each table its own worst context
+                    g[k][i][j] = max(tb[k][i][j] for tb in tabs)
         arcs.setdefault("%s|%s" % (o, p), {})[e] = g
     for p in spec.inputs:
         if p not in caps:
@@ -946,21 +994,13 @@ def gates_bracket(prep, jobs):
         if not (up and not down):
             raise FlowError("gate: %s %s %s does not pass its own bracket" % (k, c, e[1]))
         state[(k, c, e[1])] = {"lo": L - d, "hi": L + d, "res": d / 100, "item": item, "e": e}
-    while True:
-        need = {}
-        for (k, c, n), st in state.items():
-            if st["hi"] - st["lo"] > st["res"]:
-                need.setdefault((k, c), []).append(st["item"](0.5 * (st["lo"] + st["hi"])))
-        if not need:
-            break
-        rerun(prep, need, jobs)
-        for (k, c, n), st in state.items():
-            if st["hi"] - st["lo"] > st["res"]:
-                m = 0.5 * (st["lo"] + st["hi"])
-                if prep[(k, c)][2]["runs"][run_key(st["item"](m))]:
-                    st["hi"] = m
-                else:
-                    st["lo"] = m
+    # the bisections run in one job per (corner, cell), in the same session (simulate_ff)
+    need = {}
+    for (k, c, n), st in state.items():
+        need.setdefault((k, c), []).append(("bisect", st["item"](0.0), st["lo"], st["hi"], st["res"]))
+    rerun(prep, need, jobs)
+    for (k, c, n), st in state.items():
+        st["hi"] = prep[(k, c)][2]["found"][bisect_key(("bisect", st["item"](0.0), st["lo"], st["hi"], st["res"]))]
     # the limits of the verdict around T: L_hi (L - d(L) = T) and L_lo (L + d(L) = T)
     cases = []
     for (k, c, n), st in sorted(state.items()):

@@ -185,9 +185,9 @@ def read_list(lst):
         name, cell, check, op = f
         check, _, corner = check.partition("@")
         corner = corner or "tt"
-        if corner not in CORNER_NAME or check not in LIB_CHECKS + ("lef", "any"):
+        if corner not in CORNER_NAME or check not in LIB_CHECKS + ("lef", "lef-clean", "any"):
             raise FlowError("%s:%d: unknown check or corner %s" % (lst, n, f[2]))
-        if check != "lef" and op.split()[0] not in OPS:
+        if not check.startswith("lef") and op.split()[0] not in OPS:
             raise FlowError("%s:%d: unknown operation %s" % (lst, n, op))
         out.append((name, cell, check, corner, op.split()))
     return out
@@ -396,7 +396,7 @@ def main(argv):
                     raise FlowError("%s: no flip-flop in %s" % (name, lib))
                 cell = ffs[0]
             n += 1
-            if check == "lef":
+            if check.startswith("lef"):
                 _, pin, dx, dy = op
                 src = os.path.join(ROOT, "cells", cell, cell + ".lef")
                 flow.need_file(src, what="committed LEF")
@@ -414,6 +414,16 @@ def main(argv):
                 path = os.path.join(d, name + ".lib")
                 open(path, "w").write(new)
                 tries = [(k, lib_cmd(k, cell, corner, path)) for k in (LIB_CHECKS if check == "any" else [check])]
+            if check == "lef-clean":
+                # the other side of the gate: a copy just inside it (a pin rectangle moved but still
+                # on its li1) must pass the geometric check
+                rc, out = run(tries[0][1])
+                if rc != 0:
+                    fails.append(name)
+                    print("DAMAGED %s: REJECTED by the lef check, must pass: %s" % (name, out.strip().splitlines()[-1:]))
+                else:
+                    print("DAMAGED %s: passed the lef check, as it must (still on its li1)" % name, flush=True)
+                continue
             caught = None
             for k, cmd in tries:
                 rc, out = run(cmd)

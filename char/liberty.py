@@ -176,6 +176,26 @@ def same_line(x, y):
     return True
 
 
+def same_line_gates():
+    """The compare gate just past and just inside its limits, each regime and side: a number of a
+    line (one of size about 0.5, one near 0) moved 1.1 x the limit from the regenerated one must
+    differ, 0.9 x must not. Returns problems."""
+    bad = []
+    for v, what in ((0.579323, "relative (1e-3 of the size)"), (0.000001, "absolute (2.5e-6 near 0)")):
+        lim = max(ABS_TOL, REL_TOL * abs(v))
+        for f in (1.1, -1.1, 0.9, -0.9):
+            w = v + f * lim
+            # the limit is taken of the larger of the two sizes: solve for the moved number
+            if abs(w) * REL_TOL > ABS_TOL:
+                w = v * (1 + f * REL_TOL) if f > 0 else v / (1 - f * REL_TOL)
+            x = '"0.100000, %.6f, 0.200000", \\' % v
+            y = '"0.100000, %.9f, 0.200000", \\' % w
+            if same_line(x, y) != (abs(f) < 1):
+                bad.append("the compare gate, %s: a number %+.1f x the limit off %s" % (
+                    what, f, "passed" if abs(f) > 1 else "failed"))
+    return bad
+
+
 def _subset_job(args):
     cell, corner, committed = args
     import characterize
@@ -831,6 +851,11 @@ def main(argv):
             if bad:
                 print("\n".join(bad))
                 raise FlowError("LIBERTY COMPARE FAIL: committed Liberty differs from the regenerated subset")
+            gb = same_line_gates()
+            if gb:
+                raise FlowError("LIBERTY COMPARE GATE FAIL: " + "; ".join(gb))
+            print("LIBERTY COMPARE GATE: a number 1.1 x the limit off the regenerated one differs, 0.9 x does "
+                  "not (relative 1e-3 and absolute 2.5e-6 regimes, up and down)")
             import characterize as C
             print("LIBERTY COMPARE PASS: %s; %d cells each, regenerated at (slew, load) %s, setup/hold "
                   "at (CLK, D slew) %s, every arc, capacitance, leakage state and min pulse"

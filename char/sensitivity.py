@@ -80,7 +80,7 @@ def _ends(args):
                     raise FlowError("no CLK->Q edge at %g V %g C" % (vdd, temp))
                 e = max(("rise", "fall"), key=lambda e: m[e]["delay"] + 1.5 * m[e]["trans"])
                 H = A.ff_phase(max(m["rise"]["delay"], m["fall"]["delay"]), m[e]["delay"], m[e]["trans"]) + A.CAP_SLEW * A.RAMP
-                m = f.clkq(A.CAP_SLEW, A.CAP_LOAD, H, A.ff_tmax(min(m[e]["trans"] for e in ("rise", "fall"))))
+                m = f.clkq(A.CAP_SLEW, A.CAP_LOAD, H, A.TIGHT_TMAX, tight=True)
                 if m is None:
                     raise FlowError("no CLK->Q edge at %g V %g C" % (vdd, temp))
                 out[key].append((m["rise"]["delay"] + m["fall"]["delay"]) / 2 * 1e12)

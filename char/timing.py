@@ -47,6 +47,11 @@ def lib_clkq(path, cell):
     return None
 
 
+def lib_err(lv, x):
+    """The larger relative difference of the Liberty's (rise, fall) from the bench's."""
+    return max(abs(lv[0] - x["rise"]) / x["rise"], abs(lv[1] - x["fall"]) / x["fall"])
+
+
 def measure(corner, ffs, d):
     b = ffbench.FFBench(ffs, corner, d, "timing")
     try:
@@ -88,7 +93,7 @@ def check(corners, names, libs):
             if lv is None:
                 bad.append("%s %s: not in %s" % (f.name, k, lib))
                 continue
-            err = max(abs(lv[0] - x["rise"]) / x["rise"], abs(lv[1] - x["fall"]) / x["fall"])
+            err = lib_err(lv, x)
             n += 1
             ok = err <= LIB_TOL
             print("TIMING %s %s %s: bench %.1f / %.1f ps, Liberty %.1f / %.1f ps (%.2f %%)" % (
@@ -97,6 +102,20 @@ def check(corners, names, libs):
             if not ok:
                 bad.append("%s %s: Liberty differs from the bench by %.2f %% (more than %d %%)" % (
                     f.name, k, err * 100, LIB_TOL * 100))
+        # the gate, just past and just inside its limit: the first flip-flop's Liberty CLK->Q moved
+        # to 1.1 and 0.9 x LIB_TOL from the bench, each edge, up and down
+        if got:
+            c0 = sorted(got)[0]
+            x = got[c0]
+            for e, ke in (("rise", 0), ("fall", 1)):
+                for f in (1.1, -1.1, 0.9, -0.9):
+                    lv = [x["rise"], x["fall"]]
+                    lv[ke] = x[e] * (1 + f * LIB_TOL)
+                    if (lib_err(lv, x) <= LIB_TOL) != (abs(f) < 1):
+                        bad.append("%s %s: the %d %% gate %s a Liberty %s %+.1f x the limit off the bench" % (
+                            k, c0, LIB_TOL * 100, "passed" if abs(f) > 1 else "failed", e, f))
+            print("TIMING GATE %s: %s's Liberty rise and fall 1.1 x the %d %% limit off the bench (up and down) "
+                  "fail, 0.9 x pass" % (k, c0, LIB_TOL * 100))
         a, c = got.get(PAIR[0]), got.get(PAIR[1])
         if a and c:
             da, dc = abs(a["rise"] - a["fall"]), abs(c["rise"] - c["fall"])
@@ -112,6 +131,11 @@ def check(corners, names, libs):
 
 # ---------------------------------------------------------------- the committed reports
 REPORT_RES = 0.1e-12      # the reports print CLK->Q to 0.1 ps: a value may round the other way
+
+
+def within(got, want):
+    """A report's figure equal to the bench's to the 0.1 ps the report prints."""
+    return abs(got - want) <= REPORT_RES * (1 + 1e-9)
 
 
 def report_rows(txt, corner):
@@ -153,13 +177,13 @@ def report_problems(timing_txt, sens_txt, bench, names, libs):
                 bad.append("reports/timing.md %s: no row for %s" % (k, c))
                 continue
             for what, got, want in (("rise", r[0], x["rise"]), ("fall", r[1], x["fall"])):
-                if abs(got - want) > REPORT_RES:
+                if not within(got, want):
                     bad.append("reports/timing.md %s %s: CLK->Q %s %.1f ps, the bench gives %.1f ps (make timing)"
                                % (k, c, what, got * 1e12, want * 1e12))
             if c != ffbench.KIT_DFF:
                 lv = lib_clkq(libs[k], c)
                 col = re.findall(r"-?\d+\.\d+", r[2])
-                if lv is None or len(col) != 2 or any(abs(float(x) * 1e-12 - v) > REPORT_RES for x, v in zip(col, lv)):
+                if lv is None or len(col) != 2 or any(not within(float(x) * 1e-12, v) for x, v in zip(col, lv)):
                     bad.append("reports/timing.md %s %s: Liberty column %s, %s gives %s" % (
                         k, c, r[2], os.path.relpath(libs[k], ROOT),
                         "-" if lv is None else "%.1f / %.1f" % (lv[0] * 1e12, lv[1] * 1e12)))
@@ -168,7 +192,7 @@ def report_problems(timing_txt, sens_txt, bench, names, libs):
                 want = (x["rise"] + x["fall"]) / 2
                 if sd is None:
                     bad.append("reports/sensitivity.md: no 1.8 V delay for %s" % c)
-                elif abs(sd - want) > REPORT_RES:
+                elif not within(sd, want):
                     bad.append("reports/sensitivity.md %s: 1.8 V delay %.1f ps, the bench gives %.1f ps "
                                "(make sensitivity)" % (c, sd * 1e12, want * 1e12))
     return bad
@@ -204,6 +228,13 @@ def report_check(bench, names, libs):
         if (t2, s2) == (tt, st) or not report_problems(t2, s2, bench, names, libs):
             return ["the report check missed a damaged copy: %s" % what]
         print("TIMING REPORT damaged copy (%s) CAUGHT" % what)
+    # the gate, just past and just inside: a figure 1.1 and 0.9 x REPORT_RES off the bench, up and down
+    for f in (1.1, -1.1, 0.9, -0.9):
+        x = bench[sorted(bench)[0]]["rise"]
+        if within(x + f * REPORT_RES, x) != (abs(f) < 1):
+            return ["the report gate (%.1f ps) %s a figure %+.1f x the limit off the bench" % (
+                REPORT_RES * 1e12, "passed" if abs(f) > 1 else "failed", f)]
+    print("TIMING REPORT GATE: a figure 1.1 x the 0.1 ps limit off the bench (up and down) fails, 0.9 x passes")
     print("TIMING REPORT PASS: reports/timing.md (tt, ss) and the 1.8 V column of reports/sensitivity.md "
           "equal this bench and the committed Liberty for %d flip-flops" % len(names))
     return []

@@ -19,7 +19,7 @@ from flow import FlowError, ROOT  # noqa: E402
 
 SHARED = os.path.normpath(os.path.join(ROOT, "..", "shared", "cases"))
 LIST = os.path.join(ROOT, "tests", "cases", "shared_cases.txt")
-KINDS = ("limits", "seu", "cells", "libdamage")
+KINDS = ("limits", "seu", "cells", "libdamage", "libdamage-indep", "reports")
 
 
 def read():

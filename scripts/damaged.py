@@ -25,7 +25,7 @@ def parse():
         name, cell, checks, ops = f
         checks = checks.split()
         for c in checks:
-            if c not in ("drc", "edge", "lvs", "sim", "seu"):
+            if c not in ("drc", "drc-clean", "edge", "lvs", "sim", "seu"):
                 raise FlowError("%s:%d: unknown check %s" % (p, n, c))
         out.append((name, cell, checks, [o.split() for o in ops.split(";")]))
     return out
@@ -84,6 +84,11 @@ def main():
                 n, errs, cats = flow.drc_between_taps(cell, d)
                 caught = n > 0 and len(cats) > 0
                 how = "Magic %d, KLayout %d" % (n, len(cats))
+            elif c == "drc-clean":
+                # the other side of a DRC gate: a copy just inside the rule must pass both decks
+                n, errs, cats = flow.drc_between_taps(cell, d)
+                caught = n == 0 and len(cats) == 0
+                how = "clean as it must be (Magic %d, KLayout %d)" % (n, len(cats))
             elif c == "lvs":
                 ok, out = flow.lvs(cell, d=d)
                 caught = not ok
@@ -96,8 +101,8 @@ def main():
                     caught = caught and bool(bad)
                     how.append("%s: %d problems" % (corner, len(bad)))
                 how = ", ".join(how)
-            print("%-8s %-22s %-4s %s (%s)" % ("CAUGHT" if caught else "MISSED", name, c,
-                                              cell, how), flush=True)
+            print("%-8s %-22s %-4s %s (%s)" % (("CAUGHT" if c != "drc-clean" else "PASSED") if caught else "MISSED",
+                                              name, c, cell, how), flush=True)
             if not caught:
                 fails.append("%s/%s" % (name, c))
     if fails:

@@ -661,6 +661,20 @@ def compare(cell, corner, outs, rows, vs, vdd, model):
     return bad
 
 
+def swing_gate(vdd=1.8):
+    """compare()'s band just past and just inside: an output 1.1 x SWING x VDD from its rail (with
+    the right logic level) is a problem, 0.9 x is not; each rail. Returns problems of the gate."""
+    bad = []
+    for m, rail in (("0", 0.0), ("1", vdd)):
+        for f in (1.1, 0.9):
+            v = rail + (f if m == "0" else -f) * SWING * vdd
+            got = compare("gate", "tt", ["Y"], [[0]], {(0, "Y"): v}, vdd, {(0, "Y"): m})
+            if bool(got) != (f > 1):
+                bad.append("swing gate: output %s at %.3f V (%.1f x the band) %s" % (
+                    m, v, f, "passed" if f > 1 else "failed"))
+    return bad
+
+
 def sim(cell, corner, d=None, netlist=None, model=None, tag=None, stim=None):
     d = d or celldir(cell)
     tag = tag or "sim_" + corner
@@ -676,11 +690,12 @@ def sim_cmd(cell, corner, stim=None):
     if corner not in CORNERS:
         raise FlowError("unknown corner %s (have %s)" % (corner, " ".join(CORNERS)))
     bad, n = sim(cell, corner, stim=stim, tag=None if stim is None else "simx_" + corner)
+    bad += swing_gate(CORNERS[corner]["vdd"])
     if bad:
         print("\n".join(bad[:20]))
         raise FlowError("SIM FAIL %s %s: %d problems" % (cell, corner, len(bad)))
-    print("SIM PASS %s %s: %d vectors, extracted R+C equals the Verilog model, swing within %d %%"
-          % (cell, corner, n, SWING * 100))
+    print("SIM PASS %s %s: %d vectors, extracted R+C equals the Verilog model, swing within %d %% "
+          "(gate: 1.1 x the band off a rail fails, 0.9 x passes)" % (cell, corner, n, SWING * 100))
 
 
 LIMITS = os.path.join(ROOT, "tests", "cases", "known_limits.txt")

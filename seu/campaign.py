@@ -488,14 +488,10 @@ class Bench:
         for node, val in nv.items():
             for tt in ([t0] if ref is not None else sorted(T_STRIKE)):
                 x = val[tt]
+                bad = unsettled(x, self.vdd, None if ref is None else ref[node][tt])
                 if ref is None:
-                    # settled: within SETTLE_RAIL x VDD of a rail, or beyond it (a floating node that a
-                    # closing TG's charge left below VGND, as HRLPFF's N4 at ss, holds a 0); not
-                    # settled: anywhere between the two bands
-                    bad = SETTLE_RAIL * self.vdd < x < (1 - SETTLE_RAIL) * self.vdd
                     what = "is %.3f V, not within %g %% of VDD of a rail" % (x, 100 * SETTLE_RAIL)
                 else:
-                    bad = abs(x - ref[node][tt]) > SETTLE_REF * self.vdd
                     what = "is %.3f V, %.3f V without the rest of this run" % (x, ref[node][tt])
                 if bad:
                     raise NotSettled(c.name, "%s: storage node %s at the strike time %s ns (D=%d) %s: the bench is "
@@ -503,6 +499,16 @@ class Bench:
 
     def close(self):
         self.ng.close()
+
+
+def unsettled(x, vdd, ref=None):
+    """A storage node at x volts at a strike time is not settled: in a strike-free run (ref None)
+    when it lies between the two bands SETTLE_RAIL x VDD wide at the rails (beyond a rail is
+    settled: a floating node that a closing TG's charge left below VGND, as HRLPFF's N4 at ss,
+    holds a 0); in a struck run when it is more than SETTLE_REF x VDD from its strike-free value."""
+    if ref is None:
+        return SETTLE_RAIL * vdd < x < (1 - SETTLE_RAIL) * vdd
+    return abs(x - ref) > SETTLE_REF * vdd
 
 
 class Campaign:
@@ -948,6 +954,32 @@ def selftest():
     print("%-6s charge check on Eq. 1: %s fC" % ("PASS" if ok else "FAIL", " / ".join("%.3f" % x for x in q)))
     if not ok:
         bad.append("charge check rejects Eq. 1")
+    # the gate just past and just inside: amplitudes that inject 1.1 and 0.9 x Q_TOL off Q_FC
+    base = sum(q) / len(q)
+    for f in (1.1, -1.1, 0.9, -0.9):
+        a = Q_FC * (1 + f * Q_TOL) / base
+        q2, ok2 = run(lambda q_, a=a: a * ipk(q_))
+        if ok2 != (abs(f) < 1):
+            bad.append("charge check %s %+.1f x its limit (%s fC)" % ("passes" if ok2 else "stops", f,
+                                                                      " / ".join("%.3f" % x for x in q2)))
+    print("%-6s charge check gate: %.1f %% and %.1f %% off %g fC stop the run, %.1f %% pass" % (
+        "FAIL" if any("charge check" in b and "limit" in b for b in bad) else "PASS",
+        110 * Q_TOL, -110 * Q_TOL, Q_FC, 90 * Q_TOL))
+    # the settling gates: 1.1 and 0.9 x each band off its edge
+    vdd = 1.8
+    for x, ref, want, what in ((vdd * SETTLE_RAIL * 1.1, None, True, "1.1 x the rail band"),
+                               (vdd * SETTLE_RAIL * 0.9, None, False, "0.9 x the rail band"),
+                               (vdd * (1 - 1.1 * SETTLE_RAIL), None, True, "1.1 x the band below VDD"),
+                               (vdd * (1 - 0.9 * SETTLE_RAIL), None, False, "0.9 x the band below VDD"),
+                               (-0.2, None, False, "beyond VGND"), (vdd + 0.2, None, False, "beyond VDD"),
+                               (1.0 + 1.1 * SETTLE_REF * vdd, 1.0, True, "1.1 x the reference band"),
+                               (1.0 - 1.1 * SETTLE_REF * vdd, 1.0, True, "-1.1 x the reference band"),
+                               (1.0 + 0.9 * SETTLE_REF * vdd, 1.0, False, "0.9 x the reference band"),
+                               (1.0 - 0.9 * SETTLE_REF * vdd, 1.0, False, "-0.9 x the reference band")):
+        if unsettled(x, vdd, ref) != want:
+            bad.append("settling gate: a node %s %s" % (what, "passed" if want else "was stopped"))
+    print("%-6s settling gates: 1.1 x each band off its edge stops the run, 0.9 x passes, beyond a rail passes" % (
+        "FAIL" if any("settling gate" in b for b in bad) else "PASS"))
     for what, fn in (("Q/tau2", lambda q_: q_ * 1e-15 / TAU2), ("1.02 x Eq. 1", lambda q_: 1.02 * ipk(q_))):
         q, ok = run(fn)
         print("%-6s charge check stops a wrong amplitude (%s): %s fC" % (
@@ -983,9 +1015,61 @@ def selftest():
         print("PASS   unsettled bench stops the run: %s" % e)
     finally:
         D_PULSE = None
+    # 4. the run limit counts CPU time, not wall time: the kit flip-flop's bench on one core shared
+    #    with a busy process (its wall time about twice its CPU time) finishes within 1.5 x its CPU
+    #    time; with 0.2 x it is halted, and a strike whose run was halted is unresolved (fail None)
+    bad += load_selftest(d)
     if bad:
         raise FlowError("SEU SELFTEST FAIL: %s" % "; ".join(bad))
     print("SEU SELFTEST PASS")
+
+
+def _spin(cpu):
+    try:
+        os.sched_setaffinity(0, {cpu})
+    except OSError:
+        pass
+    while True:
+        pass
+
+
+def load_selftest(d):
+    import multiprocessing
+    bad = []
+    camp = Campaign([cell_of(KIT_DFF)], "tt", os.path.join(d, "load"))
+    b = camp.bench
+    mine = os.sched_getaffinity(0)
+    cpu = min(mine)
+    busy = multiprocessing.get_context("fork").Process(target=_spin, args=(cpu,), daemon=True)
+    try:
+        os.sched_setaffinity(0, {cpu})
+        busy.start()
+        time.sleep(0.2)
+        c_ref = b.cpu_sim / max(b.runs, 1)                # CPU time of a strike-free run, no load
+        b.cpu_limit = 1.5 * c_ref
+        w0, c0 = b.t_sim, b.cpu_sim
+        r = b.run({0: (T_A, [], 0)})
+        wall, cpu_used = b.t_sim - w0, b.cpu_sim - c0
+        loaded = wall > 1.3 * cpu_used
+        print("%-6s CPU-time limit under load: a run of %.2f s CPU took %.2f s wall on a shared core; "
+              "limit %.2f s CPU: %s" % ("PASS" if r[0]["fail"] is False else "FAIL", cpu_used, wall, b.cpu_limit,
+                                        "finished" if r[0]["fail"] is not None else "halted"))
+        if r[0]["fail"] is not False:
+            bad.append("a run slowed only by the load was halted or failed (CPU-time limit)")
+        if not loaded:
+            print("NOTE   the competing process did not slow the run (wall %.2f s, CPU %.2f s)" % (wall, cpu_used))
+        b.cpu_limit = 0.2 * c_ref
+        r = b.run({0: (T_B, [(camp.cells[0].nodes()[0], Q_FC, "down")], 0)})
+        print("%-6s a run over its CPU-time limit (%.2f s) is halted and unresolved: %s" % (
+            "PASS" if r[0]["fail"] is None else "FAIL", b.cpu_limit, r[0].get("status")))
+        if r[0]["fail"] is not None:
+            bad.append("a run over its CPU-time limit was not halted as unresolved")
+    finally:
+        busy.terminate()
+        busy.join()
+        os.sched_setaffinity(0, mine)
+        b.close()
+    return bad
 
 
 def main(argv):

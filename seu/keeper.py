@@ -130,6 +130,21 @@ def check_bench(cells, corner, d):
     return deck, jobs, vdd
 
 
+def band(v, vdd, samples):
+    """(time Q first leaves the SWING band around its rail after T_CHECK or None, largest distance
+    from the rail) of samples [(t, Q)]."""
+    lo, hi = (-SWING * vdd, SWING * vdd) if v == 0 else ((1 - SWING) * vdd, (1 + SWING) * vdd)
+    worst = None
+    for t, q in samples:
+        if t < T_CHECK:
+            continue
+        dev = abs(q - v * vdd)
+        worst = dev if worst is None else max(worst, dev)
+        if not (lo <= q <= hi):
+            return t, worst
+    return None, worst
+
+
 def check(corner, refs):
     cells = [cell_of(r) for r in refs]
     d = os.path.join(flow.BUILD, "keeper", corner)
@@ -148,18 +163,19 @@ def check(corner, refs):
     ng.close()
     bad = []
     caught = set()
+    # the gate, just past and just inside: Q held 1.1 and 0.9 x SWING x VDD off its rail (inward and
+    # beyond the rail, stored 0 and 1) at one sample must leave the band, resp. stay in it
+    for v in (0, 1):
+        for f in (1.1, -1.1, 0.9, -0.9):
+            q = v * vdd + f * SWING * vdd
+            got = band(v, vdd, [(T_CHECK, v * vdd), (T_CHECK + 1e-9, q), (T_CHECK + 2e-9, v * vdd)])[0]
+            if (got is None) != (abs(f) < 1):
+                raise FlowError("KEEPER GATE FAIL: stored %d, Q %+.1f x the band off its rail %s" % (
+                    v, f, "stayed in the band" if got is None else "left the band"))
+    print("KEEPER GATE: Q 1.1 x the %d %% band off its rail (either way, stored 0 and 1) leaves it, 0.9 x stays"
+          % (SWING * 100))
     for c, v, k in jobs:
-        lo, hi = (-SWING * vdd, SWING * vdd) if v == 0 else ((1 - SWING) * vdd, (1 + SWING) * vdd)
-        left = None
-        worst = None
-        for t, q in list(zip(ts, fast[k])) + [x for x in zip(tl, slow[k]) if x[0] > 12e-9]:
-            if t < T_CHECK:
-                continue
-            dev = abs(q - v * vdd)
-            worst = dev if worst is None else max(worst, dev)
-            if not (lo <= q <= hi):
-                left = t
-                break
+        left, worst = band(v, vdd, list(zip(ts, fast[k])) + [x for x in zip(tl, slow[k]) if x[0] > 12e-9])
         damaged = c.alias != c.name
         if left is None:
             desc = "held %.3g s (Q at most %.3f V from its rail)" % (HOLD, worst)

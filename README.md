@@ -20,9 +20,9 @@ A missing tool or kit file stops with one `ERROR:` line.
 | target | what |
 |---|---|
 | `make` / `make report` | build every cell (build/cells/<cell>/), write `reports/cells.md` (area, sites, transistors, ratio to dfxtp_1) |
-| `make test` | rebuild every cell from source; per cell: Magic drc(full) between two kit tap cells and the kit KLayout deck `sky130A_mr.drc` (feol, beol, offgrid) on the same GDS, both 0; netgen LVS of the Magic extraction of the cell's GDS (written by Magic, read back by `gds read` in a fresh session) against `cells/<cell>/<cell>.spice` (pass only on "Circuits match uniquely", no property errors, equivalent pins); ngspice on the R+C extraction (of the same GDS) at tt 25 C 1.8 V and ss 100 C 1.6 V against iverilog on `<cell>.v` with one stimulus (`tests/cases/<cell>.stim`), outputs within 10 % of a rail; then the abutment array and the damaged copies; the known limits (`tests/cases/known_limits.txt`: stimuli on which the same sim check must report exactly the problems the README states); the upset acceptance rules at tt; the HRLPFF keeper; LEF and pin access; the characterization views, **every cell of `cells/` required in each** (a cell missing from a view stops the check, never passes unchecked): OpenSTA reads the tt, ss and ff Liberty, specify numbers equal the tt Liberty (every statement of each specify block is read, `$setup`/`$hold` with a notifier too; each number moved 1 ps in a copy must be caught), the Liberty logic (function, ff, statetable) equals the Verilog model on the stimulus plus a 300-row random walk (`char/libfunc.py`), one arc per cell re-simulated at tt, ss and ff, output rising and falling, within 10 % (`char/check_arc.py`), the committed Liberty equal to its regenerated subset at every corner (`liberty.py compare`; text equal, numbers within 1e-3 of their size, since Magic's extraction of one GDS is not bit-identical from run to run: `char/README.md`), flip-flop CLK->Q within 2 % of the flip-flop bench at tt and ss (`timing.py --check`), and the committed `reports/timing.md` (CLK->Q rise and fall at tt and ss, its Liberty column) and the 1.8 V delays of `reports/sensitivity.md` equal to that bench (0.1 ps), `reports/cells.md` equal to its regeneration and every flip-flop named in the timing, sensitivity and upset reports (`flow.py report --check`), damaged Liberty/LEF copies; the routed block with every cell; the kit-copy XOR; the checker's cases in `../shared/cases` (`tests/cases/shared_cases.txt`: a case folder not listed there stops the run). Prints wall time per stage and `N passed, 0 failed` |
+| `make test` | rebuild every cell from source; per cell: Magic drc(full) between two kit tap cells and the kit KLayout deck `sky130A_mr.drc` (feol, beol, offgrid) on the same GDS, both 0; netgen LVS of the Magic extraction of the cell's GDS (written by Magic, read back by `gds read` in a fresh session) against `cells/<cell>/<cell>.spice` (pass only on "Circuits match uniquely", no property errors, equivalent pins); ngspice on the R+C extraction (of the same GDS) at tt 25 C 1.8 V and ss 100 C 1.6 V against iverilog on `<cell>.v` with one stimulus (`tests/cases/<cell>.stim`), outputs within 10 % of a rail; then the abutment array and the damaged copies; the known limits (`tests/cases/known_limits.txt`: stimuli on which the same sim check must report exactly the problems the README states); the upset acceptance rules at tt; the HRLPFF keeper; LEF and pin access; the characterization views, **every cell of `cells/` required in each** (a cell missing from a view stops the check, never passes unchecked): OpenSTA reads the tt, ss and ff Liberty, specify numbers equal the tt Liberty (every statement of each specify block is read, `$setup`/`$hold` with a notifier too; each number moved 1 ps in a copy must be caught), the Liberty logic (function, ff, statetable) equals the Verilog model on the stimulus plus a 300-row random walk (`char/libfunc.py`), **every entry of every cell re-simulated at tt, ss and ff by a bench that shares no code with the characterization** (`char/check_arc.py`: delay and transition tables, internal energy of the output arcs and the input pins, pin capacitances, every leakage state and the cell's mean within 10 % (or a small absolute floor); every setup/hold entry and both minimum pulses by a bracket: the cell must meet the criterion at L + d and miss it at L - d, d = max(10 %, 10 ps); a table the check does not know stops it), the committed Liberty equal to its regenerated subset at every corner (`liberty.py compare`; text equal, numbers within 1e-3 of their size, since Magic's extraction of one GDS is not bit-identical from run to run: `char/README.md`), flip-flop CLK->Q within 2 % of the flip-flop bench at tt and ss (`timing.py --check`), and the committed `reports/timing.md` (CLK->Q rise and fall at tt and ss, its Liberty column) and the 1.8 V delays of `reports/sensitivity.md` equal to that bench (0.1 ps), `reports/cells.md` equal to its regeneration and every flip-flop named in the timing, sensitivity and upset reports (`flow.py report --check`); the reports' figures (`scripts/reports.py check`: the README's results blocks equal the reports; each upset report consistent with the storage-node lists and with itself, counts equal to the failures it lists; every acceptance strike as `reports/seu_tt.md` says; every critical charge of `reports/seu_tt.md` bracketed by strikes of its own, `seu/verify.py`; the Eq. 5 slopes equal to Eq. 5 of the printed samples, the sweeps' end samples within 5 % of an independent bench, `char/sensitivity.py --check`); damaged Liberty/LEF copies and the gates just past and just inside every limit (below); the routed block with every cell; the kit-copy XOR; the checker's cases in `../shared/cases` (`tests/cases/shared_cases.txt`: a case folder not listed there stops the run). Prints wall time per stage and `N passed, 0 failed` |
 | `make cells` | build only |
-| `make seu` | upset campaign on the R+C extractions of every flip-flop and the kit's dfxtp_1 netlist: Eq. 1 of the HRLPFF paper (20 fC, 0.1/3 ps), every storage node singly and every node pair of a latch, both clock phases, both stored values; two critical charges per node by bisection to 0.05 fC (Q fails; the struck node flips); one ngspice session (libngspice) per corner, tt, ss and ff in parallel, after `seu/campaign.py selftest`; writes `reports/seu_tt.md`, `reports/seu_ss.md`, `reports/seu_ff.md`. Storage nodes per cell are written by hand in `tests/cases/<cell>.seu`; a name missing from the extraction stops the run. See "Upset campaign" below |
+| `make seu` | upset campaign on the R+C extractions of every flip-flop and the kit's dfxtp_1 netlist: Eq. 1 of the HRLPFF paper (20 fC, 0.1/3 ps), every storage node singly and every node pair of a latch, both clock phases (1 ns phases at tt and ff, 2.4 ns at ss), both stored values; two critical charges per node by bisection to 0.05 fC (Q fails; the struck node flips); one ngspice session (libngspice) per corner, tt, ss and ff in parallel, after `seu/campaign.py selftest`; writes `reports/seu_tt.md`, `reports/seu_ss.md`, `reports/seu_ff.md`. Storage nodes per cell are written by hand in `tests/cases/<cell>.seu`; a name missing from the extraction stops the run. See "Upset campaign" below |
 | `make keeper` (`python3 seu/keeper.py tt`, `ss`) | keeper / high-impedance hold check of the HRLPFF slave (CE6 inputs forced apart, Q within 10 % of its rail for 1 ms); tt also in `make test` |
 | `make lib` (`python3 char/liberty.py gen`), `make views` (`char/lef.py gen`, datasheets), `make timing` (`char/timing.py`), `make sensitivity` (`char/sensitivity.py`) | characterization views (`char/README.md`): Liberty per corner in `char/lib/` (every cell, tt, ss, ff), LEF per cell, `reports/timing.md` (use case 2 acceptance), `reports/sensitivity.md` (Eq. 5) |
 | `make block` (`python3 block/run.py flow|checks|all`) | the routed block (issue 6, `block/README.md`): ORFS sky130hd shift chain in build/block, instance counts per stage, Magic+KLayout DRC, LVS, OpenSTA, gate-level sim; also in `make test` |
@@ -32,6 +32,9 @@ A missing tool or kit file stops with one `ERROR:` line.
 | `make list` | list the cells |
 | `make clean` | remove build/ |
 | `python3 scripts/flow.py build|drc|lvs CELL`, `sim CELL tt|ss [--stim FILE]`, `array`, `damaged`, `limits`, `report` | single steps |
+| `python3 scripts/reports.py check`, `readme`, `case FILE` | the reports' figures (in `make test`); `readme` writes the README's results blocks from the reports; `case` runs a checker's edits |
+| `python3 seu/verify.py qcrit tt [REPORT]` | every critical charge of an upset report bracketed by strikes (in `make test` at tt) |
+| `python3 char/check_arc.py [--lib FILE --corner C] [CELLS]` | every Liberty entry against the independent bench (in `make test`; `--lib`: a damaged copy) |
 | `scripts/check_cell.sh CELL` | developer loop: build, DRC, KLayout, LVS of one cell into build/dev/ |
 
 Everything generated goes to `build/` (git-ignored): GDS, .mag, extracted netlists, logs.
@@ -47,55 +50,73 @@ Everything generated goes to `build/` (git-ignored): GDS, .mag, extracted netlis
 
 ## Upset campaign (seu/)
 `seu/campaign.py` drives ngspice through libngspice (`seu/ngshared.py`): models load once, then
-every strike is an `alter` of the strike sources and a transient. All flip-flops sit in one bench
-and are struck in the same run. The cells are every cell with a `tests/cases/<cell>.seu` list (no
-per-cell code) plus sky130_fd_sc_hd__dfxtp_1, included from the kit's spice file.
+every strike is an `alter` of the strike sources and a transient. In `make seu` all flip-flops sit
+in one bench and are struck in the same run. The cells are every cell with a
+`tests/cases/<cell>.seu` list (no per-cell code) plus sky130_fd_sc_hd__dfxtp_1, included from the
+kit's spice file.
 - Strike: Eq. 1 (20 fC, tau1 0.1 ps, tau2 3 ps). A node at 1 loses the charge to VGND at one of its
   nfet drain/source terminals, a node at 0 gets it from VPWR at a pfet terminal (the `.tN` device
   terminals of the R+C extraction; the node itself in the kit netlist). The injected charge of the
   very `alter` command used for strikes is integrated in every bench at both strike times and must
   be 20 fC within 1 % or the run stops.
-- Bench: D held; an active edge at 0.2 ns initialises both latches (the operating point leaves the
-  opaque latch in either state), the edge at 2 ns stores D; strikes at 2.5 ns (master holds) and
-  3.5 ns (slave holds). Settling check, or the run stops: in the strike-free runs every storage
-  node within 10 % of VDD of a rail at both strike times; in every run the struck cell's nodes
-  within 2 % of VDD of their strike-free values (so neither the operating point nor the other
-  cells in the bench decide what a strike meets). Fail: Q wrong at 3.9 ns (next edge at 4.0 ns)
-  or at 5.0 ns (the state held after that edge). Also recorded: the time Q spends on the wrong side of VDD/2, and storage nodes still wrong
-  0.4 ns after a strike that did not fail.
+- Bench, in clock phases P (1 ns at tt and ff; 2.4 ns at ss, where with 1 ns phases HRLPFF's Q was
+  still at 0.33 V at the first strike): D held; an active edge at 0.2 ns initialises both latches
+  (the operating point leaves the opaque latch in either state), the edge at 2P stores D; strikes at
+  2.5P (master holds) and 3.5P (slave holds). Settling check, or the run stops: in the strike-free
+  runs every storage node within 10 % of VDD of a rail, or beyond it (HRLPFF's floating master node
+  N4, left below VGND by the closing TG's charge, holds a 0), at both strike times; in every run the
+  struck cell's nodes within 2 % of VDD of their strike-free values (so neither the operating point
+  nor the other cells in the bench decide what a strike meets). Fail: Q wrong at 3.9P (next edge at
+  4P) or at 5P (the state held after that edge). Also recorded: the time Q spends on the wrong side
+  of VDD/2, and storage nodes still wrong 0.4P after a strike that did not fail.
 - Qcrit per node, both stored values, in its latch's hold phase: the smallest charge that fails
   the cell, and the smallest that flips the struck node (what Table I of the paper measures: it
   lists 1.02 fC for HRLPFF, which tolerates every single-node upset). Bisection to 0.05 fC in
   [0, 40] fC, bracketed by the 20 fC campaign result. Copies of a large cell share its work in the
-  bench. A transient that does not finish in time is halted and reported as unresolved, never as a
-  pass.
+  bench.
+- A transient is halted when it has used a limit of **CPU time** (900 s for the strike-free runs,
+  then 40 x their mean, at least 60 s), never of wall time: a run that is merely slow because the
+  machine is busy uses the same CPU time, so the load decides nothing (a 30 s wall-clock limit
+  stopped correct `make test` runs on busy machines). A halted strike is unresolved: never a pass
+  (a `survive` rule fails on it), never a product failure; a strike-free run that does not finish
+  stops the run.
 - `seu/campaign.py selftest` (run by `make seu` and before the acceptance rules): the charge check
-  must pass Eq. 1 and stop a wrong amplitude (Q/tau2, and 1.02 x), and a `.seu` list naming a net
-  that is not in the netlist (a made-up name, and `w`, a parameter token) must stop the run, for
-  every cell's extraction and the kit netlist; a bench whose D pulses 0.1 ns before the slave-hold
-  strike must be stopped by the settling check.
+  must pass Eq. 1 and stop a wrong amplitude (Q/tau2, and 1.02 x), and stop amplitudes 1.1 x its
+  1 % limit off 20 fC either way while passing 0.9 x; the settling bands likewise (1.1 x each band
+  off its edge stops, 0.9 x and beyond a rail pass); a `.seu` list naming a net that is not in the
+  netlist (a made-up name, and `w`, a parameter token) must stop the run, for every cell's
+  extraction and the kit netlist; a bench whose D pulses 0.1 ns before the slave-hold strike must
+  be stopped by the settling check.
 
 `make test` runs the acceptance rules of `tests/cases/seu_acceptance.txt` at tt (e.g. the kit
 flip-flop and the unhardened TG flip-flop must be upset by a slave-node strike; the hardened ones
-must survive the paper's node lists), with the checker's rules of `../shared/cases` beside them.
+must survive the paper's node lists), with the checker's rules of `../shared/cases` beside them,
+each cell (with its damaged copies) in a bench of its own, the cells side by side in processes.
 Every cell with a storage-node list must have a rule, and every damaged copy whose checks name `seu`
 in `tests/cases/damaged.txt` a `some-fail` rule, or the run stops. HRLPFF and its balanced variant
 must survive every storage node singly and every Case A and Case B pair of the paper (36 strikes,
 both phases and stored values: 144 runs each); the copies with inner node N11 cut
-(`cut_inner_N11`, `cut_inner_N11_b`) are struck with the same 144 and must fail some (a failing
-strike-free bench does not count as the expected failure). Measured: both intact cells 0 of 144,
-each N11-cut copy 7 of 144 (among them <N10,Q>, <N11,Q>, <N12,Q>, Q stored 1 with the slave holding).
-A strike named by several rules runs once; copies of a cell in the bench share its strike list.
-
-A cell whose strike-free bench fails the settling check at a corner is left out of `make seu` at
-that corner and named in its report with the node and voltage that stopped it (never struck as if
-settled). At ss this is HRLPFF and its variant (see Known limits). `reports/seu_ss.md` names them
-with the node that stopped the run and has no HRLPFF result.
+(`cut_inner_N11`, `cut_inner_N11_b`) are struck with the slave's nodes singly and every slave
+pair with Q (14 strikes, 56 runs) and must fail some (a failing strike-free bench does not count as
+the expected failure). A strike named by several rules runs once. Every acceptance strike that is
+also a campaign strike must fail or survive as `reports/seu_tt.md` says (`scripts/reports.py`).
 
 ## The checks can fail
 `make test` builds damaged copies listed in `tests/cases/damaged.txt` and requires each check to
 catch its damage: a li1 spacing cut below its rule (Magic and KLayout DRC), the only contact of a node
 removed (LVS), an inner node cut (LVS and simulation), two inputs of an asymmetric cell swapped.
+Every numeric gate is also tried just past its limit on each side and just inside it, each kind
+(rise and fall; setup and hold; high and low pulse; each corner the gate runs at): a copy 10 % of
+the limit beyond it must fail and one 10 % within must pass. The independent Liberty check
+(`char/check_arc.py`: every entry type at tt, ss and ff; the setup/hold and pulse brackets against
+the entry's true value, bisected to 1/100 of the bracket), the flip-flop bench (2 %, rise and fall,
+tt and ss) and its report figures (0.1 ps), the regenerated subset (1e-3 of a number's size and
+2.5e-6 near 0), the critical charges of `reports/seu_tt.md` (their bracket, against the true value
+bisected to 0.2 %), the Eq. 5 slopes and the sweeps' end samples, the keeper's band (stored 0 and 1,
+either way), the simulation's swing band (each rail), the injected charge and the settling bands;
+the li1 spacing rule with two new rectangles 0.16 um apart (both decks must fail) and 0.17 um apart
+(both must pass); a LEF pin rectangle one 0.005 um grid step off its li1 (must fail) and one step
+that keeps it on its li1 (must pass).
 
 ## Results (measured; regenerated by the make targets)
 Cells (`reports/cells.md`), all DRC 0 (Magic full and KLayout), LVS unique match, extracted R+C
@@ -174,17 +195,25 @@ flattened, no pin-list exception) "Circuits match uniquely", gate-level sim 37 c
   The Verilog model and the Liberty statetable hold the ideal value there. Not mended (it would be
   another cell, with a keeper); measured by `make test` (`flow.py limits`: exactly these rows must
   fail, so a change either way is seen); cell README "Known limits", datasheet.
-- HRLPFF (both variants) has no upset result at ss (`reports/seu_ss.md`): the settling check of
-  the strike-free bench stops both. The first node it reads out of its band is master node N4, a
-  TG output that floats while the master holds, at -0.168 V (hrlpff_1) / -0.161 V (hrlpffb_1):
-  below VGND by the closing TG's charge, further from the rail than 10 % of VDD (0.16 V). For
-  hrlpff_1 the bench is also too fast at ss: measured on its extraction alone with the bench's
-  clock (ss, D = 0, the operating point at Q = 1), Q is at 0.90 V when the slave closes 0.9 ns
-  after the initialising edge, 0.35 V at the storing edge (2.0 ns), 0.33 V at the master-hold
-  strike (2.5 ns), 0.06 V only at 3.0 ns (its CLK->Q fall at ss is 962 ps). hrlpffb_1's Q is at
-  0.09 V at 2.5 ns: N4 alone stops it. Striking them at ss needs a bench with longer phases at ss
-  (and a rule for nodes held beyond a rail), which moves every ss result and takes hours of
-  campaign; not done, and no criterion was widened for them.
+- What `make test` holds against a simulation of its own, and what it does not (the rest takes
+  hours: `make seu`, `make sensitivity`, `make lib`): every Liberty entry at tt, ss and ff (within its
+  limit above) but not every digit (the regenerated subset is compared to 1e-3; `liberty.py compare
+  --full` compares the rest); in `reports/seu_tt.md` every critical charge and the strikes of the
+  acceptance rules (404 of its 984 strikes), but not the other strikes, the glitch widths, nor any
+  figure of `seu_ss.md` and `seu_ff.md` (there only the consistency of each report with the
+  storage-node lists and with itself, and the README with the reports); in
+  `reports/sensitivity.md` the 1.8 V delays (to 0.1 ps, the report's own bench) and the end samples
+  of both sweeps (within 5 %, an independent bench), but not the interior samples (only through
+  the slopes, which must equal Eq. 5 of the printed samples) nor any power sample; in
+  `reports/timing.md` CLK->Q and the Liberty column, not the power columns.
+- stoicell__drrhff_1's CLK->Q rise depends on the bench it runs in, beyond what the bench's
+  settings explain: 781 ps in the characterization and in the side-by-side bench of `reports/timing.md`
+  (tt, 0.05 ns, 5 fF), 826 ps alone in the independent bench of `char/check_arc.py` (the same in it
+  for phases of 1 to 4 ns and steps of 5 to 20 ps), 831 ps alone in the side-by-side bench at 20 C;
+  its temperature samples in `reports/sensitivity.md` are not monotonic from -40 to 5 C (593.8,
+  590.7, 586.5, 572.3 ps) and the independent bench reads 609.3 ps at -40 C. Both agree within the
+  10 % of the Liberty check and the 5 % of the end-sample check; the cause (a node whose value
+  depends on the run's history) is not found. Not mended.
 - Row template: one row of gate pads between the nfet and pfet rows, li1 and met1 only; nfet width
   at most 0.605 um, pfet 0.755 um (pfets are hvt as in the kit). Large flip-flops are limited by
   routing, not devices (see each cell's README).

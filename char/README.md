@@ -12,7 +12,7 @@ ngspice runs on their **Magic R+C extraction** (`flow.rc_extract`), never the ha
 | `liberty.py` | `gen` (parallel characterization + Liberty writer), `update --cells` (characterize only those cells, keep every other block of char/lib), `write`, `compare` (subset, make test) / `compare --full`, `sta` |
 | `lef.py`, `lef.tcl` | LEF by Magic `lef write`, arranged as the kit's LEF; `compare`; geometric `check` |
 | `specify.py` | Verilog specify numbers from the tt Liberty (in place), `--check` |
-| `check_arc.py` | one arc per cell re-simulated at tt, ss and ff, output rising and falling, in an independent batch deck, within 10 % of the Liberty |
+| `check_arc.py` | every entry of every cell at tt, ss and ff re-simulated by a bench that shares no code with the characterization (below), with its gates |
 | `libfunc.py` | the Liberty logic of every cell against its Verilog model (below) |
 | `damaged.py` | damaged Liberty/LEF copies (`tests/cases/char_damaged.txt`, and the checker's cases), each must be caught |
 | `ffbench.py`, `timing.py` | all flip-flops + the kit's dfxtp_1 in one bench; `reports/timing.md`; `timing.py --check` (make test): CLK->Q of the bench within 2 % of the Liberty, hrlpffb_1 better balanced than hrlpff_1 |
@@ -32,7 +32,9 @@ ngspice runs on their **Magic R+C extraction** (`flow.rc_extract`), never the ha
 - **Arcs** come from the cell's function, not from a list per cell: every single-input switch (a
   complementary pair such as CK/CKN switches together) that changes an output, from every
   reachable state (breadth-first walk from a combination that drives every output). The Liberty
-  keeps, per (output, pin, output edge), the worst context; unateness follows from the edges seen.
+  keeps, per (output, pin, output edge) and per table, the worst context (the largest delay, the
+  largest transition, the largest energy: a transition taken from the context of the largest delay
+  depended on which of two nearly equal delays won); unateness follows from the edges seen.
   A pair's arcs appear under both pins (same tables, each pin's own sense); the energy only once.
 - **State-holding cells** (celem2, cgcelem2): `statetable` over all input combinations, N (hold)
   where the stimulus shows the output keeping its value; unvisited combinations (e.g. CK = CKN) are
@@ -40,20 +42,33 @@ ngspice runs on their **Magic R+C extraction** (`flow.rc_extract`), never the ha
 - **Flip-flops**: `ff (IQ, IQ_N)`, `clocked_on "CLK"` or `"!CLK"` (falling-edge cells), Q arc
   `rising_edge` / `falling_edge`, D `setup_<edge>` / `hold_<edge>` 3 x 3 (CLK slew x D slew,
   {0.01, 0.15, 1.0} ns) at 5 fF, found by bisection to 4 ps on "CLK->Q no more than 10 % above its
-  value with D settled early, and Q right at the end of the phase"; `min_pulse_width` (scalar,
-  high and low pulse) by bisection at the fastest clock slew. The phase length of the flip-flop runs is
+  value with D settled early, and Q right at the end of the phase" (in a hold run D takes its value
+  while the master is opaque, 1.5 phases in, as in the settled reference: at 2.3 phases, 0.7 of a
+  phase before the edge, diceff_1's hold runs read a 4.5 % push-out from the late D alone);
+  `min_pulse_width` (scalar, high and low pulse) by bisection at the fastest clock slew (D settled
+  the same way). The phase length of the flip-flop runs is
   3 x the CLK->Q delay (at least 0.4 ns) plus the ramps; constraint and pulse runs limit the solver
   step to 50 ps (nominal and checked delays from runs with the same limit), timing runs to 5 ps.
 - **Internal power** (pJ = 1 V^2 x 1 pF): output arc = supply energy over the edge window
-  - C_load x VDD^2 (output rising) - the related input's own energy at that slew (its switch with no
-  output change; flip-flops: the clock edge with Q not switching). Input pins carry that own energy
-  (CLK: both edges; D: with the master transparent). Leakage x window is negligible and not subtracted.
-- **Leakage** per reachable state (`when` over inputs and outputs): mean supply current x VDD over the
-  last 5 us of a 20 us dwell (slow internal nodes of a stack settle in about 10 us; a 6 ns dwell read
-  up to 100 x too much). A clock-gated C-element with its output floating drifts: those states are
-  read after 200 ns; a floating state that reads below 0 (a few pW) is written as 0. Every deck sets `.option gmin=1e-15`: ngspice's default
-  1e-12 S across each junction put a floor of about 65 pW under tgff_1 at every corner (21 pW tt and
-  38 pW ss 100 C without it; 1e-18 gives the same).
+  - the charge the supply put into the load in that window x VDD (C_load x dV x VDD, output rising:
+  C_load x VDD^2 when the window holds the whole edge; with C_load x VDD^2 a window that ended before
+  a slow edge had settled read too little) - the related input's own energy at that slew (its switch
+  with no output change; flip-flops: the clock edge with Q not switching). A flip-flop's rising
+  edge's window ends where D next switches, half the phase (3 x CLK->Q at the report point, at least
+  0.4 ns, plus the ramp) after the edge, also where a slow edge needed a doubled phase (before, the
+  window ran to the end of the phase: D's own energy was counted in the arc, and a doubled phase
+  doubled the window: hrlpffb_1's energy at 30 fF read 0.064 pJ where 12 fF read 0.043 pJ). Input
+  pins carry that own energy (CLK: both edges; D: with the master transparent). Leakage x window is
+  negligible and not subtracted.
+- **Leakage** per reachable state (`when` over inputs and outputs): each state in a run of its own,
+  from the operating point at the start of its path (flip-flops: Q captured by one active edge, then
+  the clock and D set), mean supply current x VDD over the last 5 us of a 20 us dwell. One run
+  through all states in turn read other values (maj3_1's !A&!B&C at tt: 6.2 pW where the operating
+  point of that state gives 2.8 pW; flip-flop states 10-30 % off): a stack node left floating by the
+  previous state's switching relaxes far slower than the dwell. A clock-gated C-element with its
+  output floating drifts: those states are read after 200 ns; a floating state that reads below 0
+  (a few pW) is written as 0. Every deck sets `.option gmin=1e-15`: ngspice's default 1e-12 S
+  across each junction put a floor of about 65 pW under tgff_1 at every corner.
 - **Capacitance**: the charge into the pin over its switch with no output change, at 0.05 ns / VDD;
   rise and fall separately, `capacitance` their mean.
 - **Canonical netlist**: two Magic extractions of the same GDS gave the same elements in another
@@ -78,6 +93,49 @@ ngspice runs on their **Magic R+C extraction** (`flow.rc_extract`), never the ha
   entry from its own run(s) started from the same phase length (a CLK->Q point that needed a longer
   phase does not lengthen the next one), setup/hold brackets started on a 1 ps grid, fixed number
   formatting: the same inputs give the same bytes.
+
+## make test: every entry against an independent bench (`check_arc.py`)
+
+The regenerated subset below reuses the characterization's code, so a mistake in that code (a
+capacitance written at half its value, setup and hold swapped by the writer) regenerates equal and
+passes it. `check_arc.py` shares none of it: its own deck and libngspice session per cell and
+corner (every cell and corner a process of its own), its own waveforms and timelines, its own
+measurements (Hermite crossings on the output's dV/dt, from the current of a 0 V source in series
+with the load; the solver's error control tightened: reltol 1e-4, trtol 1, largest step 50 ps). It
+reads the cell's structure from `cellspec.py` (arcs, contexts, states) and the Liberty under test,
+and compares **every entry of every table of every cell at tt, ss and ff**:
+
+| type | entries | limit |
+|---|---|---|
+| delay | cell_rise, cell_fall: every (slew, load) | 10 % of the simulated value (at least 2 ps) |
+| transition | rise/fall_transition: every (slew, load) | 10 % (at least 2 ps) |
+| energy | rise/fall_power of the output arcs (every entry) and of the input pins (every slew) | 10 % (at least 1 fJ) |
+| capacitance | capacitance, rise_capacitance, fall_capacitance | 10 % (at least 0.05 fF) |
+| leakage | every leakage_power state, cell_leakage_power | 10 % (at least 1 pW) |
+| constraint | setup/hold rise/fall_constraint: every (CLK slew, D slew) | bracket: the cell meets the criterion at L + d and misses it at L - d, d = max(10 % of L, 10 ps) |
+| pulse | min_pulse_width high and low | bracket, the same d |
+
+The conventions are the Liberty's own, stated above (slews 20-80 %, delays 50 %, the energy
+windows, leakage after a 20 us dwell from the state's own path, the setup/hold criterion at 5 fF with
+the phase of 3 x CLK->Q, the pulse at a 0.01 ns clock slew); the check computes them from its own
+runs. A table or group it does not know, a missing one, or one on another grid than it simulated,
+fails. Results are kept in `build/char/check_arc/sim/` (keyed by the netlist, the grid and the
+check's own source), so a damaged copy (`--lib`) is compared without new runs, except the bracket
+runs of the constraint and pulse values it moved.
+
+The gates run after the committed files pass: for every entry type, every kind and every corner, one
+entry set 1.1 x its limit away from the simulated value on either side must fail and 0.9 x must pass
+(through the same comparison); for the brackets, the entry's true value is first bisected with the
+check's own runs to 1/100 of d, and Liberty values 10 % of d beyond the bracket's two limits must
+fail, 10 % within must pass.
+
+What the check found in the Liberty as it was committed (fixed in the characterization, the Liberty
+regenerated): every leakage state was measured in one run through all states (10-120 % off the
+state's own operating point); the flip-flops' rising CLK->Q energy counted D's switch and lost the
+tail of slow edges; hold runs and active-pulse runs set D 0.7 phase before the edge (a push-out from
+the late D alone: diceff_1's hold 10 ps, drrhff_1's high pulse at ss 45 ps); a combinational cell's
+transition came from the context of the largest delay (two contexts of maj3_2 within noise: 0.225
+or 0.253 ns).
 
 ## make test: the committed Liberty against a regenerated subset
 
