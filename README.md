@@ -142,7 +142,7 @@ in a row; the block uses its own tapcell (`block/tapcell.tcl`, 30 um pitch, chec
 LU rules on the final GDS stay 0) so that it fits.
 
 <!-- reports.py: upset -->
-Upset campaign (`reports/seu_tt.md`, `seu_ss.md`, `seu_ff.md`, 20 fC, every node and pair within a latch, both phases and values; failing strikes tt / ss / ff): diceff_1 10 / 9 / 12 of 80, drrhff_1 12 / 14 / 10 of 100, hrlpff_1 0 / - / 0 of 256, hrlpffb_1 0 / - / 0 of 256, tgff_1 25 / 27 / 25 of 64, tmrff_1 0 / 0 / 0 of 192, dfxtp_1 13 / 11 / 13 of 36. Qcrit of sky130_fd_sc_hd__dfxtp_1 (kit netlist, Q fails) 4.73 fC master / 4.65 fC slave storage node at tt, 3.87 / 3.87 fC at ss, 5.43 / 5.31 fC at ff.
+Upset campaign (`reports/seu_tt.md`, `seu_ss.md`, `seu_ff.md`, 20 fC, every node and pair within a latch, both phases and values; failing strikes tt / ss / ff): diceff_1 10 / 14 / 12 of 80, drrhff_1 12 / 10 / 10 of 100, hrlpff_1 0 / 0 / 0 of 256, hrlpffb_1 0 / 0 / 0 of 256, tgff_1 25 / 26 / 25 of 64, tmrff_1 0 / 0 / 0 of 192, dfxtp_1 13 / 11 / 13 of 36. Qcrit of sky130_fd_sc_hd__dfxtp_1 (kit netlist, Q fails) 4.73 fC master / 4.65 fC slave storage node at tt, 3.87 / 3.87 fC at ss, 5.43 / 5.31 fC at ff.
 <!-- /reports.py -->
 
 Timing (`reports/timing.md`, `make timing`: every flip-flop in one ngspice bench, R+C extraction,
