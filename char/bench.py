@@ -143,7 +143,11 @@ class Bench:
     def run(self, waves, init, loads, tstop, tmax=TSTEP):
         """waves: pin -> events; init: pin -> 0/1 level at t=0; loads: output -> F.
         Returns dict: t, v[pin], i_vdd (current out of the supply, positive), i_in[pin]
-        (current into the pin, positive)."""
+        (current into the pin, positive). Every run starts from a `reset` circuit: ngspice keeps
+        the last solution between analyses and starts the next operating point from it, and a
+        node that floats in some state (drrhff_1) then took another value: its CLK->Q rise read
+        781 ps fresh and 826-831 ps after other runs in the same session."""
+        self.ng.cmd("reset")
         for p in self.inputs:
             pts = ramp_points(waves.get(p, []), self.vdd, init[p])
             pts.append((max(tstop * 1.01, pts[-1][0] + 1e-12), pts[-1][1]))

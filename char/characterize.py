@@ -33,7 +33,13 @@ FAST = 0.05e-9                       # slew of the set-up edges that are not mea
 SETTLE = {"tt": 1.5e-9, "ff": 1.0e-9, "ss": 3.0e-9}
 DEGRADE = 0.10
 BISECT_RES = 4e-12
-CTMAX = 50e-12                       # solver step limit of the constraint and pulse runs (the
+PULSE_TMAX = 10e-12                  # solver step limit of the pulse runs (at 50 ps a pulse of about
+                                     # 100 ps was resolved by a few points: hrlpff_1's low pulse at ff
+                                     # read 114 ps where 10 ps steps give under 102 ps)
+LEAK_TMAX = 50e-9                    # solver step limit of the leakage dwell (at 1 us the mean of a few
+                                     # pA over its last 5 us drew on 5 points: celem2_1's A&!B&!Y read
+                                     # 2.0 to 5.2 pW for the same state)
+CTMAX = 50e-12                       # solver step limit of the constraint runs (the
                                      # criterion compares delays from runs with the same limit)
 SETTLED = 0.01                       # an output within 1 % of VDD of its rail has settled
 DWELL = 20e-6                        # leakage: dwell in each state; mean current over the last
@@ -296,7 +302,7 @@ def leakage_states(spec, b, corner, states, dwell):
             t += step
             cur = c
         te = t + dwell
-        r = b.run(waves, init, {o: REPORT_LOAD for o in spec.outputs}, te, tmax=dwell / 20)
+        r = b.run(waves, init, {o: REPORT_LOAD for o in spec.outputs}, te, tmax=min(dwell / 20, LEAK_TMAX))
         # a floating output takes coupling kicks from input edges: held = within flow.SWING
         if not all(settled(r, o, vdd, te, st[k], flow.SWING) for k, o in enumerate(spec.outputs)):
             lost.append(((combo, st), path))
@@ -361,11 +367,12 @@ def ff_clkq(f, sc, load):
         if t50 is None or tr is None or f.q_at(r, w[1]) != rising:
             return None
         # energy: the rising edge's window ends half the nominal phase after the edge, where D
-        # switches (its own energy is D's, not the arc's); half the *nominal* phase also when the
+        # switches (its own energy is D's, not the arc's), the falling edge's a nominal phase after
+        # the ramp begins; the *nominal* phase also when the
         # phase was doubled for a slow edge (that doubled the window: hrlpffb_1's energy at 30 fF
         # read 0.064 pJ where 12 fF read 0.043 pJ); the charge the supply put into the load in the
         # window (C dV VDD) is not internal energy (C VDD^2 only when the window holds the whole edge)
-        we = (w[0], te + 0.5 * f.Hnom - FAST * FULL / 2) if rising else w
+        we = (w[0], te + 0.5 * f.Hnom - FAST * FULL / 2) if rising else (w[0], w[0] + f.Hnom)
         en = f.vdd * (integral(r["t"], r["i_vdd"], *we))
         if rising:
             en -= load * f.vdd * (value_at(r["t"], r["v"]["Q"], we[1]) - value_at(r["t"], r["v"]["Q"], we[0]))
@@ -534,7 +541,7 @@ def ff_pulse(f, high):
             tend = 4.5 * H
         if w < rc * 1.01:
             return False          # the pulse would not reach its level
-        r = f.run(ce, 0, de, CONSTRAINT_LOAD, tend, CTMAX)
+        r = f.run(ce, 0, de, CONSTRAINT_LOAD, tend, PULSE_TMAX)
         return f.q_at(r, tend)
     return bisect(ok, 0.0, 1.5 * H, BISECT_RES)
 
@@ -551,7 +558,7 @@ def ff_leakage(f):
                 ce = [(1e-9, f.act, FAST)] + ([(2e-9, 1 - f.act, FAST)] if c != f.act else [])
                 de = [(3e-9, dv, FAST)] if dv != q else []
                 te = 3.5e-9 + DWELL
-                r = f.b.run({"CLK": ce, "D": de}, {"CLK": 1 - f.act, "D": q}, {"Q": REPORT_LOAD}, te, tmax=1e-6)
+                r = f.b.run({"CLK": ce, "D": de}, {"CLK": 1 - f.act, "D": q}, {"Q": REPORT_LOAD}, te, tmax=LEAK_TMAX)
                 if f.q_at(r, te) != (q == 1):
                     raise FlowError("%s: leakage state CLK=%d D=%d Q=%d not reached" % (f.spec.cell, c, dv, q))
                 i = integral(r["t"], r["i_vdd"], te - LEAK_AVG, te) / LEAK_AVG

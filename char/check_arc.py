@@ -30,8 +30,13 @@ another grid than the simulated one, fails.
 
 The gates (make test, after the committed files pass): for every entry type, every kind (rise and
 fall; setup and hold, rise and fall; high and low pulse; every corner), a copy of one entry just
-past the limit on each side must fail and one just inside must pass, through the same comparison
-(the bracket types: the entry's true value bisected to 1/100 of d first).
+past the limit on each side must fail and one just inside must pass, through the same comparison:
+1.1 and 0.9 x the limit off the simulated value; for the brackets, the criterion's boundaries
+bisected to 1/100 of d first, Liberty values 0.25 x d beyond / within the verdict's limits (the
+criterion's own boundary is not monotonic within about 1 ps).
+A setup/hold run's CLK->Q is told from the limit within DELAY_EPS (0.5 %): this bench's and the
+characterization's settled CLK->Q differ by 0.4 %, and where the push-out is flat that alone moves
+the boundary by tens of ps.
 
 usage: check_arc.py [--corner tt,ss,ff] [--jobs N] [CELLS]   simulate, compare char/lib/, the gates
        check_arc.py --lib FILE --corner C [CELLS]             compare FILE (e.g. a damaged copy) with
@@ -67,9 +72,14 @@ CAP_LOAD = 5e-15                 # ... and load, where an arc's run gives it
 CONS_LOAD = 5e-15                # setup/hold and pulse runs: load on Q
 PULSE_SLEW = 0.01e-9             # min_pulse_width: clock slew
 PUSH = 0.10                      # setup/hold criterion: CLK->Q at most 10 % above the settled one
+DELAY_EPS = 0.005                # ... told from the runs' CLK->Q within 0.5 % (this bench's and the
+                                 # characterization's settled CLK->Q differ by 0.4 %; where the push-out
+                                 # is flat, hrlpffb_1's setup with a 1 ns clock ramp at ff, 10 % +- 0.2 %
+                                 # over 60 ps of D, that alone moves the boundary by tens of ps)
 CONS_TMAX = 50e-12               # largest solver step of the setup/hold runs (the criterion compares
                                  # delays of runs with the same step: Hermite crossings)
 DWELL, AVG = 20e-6, 5e-6         # leakage: dwell in a state, mean over its last AVG
+LEAK_TMAX = 50e-9                # ... with this largest step (at 1 us a mean of a few pA drew on 5 points)
 SHORT_DWELL = 200e-9             # a state whose output floats (not held for DWELL)
 SETTLE = {"tt": 1.5e-9, "ss": 3.0e-9, "ff": 1.0e-9}    # combinational/state cells: step between events
 PROBE_H = {"tt": 4e-9, "ss": 8e-9, "ff": 3e-9}         # flip-flops: phase of the probe runs
@@ -77,6 +87,10 @@ PROBE_H = {"tt": 4e-9, "ss": 8e-9, "ff": 3e-9}         # flip-flops: phase of th
 TOL = {"delay": (0.10, 0.002), "transition": (0.10, 0.002), "energy": (0.10, 0.001),
        "capacitance": (0.10, 0.00005), "leakage": (0.10, 0.001)}
 BRACKET = (0.10, 0.010)          # constraint and pulse: d = max(10 % of |L|, 10 ps)
+BRACKET_GATE = 0.25              # the bracket gates: Liberty values this share of d beyond / within the
+                                 # limits (a criterion's boundary is not monotonic within about 1 ps:
+                                 # tgff_1's hold at ff, 1.094 / 1.134 / 1.109 x the settled CLK->Q at
+                                 # D 53.2 / 53.4 / 52.6 ps after the edge; 10 % of d, 1 ps, fell in it)
 NS, PF, PJ, NW = 1e9, 1e12, 1e12, 1e9
 
 
@@ -103,7 +117,8 @@ class Dut:
 
     def __init__(self, cell, netlist, corner, inputs, outputs, d):
         cfg = flow.CORNERS[corner]
-        self.vdd = cfg["vdd"]
+        self.vdd = self.vdd0 = cfg["vdd"]
+        self.temp = None
         self.corner = corner
         self.inputs, self.outputs = list(inputs), list(outputs)
         conn = []
@@ -137,9 +152,17 @@ class Dut:
         """tight: the solver's own error control tightened (reltol 1e-4, trtol 1): with Hermite
         crossings, edges within about 2 % at a largest step of 50 ps (tmrff_1: 2.3 s a CLK->Q run
         instead of 7-14 s at a 4 ps step)."""
-        if tight != getattr(self, "_tight", False):
-            self.ng.cmd("option reltol=%s trtol=%s" % (("1e-4", "1") if tight else ("1e-3", "7")))
-            self._tight = tight
+        # every run from a reset circuit: ngspice starts an operating point from the last
+        # solution, and a node that floats in some state then took a value from the runs before
+        # (drrhff_1's CLK->Q rise: 782 ps fresh, 826 ps after other runs; a tight run changed the
+        # outcome of the pulse runs after it); the options are set again after the reset
+        self.ng.cmd("reset")
+        if tight:
+            self.ng.cmd("option reltol=1e-4 trtol=1")
+        if self.vdd != self.vdd0:                  # a supply or temperature other than the corner's
+            self.ng.cmd("alter @vsup[dc] = %g" % self.vdd)
+        if self.temp is not None:
+            self.ng.cmd("option temp = %g" % self.temp)
         for p in self.inputs:
             pts = pwl_points(waves.get(p, []), init[p], self.vdd, tend)
             self.ng.cmd("alter @vin_%s[pwl] = [ %s ]" % (p.lower(), " ".join("%.9g %.6g" % x for x in pts)))
@@ -230,7 +253,7 @@ class FFRuns:
     def _run(self, clk, d0, dev, load, tend, tmax, tight=False):
         return self.d.run({"CLK": clk, "D": dev}, {"CLK": 1 - self.act, "D": d0}, {"Q": load}, tend, tmax, tight)
 
-    def clkq(self, s, load, H, tmax, wrise=None, tight=False):
+    def clkq(self, s, load, H, tmax, wrise=None, tight=False, wfall=None):
         """Q rises at the active edge te1 (D went to 1 half a phase after the previous active edge,
         while the master was opaque: a whole open phase before) and falls at te2 = te1 + 2H.
         {rise, fall: delay, trans, energy}. Energy: supply energy over the edge's window less the
@@ -247,7 +270,8 @@ class FFRuns:
         wr = 0.5 * H - FAST * RAMP / 2 if wrise is None else wrise
         if wr > 0.5 * H - FAST * RAMP / 2 + 1e-15:
             raise FlowError("the rising edge's energy window reaches D's next switch")
-        for name, te, rising, wend in (("rise", te1, True, te1 + wr), ("fall", te2, False, te2 + H)):
+        wf = H if wfall is None else min(H, wfall)
+        for name, te, rising, wend in (("rise", te1, True, te1 + wr), ("fall", te2, False, te2 - s * RAMP / 2 + wf)):
             w0 = te - s * RAMP / 2
             e = out_edge(r, "Q", self.vdd, w0, te + H - s * RAMP / 2, rising)
             if e is None:
@@ -333,13 +357,15 @@ class FFRuns:
         clk = [(1e-9, a, FAST)] + ([(2e-9, 1 - a, FAST)] if c != a else [])
         dev = [(3e-9, dv, FAST)] if dv != q else []
         tend = 3.5e-9 + DWELL
-        r = self._run(clk, q, dev, CONS_LOAD, tend, 1e-6)
+        r = self._run(clk, q, dev, CONS_LOAD, tend, LEAK_TMAX)
         if (at(r, "Q", tend) > self.vdd / 2) != (q == 1):
             raise FlowError("leakage state CLK=%d D=%d Q=%d not held" % (c, dv, q))
         return integ(r, r["i_sup"], tend - AVG, tend) / AVG * self.vdd
 
 
-TIGHT_TMAX = 50e-12           # largest step of the measured runs (with the tightened error control)
+TIGHT_TMAX = 50e-12           # largest step of the flip-flops' measured runs (tightened error control)
+SMALL_TMAX = 5e-12            # combinational and state cells: a small fixed largest step (cheap for them;
+                              # the tightened control took celem2_1 at ff 1.2 s a run instead of 0.1 s)
 
 
 def ff_phase(d0, d, tr):
@@ -394,8 +420,9 @@ def simulate_ff(f, grid, data, need, log):
             # clock ramp to where D switches in the characterization, half its phase (3 x the CLK->Q
             # delay at the report point, at least 0.4 ns, plus the ramp) after the edge
             wrise = 0.5 * (max(0.4e-9, 3 * d0) + s * RAMP) - FAST * RAMP / 2
+            wfall = max(0.4e-9, 3 * d0) + s * RAMP          # the falling edge's: that whole phase
             for j, c in enumerate(loads):
-                m = f.clkq(s, c, H, TIGHT_TMAX, wrise, tight=True)
+                m = f.clkq(s, c, H, TIGHT_TMAX, wrise, tight=True, wfall=wfall)
                 if m is None:
                     raise FlowError("no CLK->Q edge at slew %g load %g" % (s, c))
                 for e in ("rise", "fall"):
@@ -417,23 +444,34 @@ def simulate_ff(f, grid, data, need, log):
         log("  leakage done (%d runs, %.1f s cpu)" % (f.d.runs, time.process_time()))
     data.setdefault("nom", {})
     data.setdefault("runs", {})
-    if "Hc" not in data:
-        data["Hc"] = cons_phase(data["d0"], grid)
-    Hc = data["Hc"]
     data.setdefault("found", {})
     todo = []
     for item in need:
         if item[0] == "bisect":
-            # ("bisect", an item at some x, lo, hi, res): the smallest passing x within res, a miss
-            # known at lo and a pass at hi (the gates' true value of an entry)
-            _, base, lo, hi, res = item
+            # ("bisect", an item at some x, lo, hi, res, eps): the smallest x within res that meets
+            # the criterion told with eps (meets()), the bracket [lo, hi] widened until it holds a
+            # miss at lo and a pass at hi (the gates' limits of an entry)
+            _, base, lo, hi, res, eps = item
             bk = bisect_key(item)
             if bk not in data["found"]:
+                def ok(x):
+                    probe = base[:-1] + (x,)
+                    ff_bracket_runs(f, grid, data, [probe], log)
+                    return meets(data["runs"][run_key(probe)], eps)
+                w = hi - lo
+                for _ in range(6):
+                    if not ok(lo):
+                        break
+                    lo -= w
+                for _ in range(6):
+                    if ok(hi):
+                        break
+                    hi += w
+                if ok(lo) or not ok(hi):
+                    raise FlowError("gate: %s has no boundary near [%.1f, %.1f] ps" % (run_key(base), lo * 1e12, hi * 1e12))
                 while hi - lo > res:
                     m = 0.5 * (lo + hi)
-                    probe = base[:-1] + (m,)
-                    ff_bracket_runs(f, grid, data, [probe], log)
-                    if data["runs"][run_key(probe)]:
+                    if ok(m):
                         hi = m
                     else:
                         lo = m
@@ -444,14 +482,22 @@ def simulate_ff(f, grid, data, need, log):
     return data
 
 
+def meets(run, eps=0.0):
+    """A run's outcome against the criterion: a pulse run is True or False; a setup/hold run is
+    the CLK->Q delay over the settled one (None: Q did not take D), which meets the criterion at
+    most 1 + PUSH (eps: the measurement's share, + on the side that must meet, - on the other)."""
+    if isinstance(run, bool):
+        return run
+    return run is not None and run <= (1 + PUSH) * (1 + eps)
+
+
 def bisect_key(item):
-    _, base, lo, hi, res = item
-    return "%s|%.3f|%.3f|%.4f" % (run_key(base[:-1] + (0.0,)), lo * 1e12, hi * 1e12, res * 1e12)
+    _, base, lo, hi, res, eps = item
+    return "%s|%.3f|%.3f|%.4f|%g" % (run_key(base[:-1] + (0.0,)), lo * 1e12, hi * 1e12, res * 1e12, eps)
 
 
 def ff_bracket_runs(f, grid, data, need, log):
     """The constraint and pulse runs of need not yet in data['runs']."""
-    Hc = data["Hc"]
     for item in need:
         key = run_key(item)
         if key in data["runs"]:
@@ -460,7 +506,9 @@ def ff_bracket_runs(f, grid, data, need, log):
             log("  bracket runs: %d (%d runs, %.1f s cpu)" % (len(data["runs"]), f.d.runs, time.process_time()))
         if item[0] == "pulse":
             _, high, w = item
-            H = Hc + PULSE_SLEW * RAMP
+            # the Liberty's phase (3 x CLK->Q at the report point): Q is read 1.5 phases after the
+            # pulse, and a longer wait let a marginal capture resolve (hrlpffb_1's low pulse at tt)
+            H = max(0.4e-9, 3 * data["d0"]) + PULSE_SLEW * RAMP
             # a pulse longer than the room in the run: Q surely takes D
             data["runs"][key] = True if w >= 1.1 * H else bool(f.pulse(high, w, H, 10e-12))
             continue
@@ -468,32 +516,25 @@ def ff_bracket_runs(f, grid, data, need, log):
         kind, dname = table.split("_")
         v = (1 if dname == "rise" else 0) if kind == "setup" else (0 if dname == "rise" else 1)
         sc, sd = grid["cslews"][ci], grid["cslews"][di]
-        H = Hc + (sc + sd) * RAMP
+        # the phase: the Liberty's (3 x CLK->Q at the report point), longer only as far as this
+        # run's own x needs room (a cell's largest |x| for every run made hrlpff_1 at ff 233 s)
+        H = max(0.4e-9, 3 * data["d0"], abs(x) / 0.6) + (sc + sd) * RAMP
         P = max(0.3e-9, 1.5 * data["d0"]) + FAST * RAMP
         lo, hi = f.cons_room(kind, sd, H, P)
         if x >= hi or x <= lo:
-            data["runs"][key] = bool(x >= hi)
+            data["runs"][key] = 1.0 if x >= hi else None
             continue
         nk = "%d|%d" % (v, ci)
         if nk not in data["nom"]:
             # the reference: D switched in the middle of P (settled), the same timeline
-            Hn = Hc + sc * RAMP
+            Hn = max(0.4e-9, 3 * data["d0"]) + sc * RAMP
             nom = f.constraint("setup", v, sc, FAST, Hn + P / 2, Hn, P, CONS_TMAX)
             if nom is None:
                 raise FlowError("no capture with D settled early (D=%d, CLK slew %g)" % (v, sc))
             data["nom"][nk] = nom
         dl = f.constraint(kind, v, sc, sd, x, H, P, CONS_TMAX)
-        data["runs"][key] = bool(dl is not None and dl <= (1 + PUSH) * data["nom"][nk])
+        data["runs"][key] = None if dl is None else dl / data["nom"][nk]      # CLK->Q / the settled one
     return data
-
-
-def cons_phase(d0, grid):
-    """Base phase of the setup/hold and pulse runs (their ramps are added to it): 3 x the CLK->Q
-    delay at the report point (D settled: the Liberty's phase) and room for every test point of the
-    Liberty under test when the cell is first simulated (|x| up to grid['xmax'] within 0.6 of the
-    phase), at least 0.4 ns. (1.5 x left drrhff_1's master unsettled at ss: its high pulse read
-    430 ps where 3 x gives 385 ps.)"""
-    return max(0.4e-9, 3 * d0, grid.get("xmax", 0.0) / 0.6)
 
 
 def run_key(item):
@@ -544,7 +585,7 @@ def simulate_nonff(dut, spec, grid, corner, data, log):
                 t2 = t1 + rr + T
                 switch(spec, waves, q["to"], q["combo"], t2, s)
                 tend = t2 + rr / 2 + T
-                r = dut.run(waves, init, {o: CAP_LOAD for o in spec.outputs}, tend, TIGHT_TMAX, True)
+                r = dut.run(waves, init, {o: CAP_LOAD for o in spec.outputs}, tend, SMALL_TMAX)
                 if settled(r, tend, q["state"]):
                     break
                 # else a longer step; an output that floats there (a clock-gated C-element)
@@ -574,7 +615,7 @@ def simulate_nonff(dut, spec, grid, corner, data, log):
                     t1 = t + rr / 2
                     switch(spec, waves, a["combo"], a["to"], t1, s)
                     tend = t1 + rr / 2 + T
-                    r = dut.run(waves, init, {o: c for o in spec.outputs}, tend, TIGHT_TMAX, True)
+                    r = dut.run(waves, init, {o: c for o in spec.outputs}, tend, SMALL_TMAX)
                     e = out_edge(r, a["out"], vdd, t1 - rr / 2, tend, a["out_rise"])
                     if e is not None and abs(at(r, a["out"], tend) - (vdd if a["out_rise"] else 0)) < 0.02 * vdd:
                         break
@@ -620,7 +661,7 @@ def simulate_nonff(dut, spec, grid, corner, data, log):
         for dwell in (DWELL, SHORT_DWELL):
             init, waves, t = walk(spec, path, 0.2e-9, T0)
             tend = t + dwell
-            r = dut.run(waves, init, {o: CAP_LOAD for o in spec.outputs}, tend, dwell / 20)
+            r = dut.run(waves, init, {o: CAP_LOAD for o in spec.outputs}, tend, min(dwell / 20, LEAK_TMAX))
             held = all(abs(at(r, o, tend) - w * vdd) < flow.SWING * vdd for o, w in zip(spec.outputs, st))
             if held:
                 p = integ(r, r["i_sup"], tend - dwell / 4, tend) / (dwell / 4) * vdd
@@ -758,8 +799,9 @@ def simulated(sim, where, spec_pairs):
     """The simulated value (Liberty units) of an entry, or a string saying why there is none."""
     k = where[0]
     if k == "leak":
+        # the Liberty writes a state that reads below 0 (a floating output discharging) as 0
         x = sim["leakage"].get(where[1])
-        return "no reachable state %s" % where[1] if x is None else x * NW
+        return "no reachable state %s" % where[1] if x is None else max(0.0, x) * NW
     if k == "leakmean":
         vals = [max(0.0, x) for x in sim["leakage"].values()]
         return sum(vals) / len(vals) * NW
@@ -802,7 +844,11 @@ def verdict(sim, ent, pairs):
         keys = [run_key(("pulse", where[1], x)) for x in (L + d, L - d)]
     if any(k not in sim.get("runs", {}) for k in keys):
         return None
-    up, down = sim["runs"][keys[0]], sim["runs"][keys[1]]
+    # the cell must meet the criterion at L + d and miss it at L - d (for setup/hold told within
+    # DELAY_EPS of the limit: a delay within 0.5 % above the limit still meets it at L + d, one within
+    # 0.5 % below it still misses it at L - d)
+    up = meets(sim["runs"][keys[0]], DELAY_EPS)
+    down = meets(sim["runs"][keys[1]], -DELAY_EPS)
     ok = up and not down
     return ok, "%s: Liberty %.1f ps; the cell %s at %.1f ps and %s at %.1f ps%s" % (
         name, L * 1e12, "passes" if up else "FAILS", (L + d) * 1e12, "passes" if down else "fails",
@@ -898,8 +944,6 @@ def prepare(libs, cells, nets, jobs):
         for c in cells:
             ents, probs = entries(lcs[c])
             grid = grid_of(lcs[c])
-            cons = [abs(e[3]) + bracket(e[3]) for e in ents if e[0] == "constraint"]
-            grid["xmax"] = max(cons) / NS if cons else 0.0
             need = bracket_items(ents, grid)
             sim = load_sim(k, c, sim_key(nets[c], grid))
             plan[(k, c)] = (ents, probs, grid)
@@ -966,9 +1010,11 @@ def gate_cases(prep):
 
 def gates_bracket(prep, jobs):
     """The constraint and pulse brackets of one flip-flop per corner (the one with the smallest
-    netlist): each table's entry [1][1] and both pulses. The entry's true value T is bisected (the
-    check's own runs) to d/100; then Liberty values just beyond the two limits of the bracket (L with
-    L - d(L) = T, and L + d(L) = T) by d/10 must fail, just inside must pass."""
+    netlist): each table's entry [1][1] and both pulses. The boundaries of the criterion as the
+    verdict tells it (T_up: CLK->Q within +DELAY_EPS of the limit, T_dn: within -DELAY_EPS; one T
+    for a pulse) are bisected with the check's own runs to d/100; the verdict's limits are then
+    L + d(L) = T_up and L - d(L) = T_dn, and Liberty values BRACKET_GATE x d beyond either must
+    fail, as far within must pass."""
     out = []
     by_corner = {}
     for (k, c), v in prep.items():
@@ -990,24 +1036,26 @@ def gates_bracket(prep, jobs):
         sim = prep[(k, c)][2]
         item = (lambda x, e=e: ("cons", e[4][1], e[4][2], e[4][3], x)) if e[0] == "constraint" else \
             (lambda x, e=e: ("pulse", e[4][1], x))
-        up, down = sim["runs"][run_key(item(L + d))], sim["runs"][run_key(item(L - d))]
+        up, down = meets(sim["runs"][run_key(item(L + d))], DELAY_EPS), meets(sim["runs"][run_key(item(L - d))], -DELAY_EPS)
         if not (up and not down):
             raise FlowError("gate: %s %s %s does not pass its own bracket" % (k, c, e[1]))
         state[(k, c, e[1])] = {"lo": L - d, "hi": L + d, "res": d / 100, "item": item, "e": e}
-    # the bisections run in one job per (corner, cell), in the same session (simulate_ff)
+    # the verdict passes while the cell meets the criterion (told with +DELAY_EPS) at L + d and
+    # misses it (told with -DELAY_EPS) at L - d: its limits are L + d(L) = T_up and L - d(L) = T_dn,
+    # T_up and T_dn the boundaries of the criterion told either way (the same for a pulse). Both
+    # bisected in one job per (corner, cell), in the same session (simulate_ff).
     need = {}
     for (k, c, n), st in state.items():
-        need.setdefault((k, c), []).append(("bisect", st["item"](0.0), st["lo"], st["hi"], st["res"]))
+        st["bis"] = {e: ("bisect", st["item"](0.0), st["lo"], st["hi"], st["res"], e) for e in (DELAY_EPS, -DELAY_EPS)}
+        need.setdefault((k, c), []).extend(st["bis"].values())
     rerun(prep, need, jobs)
-    for (k, c, n), st in state.items():
-        st["hi"] = prep[(k, c)][2]["found"][bisect_key(("bisect", st["item"](0.0), st["lo"], st["hi"], st["res"]))]
-    # the limits of the verdict around T: L_hi (L - d(L) = T) and L_lo (L + d(L) = T)
     cases = []
     for (k, c, n), st in sorted(state.items()):
-        T = st["hi"]
-        dT = bracket(T * NS) / NS
+        found = prep[(k, c)][2]["found"]
+        T_up, T_dn = found[bisect_key(st["bis"][DELAY_EPS])], found[bisect_key(st["bis"][-DELAY_EPS])]
+        dT = bracket(T_up * NS) / NS
 
-        def solve(sign):
+        def solve(T, sign):
             lo, hi = T - 3 * dT, T + 3 * dT
             for _ in range(100):
                 m = 0.5 * (lo + hi)
@@ -1017,12 +1065,13 @@ def gates_bracket(prep, jobs):
                 else:
                     lo = m
             return 0.5 * (lo + hi)
-        L_hi, L_lo = solve(-1), solve(+1)
+        L_hi, L_lo = solve(T_dn, -1), solve(T_up, +1)
         e = st["e"]
-        for L, want, what in ((L_hi + 0.1 * dT, False, "just above the upper limit"),
-                              (L_hi - 0.1 * dT, True, "just below the upper limit"),
-                              (L_lo - 0.1 * dT, False, "just below the lower limit"),
-                              (L_lo + 0.1 * dT, True, "just above the lower limit")):
+        g = BRACKET_GATE * dT
+        for L, want, what in ((L_hi + g, False, "just above the upper limit"),
+                              (L_hi - g, True, "just below the upper limit"),
+                              (L_lo - g, False, "just below the lower limit"),
+                              (L_lo + g, True, "just above the lower limit")):
             cases.append((k, c, e[0], e[2], (e[0], e[1], e[2], L * NS, e[4]), want, what))
     need = {}
     for k, c, typ, kind, ent, want, what in cases:

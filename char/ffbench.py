@@ -86,7 +86,13 @@ class FFBench:
         self.ng.cmd("option temp = %g" % temp)
 
     def _run(self, clk, d, tstop, tmax):
-        """clk, d: per flip-flop lists of events (t50, level 'act'/'inact' or 0/1, slew)."""
+        """clk, d: per flip-flop lists of events (t50, level 'act'/'inact' or 0/1, slew). Every run
+        starts from a reset circuit (an operating point from the last solution left drrhff_1's
+        floating node where the runs before had it), with the supply and temperature set again."""
+        self.ng.cmd("reset")
+        for i in range(len(self.ffs)):
+            self.ng.cmd("alter @vdd%d[dc] = %g" % (i, self.vdd))
+        self.ng.cmd("option temp = %g" % self.temp)
         for i, f in enumerate(self.ffs):
             ce = [(t, f.act if lv == "act" else 1 - f.act, s) for t, lv, s in clk]
             for name, ev, v0 in (("vclk%d" % i, ce, 1 - f.act), ("vd%d" % i, d, 0)):

@@ -71,10 +71,8 @@ def _ends(args):
         for key, pts in ENDS.items():
             out[key] = []
             for vdd, temp in pts:
-                dut.vdd = vdd
-                f.vdd = vdd
-                dut.ng.cmd("alter @vsup[dc] = %g" % vdd)
-                dut.ng.cmd("option temp = %g" % temp)
+                dut.vdd = f.vdd = vdd             # set again after each run's reset (check_arc.Dut)
+                dut.temp = temp
                 m = f.clkq(A.CAP_SLEW, A.CAP_LOAD, A.PROBE_H["tt"] + A.CAP_SLEW * A.RAMP, 50e-12)
                 if m is None:
                     raise FlowError("no CLK->Q edge at %g V %g C" % (vdd, temp))

@@ -17,7 +17,7 @@ module stoicell__celem2_1 (Y, A, B
         if (A === B && (A === 1'b0 || A === 1'b1)) state = A;
     buf (Y, state);
     specify
-        (A => Y) = (0.242, 0.364);
+        (A => Y) = (0.242, 0.363);
         (B => Y) = (0.250, 0.375);
     endspecify
 endmodule

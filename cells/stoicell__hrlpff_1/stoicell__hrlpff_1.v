@@ -20,7 +20,7 @@ module stoicell__hrlpff_1 (Q, CLK, D
     specify
         (negedge CLK => (Q +: D)) = (0.464, 0.607);
         $setup(D, negedge CLK, 0.539);
-        $hold(negedge CLK, D, 0.295);
+        $hold(negedge CLK, D, 0.165);
     endspecify
 endmodule
 `endcelldefine

@@ -20,7 +20,7 @@ module stoicell__hrlpffb_1 (Q, CLK, D
     specify
         (negedge CLK => (Q +: D)) = (0.479, 0.473);
         $setup(D, negedge CLK, 0.378);
-        $hold(negedge CLK, D, 0.152);
+        $hold(negedge CLK, D, 0.103);
     endspecify
 endmodule
 `endcelldefine

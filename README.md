@@ -109,7 +109,8 @@ Every numeric gate is also tried just past its limit on each side and just insid
 (rise and fall; setup and hold; high and low pulse; each corner the gate runs at): a copy 10 % of
 the limit beyond it must fail and one 10 % within must pass. The independent Liberty check
 (`char/check_arc.py`: every entry type at tt, ss and ff; the setup/hold and pulse brackets against
-the entry's true value, bisected to 1/100 of the bracket), the flip-flop bench (2 %, rise and fall,
+the criterion's boundaries bisected to 1/100 of the bracket d, Liberty values 0.25 x d beyond and
+within the verdict's limits: the criterion's own boundary is not monotonic within about 1 ps), the flip-flop bench (2 %, rise and fall,
 tt and ss) and its report figures (0.1 ps), the regenerated subset (1e-3 of a number's size and
 2.5e-6 near 0), the critical charges of `reports/seu_tt.md` (their bracket, against the true value
 bisected to 0.2 %), the Eq. 5 slopes and the sweeps' end samples, the keeper's band (stored 0 and 1,
@@ -174,8 +175,8 @@ supply 1.60-2.00 V at 25 C, temperature -40-125 C at 1.80 V):
 | stoicell__hrlpff_1 | 33.98 | 0.5851 | 9.44 | 39.02 |
 | stoicell__hrlpffb_1 | 29.79 | 0.5877 | 8.05 | 39.85 |
 | stoicell__tgff_1 | 23.73 | 0.2787 | 2.33 | 14.10 |
-| stoicell__tmrff_1 | 49.58 | 0.8386 | 2.28 | 45.17 |
-| sky130_fd_sc_hd__dfxtp_1 (kit netlist) | 10.53 | 0.1399 | 0.34 | 13.48 |
+| stoicell__tmrff_1 | 49.58 | 0.8386 | 2.48 | 45.28 |
+| sky130_fd_sc_hd__dfxtp_1 (kit netlist) | 10.53 | 0.1399 | 0.34 | 13.49 |
 <!-- /reports.py -->
 
 ## Routed block (`make block`, `block/README.md`)
@@ -206,14 +207,16 @@ flattened, no pin-list exception) "Circuits match uniquely", gate-level sim 37 c
   of both sweeps (within 5 %, an independent bench), but not the interior samples (only through
   the slopes, which must equal Eq. 5 of the printed samples) nor any power sample; in
   `reports/timing.md` CLK->Q and the Liberty column, not the power columns.
-- stoicell__drrhff_1's CLK->Q rise depends on the bench it runs in, beyond what the bench's
-  settings explain: 781 ps in the characterization and in the side-by-side bench of `reports/timing.md`
-  (tt, 0.05 ns, 5 fF), 826 ps alone in the independent bench of `char/check_arc.py` (the same in it
-  for phases of 1 to 4 ns and steps of 5 to 20 ps), 831 ps alone in the side-by-side bench at 20 C;
-  its temperature samples in `reports/sensitivity.md` are not monotonic from -40 to 5 C (593.8,
-  590.7, 586.5, 572.3 ps) and the independent bench reads 609.3 ps at -40 C. Both agree within the
-  10 % of the Liberty check and the 5 % of the end-sample check; the cause (a node whose value
-  depends on the run's history) is not found. Not mended.
+- stoicell__drrhff_1 has a node whose value at the start of a run comes from the operating point:
+  ngspice starts an operating point from its last solution, and before every run of the
+  characterization, the independent check and the flip-flop bench was reset (now), drrhff_1's
+  CLK->Q rise read 781-782 ps fresh and 826-831 ps after other runs in the same session (tt, 0.05
+  ns, 5 fF), and tmrff_1's sensitivity samples moved by up to 0.3 %. Fresh, the benches agree (the
+  characterization 781.2 ps, the independent check 782.4 ps, the end samples within 0.1 %). Left:
+  drrhff_1's delay over temperature is not monotonic from -40 to 5 C (593.8, 590.4, 586.5, 572.3
+  ps), also fresh (the operating point itself moves with temperature). The upset campaign's runs
+  (`make seu`) are not reset between strikes; the acceptance strikes of `make test`, in benches of
+  their own, agree with `reports/seu_tt.md` on every strike they share (404).
 - Row template: one row of gate pads between the nfet and pfet rows, li1 and met1 only; nfet width
   at most 0.605 um, pfet 0.755 um (pfets are hvt as in the kit). Large flip-flops are limited by
   routing, not devices (see each cell's README).

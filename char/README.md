@@ -123,11 +123,19 @@ fails. Results are kept in `build/char/check_arc/sim/` (keyed by the netlist, th
 check's own source), so a damaged copy (`--lib`) is compared without new runs, except the bracket
 runs of the constraint and pulse values it moved.
 
+A setup/hold run's CLK->Q is told from the criterion's limit within 0.5 % (DELAY_EPS): this bench's
+and the characterization's settled CLK->Q differ by 0.4 %, and where the push-out curve is flat
+(hrlpffb_1's setup with a 1 ns clock ramp at ff: 10 % +- 0.2 % over 60 ps of D timing) that alone
+moves the boundary by tens of ps. So the cell must meet the criterion (within +0.5 %) at L + d and
+miss it (within -0.5 %) at L - d.
+
 The gates run after the committed files pass: for every entry type, every kind and every corner, one
 entry set 1.1 x its limit away from the simulated value on either side must fail and 0.9 x must pass
-(through the same comparison); for the brackets, the entry's true value is first bisected with the
-check's own runs to 1/100 of d, and Liberty values 10 % of d beyond the bracket's two limits must
-fail, 10 % within must pass.
+(through the same comparison); for the brackets, the criterion's two boundaries (told within +0.5 %
+and -0.5 %) are first bisected with the check's own runs to 1/100 of d, and Liberty values 0.25 x d
+beyond the verdict's two limits must fail, 0.25 x d within must pass (a criterion's boundary is not
+monotonic within about 1 ps: tgff_1's hold at ff reads 1.094, 1.134 and 1.109 x the settled CLK->Q
+with D leaving 53.2, 53.4 and 52.6 ps after the edge).
 
 What the check found in the Liberty as it was committed (fixed in the characterization, the Liberty
 regenerated): every leakage state was measured in one run through all states (10-120 % off the

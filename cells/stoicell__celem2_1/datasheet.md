@@ -17,8 +17,8 @@ State-holding (Liberty `statetable`; N = holds its value):
 
 | pin | direction | capacitance tt (fF) rise / fall |
 |---|---|---|
-| A | input | 3.89 / 3.86 |
-| B | input | 4.56 / 4.60 |
+| A | input | 3.91 / 3.86 |
+| B | input | 4.57 / 4.60 |
 | Y | output | max load 30 fF |
 | VPWR, VGND, VPB, VNB | supply | as the sky130_fd_sc_hd cells |
 
@@ -49,10 +49,10 @@ See [README.md](README.md).
 
 | arc | delay rise tt / ss (ps) | delay fall tt / ss (ps) | transition rise tt / ss (ps) | transition fall tt / ss (ps) | internal energy rise / fall tt (fJ) |
 |---|---|---|---|---|---|
-| A -> Y (positive_unate) | 241.6 / 374.7 | 364.0 / 552.7 | 128.4 / 182.1 | 94.2 / 140.0 | 16.65 / 27.19 |
-| B -> Y (positive_unate) | 250.4 / 387.6 | 374.7 / 573.7 | 128.4 / 182.1 | 94.2 / 140.0 | 19.21 / 25.82 |
+| A -> Y (positive_unate) | 241.6 / 374.7 | 362.5 / 552.7 | 128.4 / 182.1 | 94.2 / 140.0 | 16.60 / 27.10 |
+| B -> Y (positive_unate) | 250.4 / 387.6 | 374.7 / 573.7 | 128.4 / 182.1 | 94.2 / 140.0 | 19.23 / 25.82 |
 
-Leakage over 6 reachable states: tt 3.1 .. 7.2 pW, ss 7.4 .. 10.5 pW.
+Leakage over 6 reachable states: tt 3.2 .. 6.7 pW, ss 7.7 .. 10.8 pW.
 For scale: sky130_fd_sc_hd__dfxtp_1 is 20.02 um2.
 
 Full tables: char/lib/stoicell__tt_025C_1v80.lib, stoicell__ss_100C_1v60.lib, stoicell__ff_n40C_1v95.lib.

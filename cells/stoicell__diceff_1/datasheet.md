@@ -99,12 +99,12 @@ pulled low by the ring (the stack form avoids any such ratio).
 | CLK->Q fall (ps) | 463.2 | 745.6 | 302.4 | 582.4 |
 | Q fall transition (ps) | 79.8 | 117.6 | 36.8 | 67.8 |
 | setup, worse of D rise/fall (ps) | 720.7 | 1174.4 | 111.6 | 266.1 |
-| hold, worse of D rise/fall (ps) | -36.5 | -50.5 | -31.7 | -70.5 |
-| min pulse, active level, clock slew 0.01 ns (ps) | 214.2 | 366.4 | 168.7 | 375.2 |
-| min pulse, inactive level, clock slew 0.01 ns (ps) | 547.9 | 927.6 | 208.2 | 454.3 |
-| Q rise internal energy at the clock edge (fJ) | 112.78 | 95.07 | 25.98 | 21.14 |
+| hold, worse of D rise/fall (ps) | -43.9 | -58.7 | -31.7 | -70.5 |
+| min pulse, active level, clock slew 0.01 ns (ps) | 216.3 | 366.4 | 168.7 | 375.2 |
+| min pulse, inactive level, clock slew 0.01 ns (ps) | 549.9 | 934.2 | 208.2 | 454.3 |
+| Q rise internal energy at the clock edge (fJ) | 98.34 | 83.74 | 25.98 | 21.14 |
 | Q fall internal energy at the clock edge (fJ) | 104.37 | 87.33 | 13.02 | 10.77 |
-| leakage, mean of the 8 states (pW) | 18.8 | 51.2 | 8.4 | 14652.0 |
+| leakage, mean of the 8 states (pW) | 19.2 | 52.1 | 8.4 | 14652.0 |
 | area (um2) | 52.55 | 52.55 | 20.02 | 20.02 |
 
 Setup and hold: the Liberty's 3 x 3 tables (CLK slew x D slew 0.01, 0.15, 1.0 ns) read at 0.05 ns / 0.05 ns as OpenSTA reads them; the kit's at the same point. The kit's internal energy and leakage follow its own characterization's definitions.
@@ -131,13 +131,13 @@ ss (from [reports/seu_ss.md](../../reports/seu_ss.md)):
 
 | cell | nodes | pairs | strikes | failing strikes | single-node failures | pair failures | longest Q glitch, failing strike (ps) | longest Q glitch, surviving strike (ps) |
 |---|---|---|---|---|---|---|---|---|
-| stoicell__diceff_1 | 8 | 12 | 80 | 9 | 1 | 8 | 1191 | 639 |
-| sky130_fd_sc_hd__dfxtp_1 | 5 | 4 | 36 | 11 | 4 | 7 | 1741 | 300 |
+| stoicell__diceff_1 | 8 | 12 | 80 | 14 | 0 | 14 | 3859 | 604 |
+| sky130_fd_sc_hd__dfxtp_1 | 5 | 4 | 36 | 11 | 4 | 7 | 3812 | 309 |
 
 | cell | nodes | lowest Qcrit, fC (node) | Qcrit per node (fC) |
 |---|---|---|---|
-| stoicell__diceff_1 | 8 | 19.96 (SX2) | MX1 >40, MX2 >40, MX3 >40, MX4 >40, SX1 >40, SX2 19.96, SX3 >40, SX4 >40 |
-| sky130_fd_sc_hd__dfxtp_1 | 5 | 3.87 (a_466_413#) | a_466_413# 3.87, a_634_159# >40, a_891_413# 3.87, a_1059_315# 25.16, Q >40 |
+| stoicell__diceff_1 | 8 | >40 (MX1) | MX1 >40, MX2 >40, MX3 >40, MX4 >40, SX1 >40, SX2 >40, SX3 >40, SX4 >40 |
+| sky130_fd_sc_hd__dfxtp_1 | 5 | 3.87 (a_466_413#) | a_466_413# 3.87, a_634_159# >40, a_891_413# 3.87, a_1059_315# 26.84, Q >40 |
 
 ff (from [reports/seu_ff.md](../../reports/seu_ff.md)):
 

@@ -74,11 +74,11 @@ See [README.md](README.md).
 | Q fall transition (ps) | 79.1 | 125.8 | 36.8 | 67.8 |
 | setup, worse of D rise/fall (ps) | 385.6 | 661.5 | 111.6 | 266.1 |
 | hold, worse of D rise/fall (ps) | -21.9 | -37.9 | -31.7 | -70.5 |
-| min pulse, active level, clock slew 0.01 ns (ps) | 193.9 | 385.0 | 168.7 | 375.2 |
+| min pulse, active level, clock slew 0.01 ns (ps) | 193.9 | 382.1 | 168.7 | 375.2 |
 | min pulse, inactive level, clock slew 0.01 ns (ps) | 207.7 | 332.1 | 208.2 | 454.3 |
-| Q rise internal energy at the clock edge (fJ) | 50.46 | 39.80 | 25.98 | 21.14 |
+| Q rise internal energy at the clock edge (fJ) | 46.96 | 37.11 | 25.98 | 21.14 |
 | Q fall internal energy at the clock edge (fJ) | 31.87 | 25.27 | 13.02 | 10.77 |
-| leakage, mean of the 8 states (pW) | 25.8 | 25.6 | 8.4 | 14652.0 |
+| leakage, mean of the 8 states (pW) | 25.0 | 25.9 | 8.4 | 14652.0 |
 | area (um2) | 50.05 | 50.05 | 20.02 | 20.02 |
 
 Setup and hold: the Liberty's 3 x 3 tables (CLK slew x D slew 0.01, 0.15, 1.0 ns) read at 0.05 ns / 0.05 ns as OpenSTA reads them; the kit's at the same point. The kit's internal energy and leakage follow its own characterization's definitions.
@@ -105,13 +105,13 @@ ss (from [reports/seu_ss.md](../../reports/seu_ss.md)):
 
 | cell | nodes | pairs | strikes | failing strikes | single-node failures | pair failures | longest Q glitch, failing strike (ps) | longest Q glitch, surviving strike (ps) |
 |---|---|---|---|---|---|---|---|---|
-| stoicell__drrhff_1 | 9 | 16 | 100 | 14 | 1 | 13 | 2599 | 759 |
-| sky130_fd_sc_hd__dfxtp_1 | 5 | 4 | 36 | 11 | 4 | 7 | 1741 | 300 |
+| stoicell__drrhff_1 | 9 | 16 | 100 | 10 | 0 | 10 | 3955 | 2272 |
+| sky130_fd_sc_hd__dfxtp_1 | 5 | 4 | 36 | 11 | 4 | 7 | 3812 | 309 |
 
 | cell | nodes | lowest Qcrit, fC (node) | Qcrit per node (fC) |
 |---|---|---|---|
-| stoicell__drrhff_1 | 9 | 17.15 (Q) | M1A >40, M1B >40, M2A >40, M2B >40, S1 >40, S2 >40, X1 >40, X2 >40, Q 17.15 |
-| sky130_fd_sc_hd__dfxtp_1 | 5 | 3.87 (a_466_413#) | a_466_413# 3.87, a_634_159# >40, a_891_413# 3.87, a_1059_315# 25.16, Q >40 |
+| stoicell__drrhff_1 | 9 | >40 (M1A) | M1A >40, M1B >40, M2A >40, M2B >40, S1 >40, S2 >40, X1 >40, X2 >40, Q >40 |
+| sky130_fd_sc_hd__dfxtp_1 | 5 | 3.87 (a_466_413#) | a_466_413# 3.87, a_634_159# >40, a_891_413# 3.87, a_1059_315# 26.84, Q >40 |
 
 ff (from [reports/seu_ff.md](../../reports/seu_ff.md)):
 

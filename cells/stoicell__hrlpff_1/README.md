@@ -77,11 +77,13 @@ series hvt pfets; the remaining width went to that margin.
 - Upset strikes at 20 fC, tt, every storage node singly and the paper's Case A and Case B slave
   pairs, both phases, both stored values (`make test`'s acceptance rules, `tests/cases/
   seu_acceptance.txt`): 0 of 144 fail. The copy with N11 cut (damaged.txt cut_inner_N11), struck
-  with the same 144, fails 7 (among them <N10,Q> <N11,Q> <N12,Q>, Q stored 1, slave holding).
-  The full campaign (`make seu`, `reports/seu_tt.md`, `seu_ff.md`: every node and every pair within
-  a latch, 256 strikes): 0 fail at tt and ff; at ss the cell is not struck (the settling check
-  stops it on master node N4 at -0.168 V, and Q is still at 0.33 V at the 2.5 ns strike: the
-  bench's phases are too short for it at ss; see the top README, Known limits).
+  with the slave's nodes singly and every slave pair with Q (56 runs), fails 8, all with Q: Q alone
+  and <N7..N12,Q>, Q stored 1 with the slave holding, and <N12,Q> stored 0 (struck alone in a
+  bench of its own; the full 144 gave the same 8).
+  The full campaign (`make seu`, `reports/seu_tt.md`, `seu_ss.md`, `seu_ff.md`: every node and
+  every pair within a latch, 256 strikes): 0 fail at tt, ss and ff. At ss the bench runs 2.4 ns
+  phases (with 1 ns phases Q was still at 0.33 V at the first strike) and master node N4, left
+  below VGND by the closing TG's charge (-0.165 V), counts as a held 0.
 - Keeper check (`make keeper`, seu/keeper.py: data captured, slave holding, then CE6's inputs N11
   and N12 forced apart so CE6 floats; Q must stay within 10 % of VDD of its rail for 1 ms): holds,
   Q at most 0.084 V (tt) / 0.073 V (ss) from its rail; the copy without the keeper (damaged.txt

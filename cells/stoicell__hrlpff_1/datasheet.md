@@ -120,12 +120,12 @@ nodes of stoicell__hrlpff_1.spice; the campaign's storage-node list is tests/cas
 | CLK->Q fall (ps) | 606.7 | 959.4 | 302.4 | 582.4 |
 | Q fall transition (ps) | 563.9 | 942.0 | 36.8 | 67.8 |
 | setup, worse of D rise/fall (ps) | 538.8 | 634.6 | 111.6 | 266.1 |
-| hold, worse of D rise/fall (ps) | 294.6 | 234.4 | -31.7 | -70.5 |
-| min pulse, active level, clock slew 0.01 ns (ps) | 211.7 | 381.8 | 208.2 | 454.3 |
-| min pulse, inactive level, clock slew 0.01 ns (ps) | 134.0 | 235.5 | 168.7 | 375.2 |
-| Q rise internal energy at the clock edge (fJ) | 90.65 | 72.81 | 25.98 | 21.14 |
+| hold, worse of D rise/fall (ps) | 165.5 | 185.6 | -31.7 | -70.5 |
+| min pulse, active level, clock slew 0.01 ns (ps) | 150.1 | 280.0 | 208.2 | 454.3 |
+| min pulse, inactive level, clock slew 0.01 ns (ps) | 139.4 | 239.7 | 168.7 | 375.2 |
+| Q rise internal energy at the clock edge (fJ) | 65.90 | 55.02 | 25.98 | 21.14 |
 | Q fall internal energy at the clock edge (fJ) | 77.60 | 60.10 | 13.02 | 10.77 |
-| leakage, mean of the 8 states (pW) | 42.8 | 49.0 | 8.4 | 14652.0 |
+| leakage, mean of the 8 states (pW) | 41.9 | 51.2 | 8.4 | 14652.0 |
 | area (um2) | 80.08 | 80.08 | 20.02 | 20.02 |
 
 Setup and hold: the Liberty's 3 x 3 tables (CLK slew x D slew 0.01, 0.15, 1.0 ns) read at 0.05 ns / 0.05 ns as OpenSTA reads them; the kit's at the same point. The kit's internal energy and leakage follow its own characterization's definitions.
@@ -152,12 +152,13 @@ ss (from [reports/seu_ss.md](../../reports/seu_ss.md)):
 
 | cell | nodes | pairs | strikes | failing strikes | single-node failures | pair failures | longest Q glitch, failing strike (ps) | longest Q glitch, surviving strike (ps) |
 |---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__dfxtp_1 | 5 | 4 | 36 | 11 | 4 | 7 | 1741 | 300 |
-| stoicell__hrlpff_1 | not struck at this corner: the strike-free bench is not settled (below) |  |  |  |  |  |  |  |
+| stoicell__hrlpff_1 | 15 | 49 | 256 | 0 | 0 | 0 | - | 472 |
+| sky130_fd_sc_hd__dfxtp_1 | 5 | 4 | 36 | 11 | 4 | 7 | 3812 | 309 |
 
 | cell | nodes | lowest Qcrit, fC (node) | Qcrit per node (fC) |
 |---|---|---|---|
-| sky130_fd_sc_hd__dfxtp_1 | 5 | 3.87 (a_466_413#) | a_466_413# 3.87, a_634_159# >40, a_891_413# 3.87, a_1059_315# 25.16, Q >40 |
+| stoicell__hrlpff_1 | 15 | 33.79 (Q) | N1 >40, N2 >40, N3 >40, N4 >40, N5 >40, N6 >40, M >40, N7 >40, N8 >40, N9 >40, N10 >40, N11 >40, N12 >40, Q 33.79, Qb >40 |
+| sky130_fd_sc_hd__dfxtp_1 | 5 | 3.87 (a_466_413#) | a_466_413# 3.87, a_634_159# >40, a_891_413# 3.87, a_1059_315# 26.84, Q >40 |
 
 ff (from [reports/seu_ff.md](../../reports/seu_ff.md)):
 

@@ -24,10 +24,10 @@ TG5's nfet stronger, and gives up the row space this needs from the keeper's len
 - `sim tt`, `sim ss` pass; tightest ss sample a rising Q at 1.458 V against the 1.44 V limit (row 22).
 - Upset strikes at 20 fC, tt, every storage node singly and the paper's Case A and Case B slave
   pairs, both phases, both stored values (`make test`'s acceptance rules): 0 of 144 fail. The
-  copy with N11 cut (damaged.txt cut_inner_N11_b), struck with the same 144, fails 7 (among them
-  <N10,Q> <N11,Q> <N12,Q>, Q stored 1). Full campaign (`make seu`): 0 of 256 at tt and ff; not
-  struck at ss (the settling check stops it on N4 at -0.161 V, below VGND: see the top README,
-  Known limits).
+  copy with N11 cut (damaged.txt cut_inner_N11_b), struck with the slave's nodes singly and every
+  slave pair with Q (56 runs), fails 7 (Q alone and <N7..N12,Q>, Q stored 1, slave holding; the
+  full 144 gave the same 7). Full campaign (`make seu`): 0 of 256 at tt, ss and ff (at ss with
+  2.4 ns phases; N4, below VGND, counts as a held 0).
 - Keeper margin (`python3 seu/keeper.py margin stoicell__hrlpffb_1`, hand netlist, held 1; see
   hrlpff_1's README for the method): tt 1.30x, ss 1.50x, ff 1.05x, fs 1.25x, sf 1.40x (held 0:
   above 3x). Thinner than hrlpff_1 (tt 1.60x, ff 1.30x) because of the shorter keeper: at ff the

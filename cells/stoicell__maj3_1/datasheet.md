@@ -55,11 +55,11 @@ function, not a transistor netlist; the cell uses the usual compact CMOS form in
 
 | arc | delay rise tt / ss (ps) | delay fall tt / ss (ps) | transition rise tt / ss (ps) | transition fall tt / ss (ps) | internal energy rise / fall tt (fJ) |
 |---|---|---|---|---|---|
-| A -> X (positive_unate) | 219.4 / 343.6 | 332.5 / 509.7 | 103.5 / 148.6 | 79.1 / 117.6 | 14.01 / 23.52 |
-| B -> X (positive_unate) | 217.7 / 338.2 | 323.1 / 496.1 | 107.1 / 149.2 | 79.1 / 117.6 | 14.91 / 22.23 |
-| C -> X (positive_unate) | 206.0 / 318.6 | 285.5 / 439.6 | 107.5 / 155.2 | 78.6 / 117.3 | 9.83 / 19.41 |
+| A -> X (positive_unate) | 219.4 / 343.6 | 332.5 / 509.7 | 104.0 / 149.2 | 79.1 / 117.6 | 14.01 / 23.52 |
+| B -> X (positive_unate) | 217.7 / 338.2 | 323.1 / 496.1 | 107.1 / 154.3 | 84.7 / 128.7 | 14.91 / 22.23 |
+| C -> X (positive_unate) | 206.0 / 318.6 | 285.5 / 439.6 | 107.5 / 155.2 | 86.2 / 131.7 | 9.83 / 19.41 |
 
-Leakage over 8 reachable states: tt 2.7 .. 6.2 pW, ss 7.5 .. 14.3 pW.
+Leakage over 8 reachable states: tt 2.7 .. 5.4 pW, ss 7.2 .. 11.8 pW.
 For scale: sky130_fd_sc_hd__dfxtp_1 is 20.02 um2.
 
 Full tables: char/lib/stoicell__tt_025C_1v80.lib, stoicell__ss_100C_1v60.lib, stoicell__ff_n40C_1v95.lib.

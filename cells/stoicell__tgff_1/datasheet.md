@@ -58,11 +58,11 @@ See [README.md](README.md).
 | Q fall transition (ps) | 109.6 | 172.5 | 36.8 | 67.8 |
 | setup, worse of D rise/fall (ps) | 164.4 | 250.2 | 111.6 | 266.1 |
 | hold, worse of D rise/fall (ps) | 76.4 | 116.9 | -31.7 | -70.5 |
-| min pulse, active level, clock slew 0.01 ns (ps) | 156.5 | 244.1 | 168.7 | 375.2 |
+| min pulse, active level, clock slew 0.01 ns (ps) | 156.5 | 247.2 | 168.7 | 375.2 |
 | min pulse, inactive level, clock slew 0.01 ns (ps) | 286.3 | 469.1 | 208.2 | 454.3 |
-| Q rise internal energy at the clock edge (fJ) | 26.58 | 21.18 | 25.98 | 21.14 |
+| Q rise internal energy at the clock edge (fJ) | 24.14 | 19.23 | 25.98 | 21.14 |
 | Q fall internal energy at the clock edge (fJ) | 26.15 | 21.00 | 13.02 | 10.77 |
-| leakage, mean of the 8 states (pW) | 21.3 | 38.2 | 8.4 | 14652.0 |
+| leakage, mean of the 8 states (pW) | 21.4 | 38.2 | 8.4 | 14652.0 |
 | area (um2) | 25.02 | 25.02 | 20.02 | 20.02 |
 
 Setup and hold: the Liberty's 3 x 3 tables (CLK slew x D slew 0.01, 0.15, 1.0 ns) read at 0.05 ns / 0.05 ns as OpenSTA reads them; the kit's at the same point. The kit's internal energy and leakage follow its own characterization's definitions.
@@ -89,13 +89,13 @@ ss (from [reports/seu_ss.md](../../reports/seu_ss.md)):
 
 | cell | nodes | pairs | strikes | failing strikes | single-node failures | pair failures | longest Q glitch, failing strike (ps) | longest Q glitch, surviving strike (ps) |
 |---|---|---|---|---|---|---|---|---|
-| stoicell__tgff_1 | 7 | 9 | 64 | 27 | 7 | 20 | 2205 | 829 |
-| sky130_fd_sc_hd__dfxtp_1 | 5 | 4 | 36 | 11 | 4 | 7 | 1741 | 300 |
+| stoicell__tgff_1 | 7 | 9 | 64 | 26 | 8 | 18 | 4237 | 902 |
+| sky130_fd_sc_hd__dfxtp_1 | 5 | 4 | 36 | 11 | 4 | 7 | 3812 | 309 |
 
 | cell | nodes | lowest Qcrit, fC (node) | Qcrit per node (fC) |
 |---|---|---|---|
-| stoicell__tgff_1 | 7 | 9.02 (M1) | M1 9.02, M2 18.83, M3 27.07, S1 9.92, S2 20.16, S3 16.56, Q >40 |
-| sky130_fd_sc_hd__dfxtp_1 | 5 | 3.87 (a_466_413#) | a_466_413# 3.87, a_634_159# >40, a_891_413# 3.87, a_1059_315# 25.16, Q >40 |
+| stoicell__tgff_1 | 7 | 7.23 (S2) | M1 9.30, M2 19.18, M3 22.38, S1 10.59, S2 7.23, S3 16.09, Q >40 |
+| sky130_fd_sc_hd__dfxtp_1 | 5 | 3.87 (a_466_413#) | a_466_413# 3.87, a_634_159# >40, a_891_413# 3.87, a_1059_315# 26.84, Q >40 |
 
 ff (from [reports/seu_ff.md](../../reports/seu_ff.md)):
 

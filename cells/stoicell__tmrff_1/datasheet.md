@@ -132,17 +132,17 @@ capture on the falling edge; this cell captures on the rising edge, like stoicel
 
 | figure | stoicell__tmrff_1 tt | stoicell__tmrff_1 ss | dfxtp_1 tt (kit Liberty) | dfxtp_1 ss (kit Liberty) |
 |---|---|---|---|---|
-| CLK->Q rise (ps) | 952.7 | 1576.7 | 316.2 | 639.6 |
+| CLK->Q rise (ps) | 952.6 | 1576.7 | 316.2 | 639.6 |
 | Q rise transition (ps) | 88.6 | 151.7 | 61.3 | 100.9 |
 | CLK->Q fall (ps) | 838.2 | 1413.3 | 302.4 | 582.4 |
 | Q fall transition (ps) | 127.0 | 226.7 | 36.8 | 67.8 |
-| setup, worse of D rise/fall (ps) | -0.1 | 26.9 | 111.6 | 266.1 |
-| hold, worse of D rise/fall (ps) | 134.1 | 208.5 | -31.7 | -70.5 |
-| min pulse, active level, clock slew 0.01 ns (ps) | 223.4 | 358.0 | 168.7 | 375.2 |
-| min pulse, inactive level, clock slew 0.01 ns (ps) | 387.7 | 608.2 | 208.2 | 454.3 |
-| Q rise internal energy at the clock edge (fJ) | 155.48 | 122.86 | 25.98 | 21.14 |
+| setup, worse of D rise/fall (ps) | -0.3 | 26.9 | 111.6 | 266.1 |
+| hold, worse of D rise/fall (ps) | 134.4 | 208.5 | -31.7 | -70.5 |
+| min pulse, active level, clock slew 0.01 ns (ps) | 221.2 | 361.4 | 168.7 | 375.2 |
+| min pulse, inactive level, clock slew 0.01 ns (ps) | 389.8 | 611.7 | 208.2 | 454.3 |
+| Q rise internal energy at the clock edge (fJ) | 146.82 | 116.02 | 25.98 | 21.14 |
 | Q fall internal energy at the clock edge (fJ) | 127.30 | 101.92 | 13.02 | 10.77 |
-| leakage, mean of the 8 states (pW) | 82.7 | 83.6 | 8.4 | 14652.0 |
+| leakage, mean of the 8 states (pW) | 83.1 | 84.1 | 8.4 | 14652.0 |
 | area (um2) | 80.08 | 80.08 | 20.02 | 20.02 |
 
 Setup and hold: the Liberty's 3 x 3 tables (CLK slew x D slew 0.01, 0.15, 1.0 ns) read at 0.05 ns / 0.05 ns as OpenSTA reads them; the kit's at the same point. The kit's internal energy and leakage follow its own characterization's definitions.
@@ -170,12 +170,12 @@ ss (from [reports/seu_ss.md](../../reports/seu_ss.md)):
 | cell | nodes | pairs | strikes | failing strikes | single-node failures | pair failures | longest Q glitch, failing strike (ps) | longest Q glitch, surviving strike (ps) |
 |---|---|---|---|---|---|---|---|---|
 | stoicell__tmrff_1 | 21 | 27 | 192 | 0 | 0 | 0 | - | 0 |
-| sky130_fd_sc_hd__dfxtp_1 | 5 | 4 | 36 | 11 | 4 | 7 | 1741 | 300 |
+| sky130_fd_sc_hd__dfxtp_1 | 5 | 4 | 36 | 11 | 4 | 7 | 3812 | 309 |
 
 | cell | nodes | lowest Qcrit, fC (node) | Qcrit per node (fC) |
 |---|---|---|---|
 | stoicell__tmrff_1 | 21 | >40 (A_M1) | A_M1 >40, A_M2 >40, A_M3 >40, A_S1 >40, A_S2 >40, A_S3 >40, A_Q >40, B_M1 >40, B_M2 >40, B_M3 >40, B_S1 >40, B_S2 >40, B_S3 >40, B_Q >40, C_M1 >40, C_M2 >40, C_M3 >40, C_S1 >40, C_S2 >40, C_S3 >40, C_Q >40 |
-| sky130_fd_sc_hd__dfxtp_1 | 5 | 3.87 (a_466_413#) | a_466_413# 3.87, a_634_159# >40, a_891_413# 3.87, a_1059_315# 25.16, Q >40 |
+| sky130_fd_sc_hd__dfxtp_1 | 5 | 3.87 (a_466_413#) | a_466_413# 3.87, a_634_159# >40, a_891_413# 3.87, a_1059_315# 26.84, Q >40 |
 
 ff (from [reports/seu_ff.md](../../reports/seu_ff.md)):
 
