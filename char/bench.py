@@ -140,14 +140,20 @@ class Bench:
         self.ng.cmd("source " + self.deck)
         self.runs = 0
 
-    def run(self, waves, init, loads, tstop, tmax=TSTEP):
+    def run(self, waves, init, loads, tstop, tmax=TSTEP, tight=False):
         """waves: pin -> events; init: pin -> 0/1 level at t=0; loads: output -> F.
         Returns dict: t, v[pin], i_vdd (current out of the supply, positive), i_in[pin]
         (current into the pin, positive). Every run starts from a `reset` circuit: ngspice keeps
         the last solution between analyses and starts the next operating point from it, and a
         node that floats in some state (drrhff_1) then took another value: its CLK->Q rise read
-        781 ps fresh and 826-831 ps after other runs in the same session."""
+        781 ps fresh and 826-831 ps after other runs in the same session.
+        tight: the solver's error control tightened (reltol 1e-4, trtol 1; the reset drops it
+        again): the leakage dwells, whose currents of a few pA the default control (reltol 1e-3)
+        left to the solver's steps (celem2_1's A&!B&Y read 5.109 or 5.155 pW from two
+        extractions of one GDS that differ in one capacitor by 1e-5 fF; tightened, both 5.287 pW)."""
         self.ng.cmd("reset")
+        if tight:
+            self.ng.cmd("option reltol=1e-4 trtol=1")
         for p in self.inputs:
             pts = ramp_points(waves.get(p, []), self.vdd, init[p])
             pts.append((max(tstop * 1.01, pts[-1][0] + 1e-12), pts[-1][1]))

@@ -13,7 +13,10 @@ Choices (see char/README.md):
   related pin's hidden energy at the same slew (its transition without an output change); a
   flip-flop's rising-edge window ends where D next switches; leakage x window (pW x ns) is
   negligible and not subtracted; input pins carry that hidden energy;
-- leakage: the mean supply current x VDD over the last 2 ns of a dwell in each reachable state.
+- leakage: the mean supply current x VDD over the last quarter of a 20 us dwell (5 us) in each
+  reachable state, each state a run of its own with the solver's error control tightened (reltol
+  1e-4, trtol 1: at the default the few pA were left to the solver's steps, and two extractions of
+  one GDS differing by 1e-5 fF in one capacitor read celem2_1's states up to 0.9 % apart).
 """
 import math
 import os
@@ -302,7 +305,7 @@ def leakage_states(spec, b, corner, states, dwell):
             t += step
             cur = c
         te = t + dwell
-        r = b.run(waves, init, {o: REPORT_LOAD for o in spec.outputs}, te, tmax=min(dwell / 20, LEAK_TMAX))
+        r = b.run(waves, init, {o: REPORT_LOAD for o in spec.outputs}, te, tmax=min(dwell / 20, LEAK_TMAX), tight=True)
         # a floating output takes coupling kicks from input edges: held = within flow.SWING
         if not all(settled(r, o, vdd, te, st[k], flow.SWING) for k, o in enumerate(spec.outputs)):
             lost.append(((combo, st), path))
@@ -558,7 +561,8 @@ def ff_leakage(f):
                 ce = [(1e-9, f.act, FAST)] + ([(2e-9, 1 - f.act, FAST)] if c != f.act else [])
                 de = [(3e-9, dv, FAST)] if dv != q else []
                 te = 3.5e-9 + DWELL
-                r = f.b.run({"CLK": ce, "D": de}, {"CLK": 1 - f.act, "D": q}, {"Q": REPORT_LOAD}, te, tmax=LEAK_TMAX)
+                r = f.b.run({"CLK": ce, "D": de}, {"CLK": 1 - f.act, "D": q}, {"Q": REPORT_LOAD}, te, tmax=LEAK_TMAX,
+                            tight=True)
                 if f.q_at(r, te) != (q == 1):
                     raise FlowError("%s: leakage state CLK=%d D=%d Q=%d not reached" % (f.spec.cell, c, dv, q))
                 i = integral(r["t"], r["i_vdd"], te - LEAK_AVG, te) / LEAK_AVG

@@ -62,7 +62,12 @@ ngspice runs on their **Magic R+C extraction** (`flow.rc_extract`), never the ha
   negligible and not subtracted.
 - **Leakage** per reachable state (`when` over inputs and outputs): each state in a run of its own,
   from the operating point at the start of its path (flip-flops: Q captured by one active edge, then
-  the clock and D set), mean supply current x VDD over the last 5 us of a 20 us dwell. One run
+  the clock and D set), mean supply current x VDD over the last 5 us of a 20 us dwell, with the
+  solver's error control tightened (reltol 1e-4, trtol 1). At the default (reltol 1e-3) the few pA
+  were left to the solver's steps: two Magic extractions of one GDS that differ in one capacitor by
+  1e-5 fF (0.55411 / 0.55412 fF) read celem2_1's states up to 0.9 % apart, so a clean clone's
+  `liberty.py compare` failed at 1e-3 (seen in a clean-clone make test); tightened, both read the
+  same six digits, and the states moved by up to 9 % (hrlpffb_1 at ff) from the default's. One run
   through all states in turn read other values (maj3_1's !A&!B&C at tt: 6.2 pW where the operating
   point of that state gives 2.8 pW; flip-flop states 10-30 % off): a stack node left floating by the
   previous state's switching relaxes far slower than the dwell. A clock-gated C-element with its
@@ -157,7 +162,12 @@ digit for digit: the regeneration re-extracts the GDS, and Magic's extraction of
 bit-identical from run to run (a capacitor of hrlpffb_1 written 0.01918 fF by one run and 0.01919 fF
 by another). Measured in two clean clones against the committed files: every number equal except
 HRLPFF's leakage states (hrlpff_1, hrlpffb_1; their floating master nodes drift through the 20 us
-dwell), which moved by up to 1.2e-4 of their value (4-5 units of the last digit). The subset:
+dwell), which moved by up to 1.2e-4 of their value (4-5 units of the last digit). A third clean
+clone failed: celem2_1's leakage states moved by up to 0.9 % (a 1e-5 fF capacitor difference, the
+default error control; see Leakage above). Since the leakage runs tighten it, the leakage lines of
+the committed files are the ones `liberty.py compare` regenerated (every leakage state is in its
+subset, in full; every other line already agreed), and a second regeneration from a fresh
+extraction agreed at every corner. The subset:
 
 - delay, transition and internal-energy tables: the entries at (slew, load) = (0.01 ns, 0.5 fF),
   (0.05 ns, 5 fF) (the report point) and (1.0 ns, 30 fF), every arc in every context (so every
