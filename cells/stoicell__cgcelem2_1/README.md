@@ -113,17 +113,21 @@ to reach mid-rail (0.9 V):
 | HVT (pfet_01v8_hvt, as built) | > 20 ms (0.895 V at 19.9 ms) | 0.23 ms | 17 ms | > 20 ms (settles near 1.4 V) |
 
 The off clock pfet MP3 dominates the leakage of a held 0; HVT pfets cut it by more than 300x at 125 C
-at the cost of a slower rise (A=B falling to Y rising, 5 fF: 235 ps with standard pfets, 301 ps with
-HVT). The floating output is dynamic: with the clock stopped it holds for the times above only. A user
+at the cost of a slower rise (in that pfet-choice study, A and B falling together, 5 fF, scratch
+bench build/dev/bench: 235 ps with standard pfets, 301 ps with HVT; the Liberty delays of the built
+cell are in the table below). The floating output is dynamic: with the clock stopped it holds for the times above only. A user
 that stops the clock for longer must add a keeper (as HRLPFF's slave latch does).
 
-Measured on the extracted R+C netlist, tt 25 C 1.8 V, 50 ps input edges, A and B switched together,
-CK = 1, CKN = 0 (build/dev/bench):
+From the tt Liberty (`char/lib/stoicell__tt_025C_1v80.lib`, characterized on the extracted R+C
+netlist, 25 C 1.8 V; arc A -> Y, B already at the new value, CK = 1, CKN = 0; input slew 0.05 ns
+(20-80 %), at the table's 0.005 pF and 0.030 pF load points):
 
-| load | A,B rise -> Y fall | A,B fall -> Y rise | Y fall time 80-20 | Y rise time 20-80 |
+| load | A rise -> Y fall | A fall -> Y rise | Y fall time 80-20 | Y rise time 20-80 |
 |---|---|---|---|---|
-| 5 fF | 140 ps | 301 ps | 130 ps | 314 ps |
-| 20 fF | 336 ps | 777 ps | 394 ps | 959 ps |
+| 5 fF | 139.5 ps | 308.8 ps | 129.7 ps | 314.2 ps |
+| 30 fF | 465.9 ps | 1101.0 ps | 569.2 ps | 1389.4 ps |
+
+(Arc B -> Y at 5 fF: 147.2 ps fall, 324.2 ps rise.)
 
 Clock feedthrough: in the flow's simulation the floating Y moves up to about 0.15 V past a rail on
 clock and data edges (all samples stay within 10 % of a rail at tt, ss and ff).

@@ -66,36 +66,34 @@ Expected from the DICE structure, in the latch that holds:
 * the other two adjacent pairs (X(i-1) = 1, Xi = 0): survive (both struck nodes end in
   contention, the stronger nmos pulls them back).
 
-Measured with the campaign engine of seu/campaign.py (strikes at the node's diffusion terminals,
-Q sampled at 2.9 ns and 1 ns after the next edge; scratch driver build/devB/camp.py, our two cells
-in one bench) on the R+C extraction of the shipped GDS, 20 fC, every single node and every pair
-within a latch, strikes at 1.5 ns (CLK = 1, master holds) and 2.5 ns (CLK = 0, slave holds),
-D = 0 and 1:
+Measured by the upset campaign (`make seu`, `seu/campaign.py`; `reports/seu_tt.md`,
+`reports/seu_ss.md`, `reports/seu_ff.md`) on the R+C extraction, 20 fC, every single node and every
+pair within a latch, strikes at 2.5 ns (CLK = 1, master holds) and 3.5 ns (CLK = 0, slave holds)
+at tt/ff, 6 ns and 8.4 ns at ss, stored 0 and 1 (= D):
 
-| corner | strikes | single-node failures | pair failures | longest wrong Q |
+| corner | strikes | failing strikes | single-node failures | pair failures | longest Q glitch, failing strike (ps) |
+|---|---|---|---|---|---|
+| tt 25 C 1.8 V | 80 | 10 | 0 | 10 | 1080 |
+| ss 100 C 1.6 V | 80 | 14 | 0 | 14 | 3859 |
+| ff -40 C 1.95 V | 80 | 12 | 0 | 12 | 1606 |
+
+| phase | D | failing pairs at tt | at ss | at ff |
 |---|---|---|---|---|
-| tt 25 C 1.8 V | 80 | 0 of 32 | 10 of 48 | 1.06 ns |
-| ss 100 C 1.6 V | 80 | 1 of 32 (SX2, CLK=0, D=0) | 8 of 48 | 1.14 ns |
+| CLK = 0, slave holds | 0 (SX1=SX3=0) | {SX1,SX3} {SX2,SX4} {SX1,SX2} {SX3,SX4} | same | same |
+| CLK = 0, slave holds | 1 (SX1=SX3=1) | {SX1,SX3} {SX2,SX4} {SX1,SX4} {SX2,SX3} | same | same |
+| CLK = 1, master holds | 1 (MX1=MX3=0) | {MX1,MX2} {MX3,MX4} | {MX1,MX2} {MX3,MX4} {MX2,MX4} | {MX1,MX2} {MX3,MX4} |
+| CLK = 1, master holds | 0 (MX1=MX3=1) | none | {MX1,MX4} {MX2,MX3} {MX2,MX4} | {MX1,MX4} {MX2,MX3} |
 
-| phase | D | failing pairs at tt | at ss |
-|---|---|---|---|
-| CLK = 0, slave holds | 0 (SX1=SX3=0) | {SX1,SX3} {SX2,SX4} {SX1,SX2} {SX3,SX4} | same |
-| CLK = 0, slave holds | 1 (SX1=SX3=1) | {SX1,SX3} {SX2,SX4} {SX1,SX4} {SX2,SX3} | same |
-| CLK = 1, master holds | 1 (MX1=MX3=0) | {MX1,MX2} {MX3,MX4} | none |
-| CLK = 1, master holds | 0 (MX1=MX3=1) | none | none |
-
-The slave failures are exactly the DICE rule; all four slave nodes are wrong at 2.9 ns and Q is
-right 1 ns after the next edge (the slave is rewritten). The master fails less often than the
-rule: its strike comes 0.5 ns before the falling edge, where the master is rewritten from D, and a
-slowly developing master upset has not reached the slave when the slave closes (at ss none does).
+The slave failures are exactly the DICE rule. The master fails less often than the rule: at tt its
+strike comes 0.5 ns before the falling edge, where the master is rewritten from D, and a slowly
+developing master upset has not always reached the slave when the slave closes (tt: 2 of the 8
+rule pairs fail, ff: 4, ss, with its longer phases: 6; {MX1,MX3} never does).
 Pairs hit in the latch that is transparent recover (it is being written).
 
-Single nodes: no storage node is left wrong by any single strike. A strike on SX2 (IQ's input)
-glitches Q (SET through IQ): at tt up to 130 ps, Q right at both samples; at ss (D = 0) Q is still
-at 0.81 V at 2.9 ns (VDD/2 = 0.80 V), so the campaign counts it as a failure, although every DICE
-node is right. Critical charge (campaign bisection, node's hold phase, both stored values, cap
-40 fC): tt every node > 40 fC; ss every node > 40 fC except SX2 = 19.96 fC (D = 0, the output SET
-above).
+Single nodes: no single strike fails at tt, ss or ff. A strike on SX2 (IQ's input) can glitch Q
+(SET through IQ) while every DICE node is right. Critical charge (the reports' "Critical charge
+(fC)" tables, bisection in the node's hold phase, both stored values, cap 40 fC): every node
+> 40 fC at tt, ss and ff, both for "Q fails" and for "node flips".
 
 Acceptance (`tests/cases/seu_acceptance.txt`, `make test`, tt): `survive` on the eight single
 nodes (32 strikes, pass) and `some-fail` on {SX1,SX3} ; {MX1,MX2} (3 of 8 strikes fail, pass). Each
@@ -157,20 +155,26 @@ ring pair GX2/GX4 | li1 vertical V1 | ring pair GX3/GX1 | li1 vertical V2.
   (cells/stoicell__diceff_1/stoicell__diceff_1.lef, Magic `lef write` arranged by char/lef.py).
 * Damaged copy `cut_SX2_IQ` (tests/cases/damaged.txt: the only mcon joining IQ's gate to SX2
   erased): LVS no match, simulation at tt 16 wrong rows (Q stuck low). Both caught.
-* The delay/power figures below were measured before the pin-access rework (MX4 met1 moved by
-  < 0.5 um); the tt/ss stimulus passes after it.
-* Extracted R+C, 5 fF on Q, 50 ps slews, D stable 2.5 ns before the edge (build/dev/diceff_pre/
-  delay2.sp); the kit dfxtp_1 pre-layout netlist in the same bench for reference:
+* CLK->Q, extracted R+C, 5 fF on Q, 50 ps clock slew: tt and ss from `make timing`
+  (`reports/timing.md`, char/ffbench.py bench, with the kit dfxtp_1 netlist in the same bench), ff
+  from the ff Liberty (`char/lib/stoicell__ff_n40C_1v95.lib`, cell_rise / cell_fall at 0.05 ns,
+  0.005 pF):
 
-| | tt 1.8 V | ss 1.6 V | sf | fs | ff 1.95 V |
-|---|---|---|---|---|---|
-| CLK->Q rise / fall (ps) | 268 / 458 | 429 / 765 | 325 / 589 | 398 / 627 | 194 / 320 |
-| kit dfxtp_1, same bench (ps) | 212 / 180 | 358 / 294 | | | |
+| | tt 1.8 V | ss 1.6 V | ff 1.95 V |
+|---|---|---|---|
+| CLK->Q rise / fall (ps) | 273.9 / 463.2 | 444.4 / 745.6 | 190.1 / 315.5 (Liberty) |
+| kit dfxtp_1, same bench (ps) | 219.3 / 187.3 | 346.7 / 296.2 | |
 
-* Setup (tt): ~0.3 ns for D rising, ~0.45 ns for D falling; ss ~0.55 / 0.7 ns. Hold: negative
-  (D may change 0.1 ns before the edge without being captured, tt/ss/ff).
-* Power (tt, 4 ns clock, D toggling every cycle): 36 uW; clock only 3.7 uW; leakage 40 pW.
-  Kit dfxtp_1 in the same bench: 6.2 uW. The write is a fight of the stacks against the hvt ring
+  (An earlier scratch bench, build/dev/diceff_pre/delay2.sp, before the pin-access rework, also
+  ran sf and fs: 325 / 589 ps and 398 / 627 ps. No current report holds those two corners.)
+* Setup and hold (Liberty, CLK and D slew 0.15 ns; criterion: CLK->Q no more than 10 % above its
+  value with D settled early): setup 0.582875 ns for D rising, 0.713896 ns for D falling at tt; 0.991083 /
+  1.1705 ns at ss; 0.396875 / 0.488875 ns at ff. Hold: negative at tt, ss and ff (tt -0.083104 /
+  -0.184083 ns for D rising / falling).
+* Power (`reports/timing.md`, tt, 100 MHz clock, D toggling every cycle): dynamic 29.146 uW,
+  static 0.019 nW, power (dynamic + static) / 2 = 14.573 uW; kit dfxtp_1 in the same bench:
+  dynamic 4.750 uW, power 2.375 uW. (An earlier scratch bench with a 4 ns clock measured the clock
+  alone at 3.7 uW.) The write is a fight of the stacks against the hvt ring
   pfets until the ring flips, and the storage nodes carry 5-9 fF of wiring (MX nodes run from the
   master pairs to the slave stack gates), which also makes the fall of Q (passive pull-up of SX2)
   the slow edge.

@@ -104,7 +104,7 @@ two- and three-high pfet stacks are the slow side: measured rise/fall below.
 ## Layout
 
 - 40 sites: **18.40 um x 2.72 um = 50.05 um2** (the project's DICE-FF is 19.32 um, the HRLPFF
-  23.92 um wide).
+  29.44 um wide: reports/cells.md).
 - One row, columns on a 0.72 um pitch (contact strips at +-0.36 um, breaks 1.08 um), each column one
   nfet and/or one pfet on one poly. The master cores share the D contact (M1 left, M2 mirrored
   right, their CLK columns joined in poly); each clock-gated CE has its clock devices alone in a
@@ -130,10 +130,11 @@ two- and three-high pfet stacks are the slow side: measured rise/fall below.
   circuits match uniquely, pin lists equivalent, no property errors).
 - `flow.py sim` (R+C extraction vs the Verilog model, `tests/cases/stoicell__drrhff_1.stim`):
   PASS at tt, ss and ff.
-- Own bench, tt 25 C 1.8 V, 5 fF on Q, extracted R+C: CLK->Q rise 775 ps, fall 343 ps (50 %).
+- CLK->Q (`make timing`, `reports/timing.md`: char/ffbench.py bench, extracted R+C, 5 fF on Q,
+  50 ps clock slew, 50 %): tt 25 C 1.8 V rise 781.1 ps, fall 353.7 ps.
   The rise is slow: S rises through three series 0.42 um HVT pfets (CE p-stack, held at 0.42 by the
-  CKB poly line), then Q through CE3's two series pfets. At ss 100 C 1.6 V: rise 1.36 ns, fall 0.55 ns
-  (Q is within 10 % of the rail at the 1.8 ns sample point of the stimulus).
+  CKB poly line), then Q through CE3's two series pfets. At ss 100 C 1.6 V: rise 1329.7 ps, fall
+  602.7 ps (`flow.py sim ss`: Q is within 10 % of the rail at the 1.8 ns sample point of the stimulus).
 - Dynamic slave nodes: with the clock stopped low and D changed (so that M1B = M2B disagree with
   S), S1 leaked below VDD/2 after 13 ms at tt 25 C (Q had not yet flipped at 20 ms: S2 leaks
   separately and CE3 holds Q until both X change). Keep the clock running (or stop it high) for
@@ -153,38 +154,41 @@ charge; X or Q alone: driven back). Two copies hit together pass the error: both
 while CLK = 1 (CE1, CE2 are open), S1 and S2 (the "kept error" of the paper). HIS: with one of
 S1/S2 wrong, CE3 is high impedance, so a second hit on Q itself is not restored.
 
-Measured with the campaign engine of seu/campaign.py (strikes at the node's diffusion terminals,
-Q sampled at 2.9 ns and 1 ns after the next edge; scratch driver build/devB/camp.py, our two cells
-in one bench) on the R+C extraction of the shipped GDS, 20 fC, every single node and every pair
-within a latch, both phases, D = 0 and 1:
+Measured by the upset campaign (`make seu`, `seu/campaign.py`; `reports/seu_tt.md`,
+`reports/seu_ss.md`, `reports/seu_ff.md`) on the R+C extraction, 20 fC, every single node and every
+pair within a latch, both phases (tt/ff: strikes at 2.5 ns, master holds, and 3.5 ns, slave holds;
+ss: 6 ns and 8.4 ns), stored 0 and 1; a strike fails when Q is wrong just before the next active
+edge or 1 ns after it (tt/ff; 2.4 ns after it at ss):
 
-| corner | strikes | single-node failures | pair failures | longest wrong Q |
-|---|---|---|---|---|
-| tt 25 C 1.8 V | 100 | 0 of 36 | 12 of 64 | 1.85 ns |
-| ss 100 C 1.6 V | 100 | 1 of 36 (Q, CLK=0, D=1) | 13 of 64 | 2.60 ns |
+| corner | strikes | failing strikes | single-node failures | pair failures | longest Q glitch, failing strike (ps) |
+|---|---|---|---|---|---|
+| tt 25 C 1.8 V | 100 | 12 | 0 | 12 | 1771 |
+| ss 100 C 1.6 V | 100 | 10 | 0 | 10 | 3955 |
+| ff -40 C 1.95 V | 100 | 10 | 0 | 10 | 1632 |
 
-| pair | failing at tt (phase, D) | at ss | reading |
+| pair | failing at tt (phase, D) | at ss and ff | reading |
 |---|---|---|---|
-| {M1A, M2A}, {M1A, M2B} | CLK=1 D=0, CLK=1 D=1 | none | DNU on both master copies while the slave is open |
-| {S1, S2} | CLK=0 D=0, CLK=0 D=1, CLK=1 D=1 | same | DNU on the internal CE outputs (the paper's "kept error") |
-| {S1, Q} | CLK=0 D=0, CLK=0 D=1, CLK=1 D=1 | same | HIS: CE3 floats, the struck Q stays wrong |
-| {S2, Q} | CLK=0 D=0, CLK=0 D=1 | + CLK=1 D=1 | HIS |
-| {X1, Q}, {X2, Q} | none | CLK=0 D=0, CLK=0 D=1 | Q restored too slowly (see below) |
+| {M1A, M2A}, {M1A, M2B} | CLK=1 D=0, CLK=1 D=1 | same | DNU on both master copies while the slave is open |
+| {S1, S2} | CLK=0 D=0, CLK=0 D=1, CLK=1 D=1 | CLK=0 D=0, CLK=0 D=1 | DNU on the internal CE outputs (the paper's "kept error") |
+| {S1, Q} | CLK=0 D=0, CLK=0 D=1, CLK=1 D=1 | CLK=0 D=0, CLK=0 D=1 | HIS: CE3 floats, the struck Q stays wrong |
+| {S2, Q} | CLK=0 D=0, CLK=0 D=1 | same | HIS |
+| {X1, Q}, {X2, Q} | none | none | survive at every corner |
 
-Q is wrong at 2.9 ns in every failure. In the D = 1 cases with S1/S2 hit, Q is still low 1 ns
-after the next edge (tt: 0.78 V for {S1,S2}, 0.17 / 0.43 V for {S1,Q} / {S2,Q}): after the edge S
-rises through CE1/CE2's three series 0.42 um HVT pfets and then Q through CE3's two series pfets
-(CLK->Q rise 775 ps at tt from a clean state, longer from a struck, undershooting Q), so these
-count as "state corrupted" although the cell recovers later. A struck floating Q swings past the
-rails (-0.54 V, 2.16 V).
+The CLK=1 D=1 failures of {S1,S2} and {S1,Q} at tt: after the edge S rises through CE1/CE2's three
+series 0.42 um HVT pfets and then Q through CE3's two series pfets (CLK->Q rise 781.1 ps at tt from
+a clean state in `reports/timing.md`, longer from a struck, undershooting Q), so Q can still be
+wrong at the sample although the cell recovers later. (An earlier scratch campaign, build/devB/camp.py
+with an older bench, also saw a struck floating Q swing past the rails; its per-strike voltages are
+superseded by the reports above.)
 
-Single nodes: no failure at tt. But a single strike on S1 or S2 (in either phase: CE1/CE2's
-three-high pfet stack does not restore it before CLK falls) leaves that node (and X1/X2) wrong at
-2.9 ns, until the next active edge (dynamic node, CE3 floats), so for the rest of that phase the cell
-has no redundancy left; the campaign lists these as nodes left wrong by a surviving strike. At ss a
-strike on Q itself (CLK = 0, D = 1) fails: CE3 pulls Q back up through two series HVT pfets and Q is
-only at 0.59 V at 2.9 ns. Critical charge (campaign bisection, node's hold phase, both stored
-values, cap 40 fC): tt every node > 40 fC; ss every node > 40 fC except Q = 17.15 fC (D = 1).
+Single nodes: no failure at tt, ss or ff. But a single strike on S1 or S2 (in either phase:
+CE1/CE2's three-high pfet stack does not restore it before CLK falls) leaves that node (and X1/X2)
+wrong until the next active edge (dynamic node, CE3 floats), so for the rest of that phase the cell
+has no redundancy left; the campaign lists these as nodes left wrong by a surviving strike.
+Critical charge (the reports' "Critical charge (fC)" tables, bisection in the node's hold phase,
+both stored values, cap 40 fC): "Qcrit, Q fails" is > 40 fC for every node at tt, ss and ff; the
+struck node itself flips ("node flips (min)") from 5.00 fC (S2) at tt, 4.38 fC (S2) at ss and
+5.43 fC (S2) at ff, while X1, X2 and Q do not flip at 40 fC.
 
 Acceptance (`tests/cases/seu_acceptance.txt`, `make test`, tt): `survive` on the nine single nodes
 (36 strikes, pass), `some-fail` on {S1,S2} ; {M1A,M2A} (5 of 8 fail, pass) and `some-fail` on

@@ -35,16 +35,18 @@ the widest pfet of the row template (0.755); all devices of a diffusion row must
 because they share (or merge) contacts. HVT pfets (the library default) make the rise edges the
 slower ones in the inverter:
 
-Measured on the extracted R+C netlist, tt 25 C 1.8 V, 50 ps edges, A switching with B = 1, C = 0
-(build/dev/bench):
+From the tt Liberty (`char/lib/stoicell__tt_025C_1v80.lib`, characterized on the extracted R+C
+netlist, 25 C 1.8 V; arc A -> X, the worst sensitizing context; input slew 0.05 ns (20-80 %), at
+the table's 0.005 pF and 0.030 pF load points):
 
 | load | A rise -> X rise | A fall -> X fall | X rise 20-80 | X fall 80-20 |
 |---|---|---|---|---|
-| 5 fF | 208 ps | 317 ps | 104 ps | 78 ps |
-| 20 fF | 365 ps | 415 ps | 319 ps | 166 ps |
+| 5 fF | 219.4 ps | 332.5 ps | 104.0 ps | 79.1 ps |
+| 30 fF | 479.3 ps | 481.5 ps | 464.7 ps | 222.2 ps |
 
-For orientation only (same bench, kit netlist without layout parasitics): sky130_fd_sc_hd__maj3_1
-gives 121 / 268 ps at 5 fF and 235 / 339 ps at 20 fF. The slower edge (X fall = MJN rise through
+For orientation only, from an earlier scratch bench (build/dev/bench, A switching with B = 1, C = 0;
+not a report, not the Liberty bench; kit netlist without layout parasitics): sky130_fd_sc_hd__maj3_1
+gave 121 / 268 ps at 5 fF and 235 / 339 ps at 20 fF. The slower edge (X fall = MJN rise through
 two 0.75 um pfets in series) is the same as the kit's.
 
 ## Layout
@@ -101,4 +103,5 @@ the tt Liberty (char/specify.py), positive unate A, B, C -> X.
 
 `scripts/check_cell.sh`: Magic DRC 0, KLayout 0, LVS match. `flow.py sim` PASS at tt, ss and ff
 (17 vectors: all eight combinations in Gray order, then multi-input changes). `flow.py pinaccess`
-PASS (after the pin-access rework of the band li and met1; timing table re-measured after it).
+PASS (after the pin-access rework of the band li and met1; the timing table above is from the
+Liberty characterized after it).

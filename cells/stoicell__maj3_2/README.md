@@ -27,17 +27,20 @@ the output drive of maj3_1 with the same voter (the voter only sees twice the in
 | MP1..MP5 (voter), MP6, MP7 (inverter fingers) | 0.75/0.15 pfet_01v8_hvt (the row template's pfet) |
 
 Sizing for 1.8 V: as maj3_1 (pfet/nfet 1.5 in both stages, 0.75 near the widest pfet of the row);
-the inverter has two fingers of the maj3_1 inverter. Measured on the extracted R+C netlist, tt 25 C
-1.8 V, 50 ps edges, A switching with B = 1, C = 0 (build/dev/bench):
+the inverter has two fingers of the maj3_1 inverter. From the tt Liberty
+(`char/lib/stoicell__tt_025C_1v80.lib`, characterized on the extracted R+C netlist, 25 C 1.8 V; arc
+A -> X, the worst sensitizing context; input slew 0.05 ns (20-80 %), at the table's 0.005 pF and
+0.030 pF load points):
 
 | load | A rise -> X rise | A fall -> X fall | X rise 20-80 | X fall 80-20 |
 |---|---|---|---|---|
-| 5 fF | 199 ps | 335 ps | 71 ps | 69 ps |
-| 20 fF | 286 ps | 404 ps | 179 ps | 121 ps |
+| 5 fF | 207.1 ps | 351.4 ps | 71.0 ps | 70.7 ps |
+| 30 fF | 349.5 ps | 455.9 ps | 253.5 ps | 151.8 ps |
 
-(maj3_1 at 20 fF: 365 / 415 ps, output edges 319 / 166 ps.) For orientation only, the kit netlist
-without layout parasitics in the same bench: sky130_fd_sc_hd__maj3_2 132 / 241 ps at 5 fF,
-194 / 289 ps at 20 fF.
+(maj3_1 at 30 fF, same Liberty: 479.3 / 481.5 ps, output edges 464.7 / 222.2 ps.) For orientation
+only, from an earlier scratch bench (build/dev/bench, A switching with B = 1, C = 0; not a report,
+not the Liberty bench; kit netlist without layout parasitics): sky130_fd_sc_hd__maj3_2 gave
+132 / 241 ps at 5 fF, 194 / 289 ps at 20 fF.
 
 ## Layout
 

@@ -134,13 +134,13 @@ the AOI222 voter; (2) a double-height cell (two 2.72 um rows, shared VPWR in the
 wide), if the block's placer accepts it; (3) new flip-flop bodies that free a third through level
 (none found here).
 
-## Measured (extracted R+C, flow.py sim bench, 5 fF load, 50 ps edges)
+## Measured (extracted R+C, `make timing`, `reports/timing.md`: char/ffbench.py bench, 5 fF load, 50 ps clock slew)
 
 | | tt 25 C 1.8 V | ss 100 C 1.6 V |
 |---|---|---|
-| CLK -> Q rise / fall | 0.94 / 0.83 ns | 1.58 / 1.41 ns |
+| CLK -> Q rise / fall | 946.0 / 838.4 ps | 1576.7 / 1413.2 ps |
 
-The delay is long (kit dfxtp_1 in the same kind of bench: 219 / 187 ps at tt; the paper also
+The delay is long (kit dfxtp_1 in the same bench: 219.3 / 187.3 ps at tt; the paper also
 reports the TMR-FF as the slowest cell): CLK -> S1 is 0.34..0.39 ns, then A_Q (~23 um of met1,
 driven by a 0.42 um hvt pfet) rises in 0.6 ns (10-90 %), B_Q (8 um) in ~0.3 ns, and the NAND-NAND
 adds ~0.2 ns; Q follows the second-fastest flip-flop. The sim passes at tt and ss with the 2 ns
