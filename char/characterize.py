@@ -558,10 +558,11 @@ def ff_leakage(f):
     for q in (0, 1):
         for c in (0, 1):
             for dv in (0, 1):
-                ce = [(1e-9, f.act, FAST)] + ([(2e-9, 1 - f.act, FAST)] if c != f.act else [])
-                de = [(3e-9, dv, FAST)] if dv != q else []
-                te = 3.5e-9 + DWELL
-                r = f.b.run({"CLK": ce, "D": de}, {"CLK": 1 - f.act, "D": q}, {"Q": REPORT_LOAD}, te, tmax=LEAK_TMAX,
+                ce = [(1e-9, f.act, FAST), (2e-9, 1 - f.act, FAST), (3e-9, f.act, FAST)] + \
+                    ([(4e-9, 1 - f.act, FAST)] if c != f.act else [])
+                de = [(1.5e-9, q, FAST)] + ([(5e-9, dv, FAST)] if dv != q else [])
+                te = 5.5e-9 + DWELL
+                r = f.b.run({"CLK": ce, "D": de}, {"CLK": 1 - f.act, "D": 1 - q}, {"Q": REPORT_LOAD}, te, tmax=LEAK_TMAX,
                             tight=True)
                 if f.q_at(r, te) != (q == 1):
                     raise FlowError("%s: leakage state CLK=%d D=%d Q=%d not reached" % (f.spec.cell, c, dv, q))

@@ -79,7 +79,10 @@ DELAY_EPS = 0.005                # ... told from the runs' CLK->Q within 0.5 % (
 CONS_TMAX = 50e-12               # largest solver step of the setup/hold runs (the criterion compares
                                  # delays of runs with the same step: Hermite crossings)
 DWELL, AVG = 20e-6, 5e-6         # leakage: dwell in a state, mean over its last AVG
-LEAK_TMAX = 50e-9                # ... with this largest step (at 1 us a mean of a few pA drew on 5 points)
+LEAK_TMAX = 50e-9                # ... with this largest step (at 1 us a mean of a few pA drew on 5 points),
+                                 # the solver's error control tightened (at the default the few pA were left
+                                 # to its steps: the characterization's celem2_1 states moved by up to 0.9 %
+                                 # between two extractions that differ by 1e-5 fF in one capacitor)
 SHORT_DWELL = 200e-9             # a state whose output floats (not held for DWELL)
 SETTLE = {"tt": 1.5e-9, "ss": 3.0e-9, "ff": 1.0e-9}    # combinational/state cells: step between events
 PROBE_H = {"tt": 4e-9, "ss": 8e-9, "ff": 3e-9}         # flip-flops: phase of the probe runs
@@ -352,12 +355,15 @@ class FFRuns:
         return at(r, "Q", 4.5 * H) > self.vdd / 2
 
     def leakage(self, c, dv, q):
-        """Mean supply power in the state CLK = c, D = dv, Q = q (q captured at 1 ns)."""
+        """Mean supply power in the state CLK = c, D = dv, Q = q: the other value captured at 1 ns and
+        q at 3 ns (so every storage node is written, none left where the operating point put it: with
+        q captured alone, hrlpff_1's !CLK&D&Q at ff read 16 % off the characterization's run of the
+        same plan in its own deck), then CLK and D set."""
         a = self.act
-        clk = [(1e-9, a, FAST)] + ([(2e-9, 1 - a, FAST)] if c != a else [])
-        dev = [(3e-9, dv, FAST)] if dv != q else []
-        tend = 3.5e-9 + DWELL
-        r = self._run(clk, q, dev, CONS_LOAD, tend, LEAK_TMAX)
+        clk = [(1e-9, a, FAST), (2e-9, 1 - a, FAST), (3e-9, a, FAST)] + ([(4e-9, 1 - a, FAST)] if c != a else [])
+        dev = [(1.5e-9, q, FAST)] + ([(5e-9, dv, FAST)] if dv != q else [])
+        tend = 5.5e-9 + DWELL
+        r = self._run(clk, 1 - q, dev, CONS_LOAD, tend, LEAK_TMAX, True)
         if (at(r, "Q", tend) > self.vdd / 2) != (q == 1):
             raise FlowError("leakage state CLK=%d D=%d Q=%d not held" % (c, dv, q))
         return integ(r, r["i_sup"], tend - AVG, tend) / AVG * self.vdd
@@ -661,7 +667,7 @@ def simulate_nonff(dut, spec, grid, corner, data, log):
         for dwell in (DWELL, SHORT_DWELL):
             init, waves, t = walk(spec, path, 0.2e-9, T0)
             tend = t + dwell
-            r = dut.run(waves, init, {o: CAP_LOAD for o in spec.outputs}, tend, min(dwell / 20, LEAK_TMAX))
+            r = dut.run(waves, init, {o: CAP_LOAD for o in spec.outputs}, tend, min(dwell / 20, LEAK_TMAX), tight=True)
             held = all(abs(at(r, o, tend) - w * vdd) < flow.SWING * vdd for o, w in zip(spec.outputs, st))
             if held:
                 p = integ(r, r["i_sup"], tend - dwell / 4, tend) / (dwell / 4) * vdd

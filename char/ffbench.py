@@ -8,8 +8,8 @@ Measurements (every flip-flop at once):
   characterize.ff_clkq, with a phase long enough for every cell);
 - dynamic(): mean supply power over 4 cycles of a 100 MHz clock with D toggling every cycle (Q
   toggles every cycle), after one warm-up cycle, 5 fF on Q;
-- static(): mean supply power over the 8 (CLK, D, Q) states, each held 20 us (mean over its last
-  5 us), as characterize.ff_leakage.
+- static(): mean supply power over the 8 (CLK, D, Q) states, each in a run of its own after both
+  values were captured, held 20 us (mean over its last 5 us), as characterize.ff_leakage.
 Supply voltage and temperature can be changed between runs (sensitivity sweeps)."""
 import os
 import re
@@ -85,11 +85,13 @@ class FFBench:
         self.temp = temp
         self.ng.cmd("option temp = %g" % temp)
 
-    def _run(self, clk, d, tstop, tmax):
+    def _run(self, clk, d, tstop, tmax, tight=False):
         """clk, d: per flip-flop lists of events (t50, level 'act'/'inact' or 0/1, slew). Every run
         starts from a reset circuit (an operating point from the last solution left drrhff_1's
         floating node where the runs before had it), with the supply and temperature set again."""
         self.ng.cmd("reset")
+        if tight:                       # the solver's error control tightened (the static currents: pA)
+            self.ng.cmd("option reltol=1e-4 trtol=1")
         for i in range(len(self.ffs)):
             self.ng.cmd("alter @vdd%d[dc] = %g" % (i, self.vdd))
         self.ng.cmd("option temp = %g" % self.temp)
@@ -158,45 +160,34 @@ class FFBench:
             out.append(e / (cycles * T))
         return out
 
-    def static(self, dwell=20e-6, avg=5e-6):
+    def static(self, dwell=20e-6, avg=5e-6, tmax=50e-9):
+        """Mean supply power over the 8 (CLK, D, Q) states, each state in a run of its own (as the
+        characterization's leakage, char/README.md): the other value captured by the active edge at
+        1 ns and Q's by the one at 3 ns (every storage node written, none left where the operating
+        point put it), then CLK and D set, a dwell of 20 us, the mean over its last 5 us, the
+        solver's error control tightened. (One run through all states in turn, with a 1 us step at
+        the default control, read drrhff_1's static at ss 0.026 nW where each state's own run gives
+        0.052 nW.)"""
         from characterize import FAST
-        step = 2e-9
-        clk, d = [], []
-        t = 1e-9
-        marks = []
-        cur_c, cur_d = "inact", 0
+        per = [[] for _ in self.ffs]
         for q in (0, 1):
             for c in ("inact", "act"):
                 for dv in (0, 1):
-                    if cur_d != q:
-                        d.append((t, q, FAST)); cur_d = q
-                    t += step
-                    if cur_c == "act":
-                        clk.append((t, "inact", FAST)); cur_c = "inact"
-                        t += step
-                    clk.append((t, "act", FAST)); cur_c = "act"
-                    t += step
-                    if c != cur_c:
-                        clk.append((t, c, FAST)); cur_c = c
-                        t += step
-                    if dv != cur_d:
-                        d.append((t, dv, FAST)); cur_d = dv
-                        t += step
-                    t += dwell
-                    marks.append((q, t))
-                    t += 0.1e-9
-        r = self._run(clk, d, t, dwell / 20)
-        out = []
-        for i, f in enumerate(self.ffs):
-            p = []
-            for q, te in marks:
-                if (value_at(r["t"], r["q%d" % i], te) > self.vdd / 2) != bool(q):
-                    self.problems.append("%s %s: state Q=%d lost in the static-power run" % (f.name, self.corner, q))
-                    p = None
-                    break
-                p.append(integral(r["t"], r["i%d" % i], te - avg, te) / avg * self.vdd)
-            out.append(sum(p) / len(p) if p else None)
-        return out
+                    clk = [(1e-9, "act", FAST), (2e-9, "inact", FAST), (3e-9, "act", FAST)] + \
+                        ([(4e-9, "inact", FAST)] if c == "inact" else [])
+                    d = ([(0.3e-9, 1, FAST)] if q == 0 else []) + [(1.5e-9, q, FAST)] + \
+                        ([(5e-9, dv, FAST)] if dv != q else [])
+                    te = 5.5e-9 + dwell
+                    r = self._run(clk, d, te, tmax, tight=True)
+                    for i, f in enumerate(self.ffs):
+                        if per[i] is None:
+                            continue
+                        if (value_at(r["t"], r["q%d" % i], te) > self.vdd / 2) != bool(q):
+                            self.problems.append("%s %s: state Q=%d lost in the static-power run" % (f.name, self.corner, q))
+                            per[i] = None
+                            continue
+                        per[i].append(integral(r["t"], r["i%d" % i], te - avg, te) / avg * self.vdd)
+        return [sum(p) / len(p) if p else None for p in per]
 
     def close(self):
         """A singular matrix (a floating node in one cell) makes ngspice step gmin for the whole

@@ -61,8 +61,12 @@ ngspice runs on their **Magic R+C extraction** (`flow.rc_extract`), never the ha
   pins carry that own energy (CLK: both edges; D: with the master transparent). Leakage x window is
   negligible and not subtracted.
 - **Leakage** per reachable state (`when` over inputs and outputs): each state in a run of its own,
-  from the operating point at the start of its path (flip-flops: Q captured by one active edge, then
-  the clock and D set), mean supply current x VDD over the last 5 us of a 20 us dwell, with the
+  from the operating point at the start of its path (flip-flops: the other value captured by an
+  active edge at 1 ns, Q's by the one at 3 ns, then the clock and D set: with Q captured by a single
+  edge, the HRLPFF states with Q = 1 kept floating nodes where the operating point had put them, and
+  the independent check's bench, the same plan in another deck, read hrlpff_1's !CLK&D&Q at ff 16 %
+  apart; with both values written the two agree within 2.5 %), mean supply current x VDD over the
+  last 5 us of a 20 us dwell, with the
   solver's error control tightened (reltol 1e-4, trtol 1). At the default (reltol 1e-3) the few pA
   were left to the solver's steps: two Magic extractions of one GDS that differ in one capacitor by
   1e-5 fF (0.55411 / 0.55412 fF) read celem2_1's states up to 0.9 % apart, so a clean clone's
