@@ -75,25 +75,29 @@ build/test/cases.ok: build/test/char.ok build/test/block.ok build/test/limits.ok
 	@touch $@
 
 # the figures of the reports and the README's results (scripts/reports.py): README blocks equal the
-# reports, upset reports consistent, seu_tt.md against the acceptance strikes and against strikes that
-# bracket every critical charge (seu/verify.py), Eq. 5 slopes against their samples and the sweeps'
+# reports, upset reports consistent, seu_tt.md against the acceptance strikes; every upset report
+# (tt, ss, ff) against strikes that bracket every critical charge and against every campaign strike
+# re-run, each cell alone (seu/verify.py); Eq. 5 slopes against their samples and the sweeps'
 # end samples against an independent bench (char/sensitivity.py --check)
-build/test/seuverify.ok: $(foreach c,$(CELLS),build/test/$(c).ok)
-	@$(PY) seu/verify.py qcrit tt && touch $@
+build/test/seuverify_%.ok: $(foreach c,$(CELLS),build/test/$(c).ok)
+	@$(PY) seu/verify.py qcrit $*
+	@$(PY) seu/verify.py strikes $* && touch $@
 
 build/test/sensends.ok: $(foreach c,$(CELLS),build/test/$(c).ok)
 	@$(PY) char/sensitivity.py --check && touch $@
 
-build/test/reports.ok: build/test/seu.ok build/test/seuverify.ok build/test/sensends.ok
+build/test/reports.ok: build/test/seu.ok build/test/seuverify_tt.ok build/test/seuverify_ss.ok build/test/seuverify_ff.ok build/test/sensends.ok
 	@$(PY) scripts/reports.py check && touch $@
 
 # HRLPFF keeper: Q held 1 ms by the keeper with CE6's inputs forced apart; the no_keeper copies fail
 build/test/keeper.ok: build/test/damaged.ok
 	@$(PY) seu/keeper.py tt && touch $@
 
-# committed LEF equals the one regenerated from the layout; OpenROAD reaches every pin
+# committed LEF equals the one regenerated from the layout; every datasheet's text equals the one
+# written from the committed Liberty, reports and sources; OpenROAD reaches every pin
 build/test/views.ok: $(foreach c,$(CELLS),build/test/$(c).ok)
 	@$(PY) char/lef.py compare
+	@$(PY) char/datasheet.py --check
 	@$(FLOW) pinaccess && touch $@
 
 # characterization views, every cell of cells/ in every Liberty file: Eq. 5 routine on Table IV,

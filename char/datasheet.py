@@ -1,11 +1,17 @@
 #!/usr/bin/env python3
 """One-page datasheet per cell: cells/<cell>/datasheet.md with a layout picture (KLayout, the kit's
 layer properties) and a waveform plot (ngspice on the R+C extraction, the cell's stimulus, tt),
-both small PNGs under cells/<cell>/. Numbers come from the characterization data behind the
-Liberty files (build/char/data/<corner>/<cell>.json, i.e. `liberty.py gen` must have run) and,
-for the flip-flops, sky130_fd_sc_hd__dfxtp_1 from the kit's Liberty at the same point.
+both small PNGs under cells/<cell>/. Numbers come from the committed Liberty files (char/lib/: the
+characterization's own numbers, which make test holds against an independent simulation) and, for
+the flip-flops, sky130_fd_sc_hd__dfxtp_1 from the kit's Liberty at the same point; the upset
+tables are copied from reports/seu_<corner>.md; topology and known limits from the cell README.
 
-usage: datasheet.py [CELLS]
+usage: datasheet.py [CELLS]          write the datasheets and their pictures
+       datasheet.py --check [CELLS]  make test: every committed datasheet's text equal to the one
+                                     written from the committed Liberty, reports and sources (a
+                                     figure changed in a datasheet, or left behind by a changed
+                                     Liberty or report, differs); a copy with one figure moved must
+                                     be caught
 """
 import json
 import os
@@ -233,19 +239,77 @@ def qcrit_summary(cell):
     return L or ["The upset campaign (seu/campaign.py) has not reported on this cell yet."]
 
 
-def datasheet(cell):
+def lib_rows(g, scale):
+    return [[x * scale for x in r] for r in g.table()[2]]
+
+
+def lib_data(cell, corner, spec):
+    """What the datasheet prints of one corner, read from the committed Liberty (char/lib/) in
+    the characterization's units (s, F, J, W)."""
+    path = os.path.join(ROOT, "char", "lib", "stoicell__%s.lib" % CN[corner])
+    flow.need_file(path, what="committed Liberty")
+    lc = libparse.read_cell(path, cell)
+    if lc is None:
+        raise FlowError("%s is not a cell of %s" % (cell, os.path.relpath(path, ROOT)))
+    d = {"width": float(lc.attrs["area"]) / flow.H,
+         "leakage": [{"when": g.attrs["when"], "power": float(g.attrs["value"]) * 1e-9} for g in lc.sub("leakage_power")],
+         "caps": {}}
+    for p in spec.inputs:
+        pin = lc.one("pin", p)
+        d["caps"][p] = {e: float(pin.attrs[e + "_capacitance"]) * 1e-12 for e in ("rise", "fall")}
+    if spec.kind == "ff":
+        q = lc.one("pin", "Q")
+        t = [g for g in q.sub("timing") if g.attrs.get("timing_type") in ("rising_edge", "falling_edge")][0]
+        ip = [g for g in q.sub("internal_power") if g.attrs.get("related_pin") == "CLK"][0]
+        d["timing"] = [{e: {"delay": lib_rows(t.one("cell_" + e), 1e-9), "trans": lib_rows(t.one(e + "_transition"), 1e-9),
+                            "energy": lib_rows(ip.one(e + "_power"), 1e-12)} for e in ("rise", "fall")}]
+        d["constraints"] = {}
+        for g in lc.one("pin", "D").sub("timing"):
+            kind = g.attrs.get("timing_type", "").split("_")[0]
+            if kind in ("setup", "hold"):
+                for dd in ("rise", "fall"):
+                    d["constraints"]["%s_%s" % (kind, dd)] = lib_rows(g.one(dd + "_constraint"), 1e-9)
+        mp = [g for g in lc.one("pin", "CLK").sub("timing") if g.attrs.get("timing_type") == "min_pulse_width"][0]
+        hi, lo = [lib_rows(mp.one(k + "_constraint"), 1e-9)[0][0] for k in ("rise", "fall")]
+        d["min_pulse"] = {"active": hi, "inactive": lo} if spec.edge == "rising" else {"active": lo, "inactive": hi}
+        return d
+    d["timing"] = []
+    for o in spec.outputs:
+        pin = lc.one("pin", o)
+        ips = {g.attrs["related_pin"]: g for g in pin.sub("internal_power") if "related_pin" in g.attrs}
+        for g in pin.sub("timing"):
+            rp = g.attrs["related_pin"]
+            ent = {"out": o, "pin": rp, "sense": g.attrs.get("timing_sense")}
+            if rp not in ips:
+                ent["partner_of"] = True           # a complementary pair's partner: no power of its own
+            for e in ("rise", "fall"):
+                cg = g.one("cell_" + e)
+                ent[e] = None if cg is None else {
+                    "delay": lib_rows(cg, 1e-9), "trans": lib_rows(g.one(e + "_transition"), 1e-9),
+                    "energy": lib_rows(ips[rp].one(e + "_power"), 1e-12) if rp in ips else None}
+            d["timing"].append(ent)
+        if spec.kind == "comb":
+            d.setdefault("functions", {})[o] = pin.attrs["function"]
+    d["timing"].sort(key=lambda x: (x["out"], x["pin"]))
+    if spec.kind == "state":
+        d["statetable"] = {}
+        for k, o in enumerate(spec.outputs):
+            node = "IQ" if len(spec.outputs) == 1 else "IQ_" + o
+            st = [g for g in lc.sub("statetable") if g.args and g.args[-1] == node][0]
+            d["statetable"][o] = [x.strip() for x in st.attrs["table"].split(",")]
+    return d
+
+
+def datasheet(cell, pictures=True):
     d = os.path.join(WORK, cell)
-    flow.build(cell, out=d)
-    data = {}
-    for k in ("tt", "ss"):
-        p = os.path.join(ROOT, "build", "char", "data", k, cell + ".json")
-        flow.need_file(p, what="characterization data (run char/liberty.py gen)")
-        data[k] = json.load(open(p))
     spec = cellspec.read(cell, os.path.join(d, "spec"))
+    data = {k: lib_data(cell, k, spec) for k in ("tt", "ss")}
     cd = os.path.join(ROOT, "cells", cell)
-    layout_png(os.path.join(d, cell + ".gds"), os.path.join(cd, "layout.png"))
-    t, tr, names, vdd = stim_waves(cell, "tt", d, spec)
-    wave_png(tr, t, names, vdd, os.path.join(cd, "waveform.png"))
+    if pictures:
+        flow.build(cell, out=d)
+        layout_png(os.path.join(d, cell + ".gds"), os.path.join(cd, "layout.png"))
+        t, tr, names, vdd = stim_waves(cell, "tt", d, spec)
+        wave_png(tr, t, names, vdd, os.path.join(cd, "waveform.png"))
     w = data["tt"]["width"]
     area = w * flow.H
     tx = transistors(cell)
@@ -353,17 +417,52 @@ def datasheet(cell):
     L += ["", "## Layout", "", "![layout](layout.png)", "",
           "## Waveform (tt, the cell's stimulus tests/cases/%s.stim, 5 fF, extracted R+C)" % cell, "",
           "Inputs first, then outputs; each trace 0 to VDD.", "", "![waveform](waveform.png)", ""]
-    open(os.path.join(cd, "datasheet.md"), "w").write("\n".join(L) + "\n")
-    return os.path.join(cd, "datasheet.md")
+    text = "\n".join(L) + "\n"
+    if pictures:
+        open(os.path.join(cd, "datasheet.md"), "w").write(text)
+    return text
+
+
+def nudge(text):
+    """The first figure of the datasheet's timing table raised by one unit of its last digit."""
+    m = re.search(r"^## Timing and power.*?^\|[^\n]*?\| (\d+\.\d+)[ |]", text, re.M | re.S)
+    x = m.group(1)
+    new = "%.*f" % (len(x.split(".")[1]), float(x) + 10 ** -len(x.split(".")[1]))
+    return text[:m.start(1)] + new + text[m.end(1):]
+
+
+def check(cells):
+    bad = []
+    for c in cells:
+        p = os.path.join(ROOT, "cells", c, "datasheet.md")
+        flow.need_file(p, what="committed datasheet")
+        want = datasheet(c, pictures=False)
+        got = open(p).read()
+        if got != want:
+            i = next(j for j, (x, y) in enumerate(zip(got.splitlines() + [""], want.splitlines() + [""])) if x != y)
+            bad.append("%s line %d: committed %r, written from the Liberty, reports and sources %r" % (
+                os.path.relpath(p, ROOT), i + 1, (got.splitlines() + [""])[i][:100], (want.splitlines() + [""])[i][:100]))
+            continue
+        if nudge(got) == got or nudge(got) == want:
+            bad.append("%s: a datasheet with a figure moved one digit was not told from the written one" % c)
+    if bad:
+        print("\n".join("DATASHEET FAIL " + b for b in bad))
+        raise FlowError("DATASHEET CHECK FAIL: %d datasheets differ from what the committed Liberty and reports give "
+                        "(char/datasheet.py writes them)" % len(bad))
+    print("DATASHEET CHECK PASS: %d datasheets equal to what the committed Liberty, reports and cell sources give; "
+          "each with one figure moved one digit differs" % len(cells))
 
 
 def main(argv):
     t0 = time.time()
     try:
         flow.need_env()
-        for c in argv[1:] or cellspec.stim_cells():
-            p = datasheet(c)
-            print("wrote %s" % os.path.relpath(p, ROOT))
+        if argv[1:2] == ["--check"]:
+            check(argv[2:] or cellspec.stim_cells())
+        else:
+            for c in argv[1:] or cellspec.stim_cells():
+                datasheet(c)
+                print("wrote %s" % os.path.relpath(os.path.join(ROOT, "cells", c, "datasheet.md"), ROOT))
     except FlowError as e:
         flow.die(str(e))
     print("[time] datasheets: %.1f s" % (time.time() - t0))

@@ -10,11 +10,14 @@ paper's Table IV (per 0.05 V step).
 usage: sensitivity.py [--cells a,b]  run the sweeps and write reports/sensitivity.md
        sensitivity.py selftest   Eq. 5 on Table IV (tests/fixtures/hrlpff_table4_slopes.txt):
                                  must give 0.237 (the paper's 0.24)
-       sensitivity.py --check    make test: the Eq. 2 delay of every flip-flop at the ends of both
-                                 sweeps (1.60 and 2.00 V at 25 C, -40 and 125 C at 1.80 V) from an
-                                 independent bench (char/check_arc.py's: the cell alone, its own
-                                 waveforms and measurements) into build/char/sens_check.json, for
-                                 scripts/reports.py to hold the report's samples against
+       sensitivity.py --check    make test: the Eq. 2 delay and the power (dynamic, static and
+                                 their mean) of every flip-flop at the ends of both sweeps (1.60 and
+                                 2.00 V at 25 C, -40 and 125 C at 1.80 V), the power also at 1.80 V
+                                 25 C and at the ss corner, from an independent bench (char/
+                                 check_arc.py's: the cell alone, its own waveforms and measurements)
+                                 into build/char/sens_check.json, for scripts/reports.py to hold the
+                                 samples of reports/sensitivity.md and the power columns of
+                                 reports/timing.md against
 """
 import json
 import os
@@ -58,30 +61,70 @@ def selftest():
 
 
 ENDS = {"vdd": [(VDDS[0], 25), (VDDS[-1], 25)], "temp": [(1.8, TEMPS[0]), (1.8, TEMPS[-1])]}
+POWER_PERIOD, POWER_CYCLES, POWER_TMAX = 10e-9, 4, 10e-12     # the reports' power: a 100 MHz clock
+
+
+def dynamic_power(f, A):
+    """Mean supply power (W) over POWER_CYCLES cycles of a 100 MHz clock, D toggling every cycle
+    (a quarter cycle before the active edge, with the master open), 5 fF on Q, after one warm-up
+    cycle; Q must follow D. This bench's own waveforms (check_arc's Dut), tightened error control."""
+    a, T = f.act, POWER_PERIOD
+    clk, dev = [], []
+    for k in range(POWER_CYCLES + 1):
+        clk += [(T * (k + 0.5), a, A.CAP_SLEW), (T * (k + 1), 1 - a, A.CAP_SLEW)]
+        dev.append((T * (k + 0.25), (k + 1) % 2, A.CAP_SLEW))
+    r = f._run(clk, 0, dev, A.CAP_LOAD, T * (POWER_CYCLES + 1.05), POWER_TMAX, True)
+    for k in range(1, POWER_CYCLES + 1):
+        if (A.at(r, "Q", T * (k + 0.95)) > f.vdd / 2) != bool((k + 1) % 2):
+            raise FlowError("Q does not follow D in the power run")
+    return f.vdd * A.integ(r, r["i_sup"], T * 1.05, T * (POWER_CYCLES + 1.05)) / (POWER_CYCLES * T)
+
+
+def static_power(f):
+    """Mean supply power (W) over the 8 (CLK, D, Q) states (check_arc's leakage runs)."""
+    return sum(f.leakage(c, dv, q) for q in (0, 1) for c in (0, 1) for dv in (0, 1)) / 8
 
 
 def _ends(args):
-    """One flip-flop alone: Eq. 2 CLK->Q (ps) at the ends of both sweeps (0.05 ns, 5 fF)."""
+    """One flip-flop alone: Eq. 2 CLK->Q (ps) at the ends of both sweeps (0.05 ns, 5 fF); the
+    reports' power, (dynamic + static) / 2, with its two parts (uW, nW), at the nominal tt point
+    (1.80 V, 25 C) and at the ss corner (1.60 V, 100 C, ss models); at the ends of both sweeps the
+    dynamic power and its half (the static, under 1e-3 of the power, not simulated there)."""
     name, net, edge, d = args
     import check_arc as A
     try:
         dut = A.Dut(name, net, "tt", ["CLK", "D"], ["Q"], d)
         f = A.FFRuns(dut, edge)
-        out = {}
-        for key, pts in ENDS.items():
-            out[key] = []
+        out = {"power": {}}
+        for key, pts in list(ENDS.items()) + [("nom", [(1.8, 25)])]:
+            if key != "nom":
+                out[key] = []
+            out["power"][key] = []
             for vdd, temp in pts:
                 dut.vdd = f.vdd = vdd             # set again after each run's reset (check_arc.Dut)
                 dut.temp = temp
-                m = f.clkq(A.CAP_SLEW, A.CAP_LOAD, A.PROBE_H["tt"] + A.CAP_SLEW * A.RAMP, 50e-12)
-                if m is None:
-                    raise FlowError("no CLK->Q edge at %g V %g C" % (vdd, temp))
-                e = max(("rise", "fall"), key=lambda e: m[e]["delay"] + 1.5 * m[e]["trans"])
-                H = A.ff_phase(max(m["rise"]["delay"], m["fall"]["delay"]), m[e]["delay"], m[e]["trans"]) + A.CAP_SLEW * A.RAMP
-                m = f.clkq(A.CAP_SLEW, A.CAP_LOAD, H, A.TIGHT_TMAX, tight=True)
-                if m is None:
-                    raise FlowError("no CLK->Q edge at %g V %g C" % (vdd, temp))
-                out[key].append((m["rise"]["delay"] + m["fall"]["delay"]) / 2 * 1e12)
+                if key != "nom":
+                    m = f.clkq(A.CAP_SLEW, A.CAP_LOAD, A.PROBE_H["tt"] + A.CAP_SLEW * A.RAMP, 50e-12)
+                    if m is None:
+                        raise FlowError("no CLK->Q edge at %g V %g C" % (vdd, temp))
+                    e = max(("rise", "fall"), key=lambda e: m[e]["delay"] + 1.5 * m[e]["trans"])
+                    H = A.ff_phase(max(m["rise"]["delay"], m["fall"]["delay"]), m[e]["delay"], m[e]["trans"]) + A.CAP_SLEW * A.RAMP
+                    m = f.clkq(A.CAP_SLEW, A.CAP_LOAD, H, A.TIGHT_TMAX, tight=True)
+                    if m is None:
+                        raise FlowError("no CLK->Q edge at %g V %g C" % (vdd, temp))
+                    out[key].append((m["rise"]["delay"] + m["fall"]["delay"]) / 2 * 1e12)
+                # static: at the nominal point (reports/timing.md's column); at the sweeps' ends it is
+                # not simulated (8 runs of 20 us each; at most 3.2 nW, drrhff_1 at 125 C, against
+                # 5.9 uW of power there: under 1e-3 of the power) and the power is dynamic / 2
+                dyn = dynamic_power(f, A)
+                st = static_power(f) if key == "nom" else None
+                out["power"][key].append({"dynamic": dyn * 1e6, "static": st and st * 1e9,
+                                          "power": (dyn + (st or 0.0)) / 2 * 1e6})
+        dut.close()
+        dut = A.Dut(name, net, "ss", ["CLK", "D"], ["Q"], d)
+        f = A.FFRuns(dut, edge)
+        dyn, st = dynamic_power(f, A), static_power(f)
+        out["power"]["ss"] = [{"dynamic": dyn * 1e6, "static": st * 1e9, "power": (dyn + st) / 2 * 1e6}]
         dut.close()
         return name, out, None
     except FlowError as e:
@@ -107,8 +150,10 @@ def check_ends():
             if err:
                 raise FlowError("SENSITIVITY CHECK: %s: %s" % (name, err))
             out[name] = res
-            print("SENS ENDS %s: %s" % (name, "; ".join("%s %s ps" % (k, " / ".join("%.1f" % x for x in v))
-                                                        for k, v in res.items())), flush=True)
+            print("SENS ENDS %s: %s; power %s" % (name, "; ".join("%s %s ps" % (k, " / ".join("%.1f" % x for x in v))
+                                                                 for k, v in res.items() if k != "power"),
+                                                  "; ".join("%s %s uW" % (k, " / ".join("%.3f" % x["power"] for x in v))
+                                                            for k, v in res["power"].items())), flush=True)
     json.dump(out, open(os.path.join(ROOT, "build", "char", "sens_check.json"), "w"), indent=1)
     print("SENSITIVITY ENDS written: build/char/sens_check.json (%d flip-flops)" % len(out))
 

@@ -13,23 +13,30 @@
   critical-charge table has a row per storage node and its two minimum columns are the minima of
   the figures beside them.
 - reports/seu_tt.md against simulation: every acceptance strike of make test that is a campaign
-  strike (build/seu/accept_tt/strikes.json) fails or survives as the report says; every critical
-  charge is bracketed by strikes of its own (seu/verify.py).
+  strike (build/seu/accept_tt/strikes.json) fails or survives as the report says.
+- reports/seu_{tt,ss,ff}.md against simulation (seu/verify.py, each cell alone in a bench): every
+  critical charge is bracketed by strikes of its own; every campaign strike is run again (every
+  storage node singly and every pair within a latch, both phases and stored values, 20 fC): the
+  failures the report lists must be exactly the failing strikes, its longest Q glitch of a failing
+  and of a surviving strike within GLITCH_TOL, the count of surviving strikes that left each node
+  wrong within WRONG_TOL, the injected charge it prints within CHARGE_TOL.
 - reports/sensitivity.md: every slope equals Eq. 5 of the samples printed beside it (within what
   the printing rounds: SLOPE_TOL); the delay samples at the ends of both sweeps (1.60 V, 2.00 V,
   -40 C, 125 C) equal an independent simulation (char/sensitivity.py --check) within ENDS_TOL.
   (The 1.80 V sample is checked against the report's own bench by char/timing.py --check.)
 - damaged copies, each must be caught: a README figure, a summary count, a critical charge, a
-  slope, an end sample; and for each tolerance, a copy 10 % of it beyond the limit on each side
-  fails and 10 % within passes.
+  slope, an end sample, at every corner a failure dropped from a report and a surviving strike
+  listed as failing (the counts kept consistent, so only the re-run can see it); and for each
+  tolerance, a copy 10 % of it beyond the limit on each side fails and 10 % within passes (the
+  nodes-left-wrong count: one strike past and at the limit).
 
 usage: reports.py check           all of the above (needs the make test outputs named above)
        reports.py readme          write the README's results blocks from the reports
        reports.py case EDITS.txt  a checker's case: each edit (in words) applied alone to a copy
                                   must be caught by the checks above
-Not checked against simulation here: the upset figures at ss and ff (make seu: hours), the strikes
-of seu_tt.md that no acceptance rule strikes, the glitch widths, the interior samples of the
-sensitivity sweeps and every power sample (make sensitivity: 20 minutes); README states it.
+Not checked against simulation here: the run statistics of the upset reports (times, run counts),
+the interior samples of the sensitivity sweeps and every power sample (make sensitivity: 20
+minutes); README states it.
 """
 import itertools
 import json
@@ -52,6 +59,17 @@ ENDS_TOL = 0.05                  # end samples against the independent simulatio
                                  # drrhff_1 differs by 2.6 % at -40 C (its CLK->Q rise depends on the bench:
                                  # 781 ps in the report's side-by-side bench at 25 C, 826 ps alone)
 KIT_DFF = "sky130_fd_sc_hd__dfxtp_1"
+GLITCH_TOL = (0.10, 50.0)        # ps: 10 % of the re-run's longest glitch, at least 50 ps, the campaign's
+                                 # largest solver step (the glitch is summed over the solver's points;
+                                 # measured: within 43 ps, 8 %, at tt, ss and ff)
+WRONG_TOL = (0.10, 1)            # surviving strikes that left a node wrong: 10 % of the count, at least 1
+                                 # (a node near VDD/2 0.4 phase after the strike; measured: within 1)
+CHARGE_TOL = 0.001               # the injected charge the report prints (relative)
+POWER_TOL = 0.05                 # dynamic power and the power samples against the independent bench
+                                 # (measured: within 0.2 %); catches a factor of 2
+STATIC_TOL = (0.10, 0.001)       # static power (nW) against it: 10 %, at least 1 pW (check_arc's leakage
+                                 # limit; measured: within 5 %, hrlpff_1 0.044 vs 0.0419 nW)
+VDD_NOM_INDEX = 4                # the 1.80 V sample of the supply sweep
 
 
 def short(cell):
@@ -97,6 +115,15 @@ def parse_seu(txt):
             continue
         out[cell]["section"] = True
         out[cell]["nofail"] = "No failing strike." in body
+        wm = re.search(r"^Surviving strikes that left storage nodes wrong [\d.]+ ns after the strike "
+                       r"\(node: strikes\): (.*)\.$", body, re.M)
+        out[cell]["wrong"] = {}
+        for item in (wm.group(1).split(", ") if wm else []):
+            im = re.match(r"(\S+): (\d+)$", item)
+            if not im:
+                out[cell].setdefault("bad", []).append(item)
+                continue
+            out[cell]["wrong"][im.group(1)] = int(im.group(2))
         fm = re.search(r"^Failures \(phase, stored value\):\n((?:- .*\n?)*)", body, re.M)
         for line in (fm.group(1).splitlines() if fm else []):
             mm = re.match(r"- (<[^>]*>|\S+): (.*)$", line)
@@ -157,6 +184,8 @@ def seu_problems(corner, txt, cells):
         if (not fails) != bool(r.get("nofail")):
             bad.append("seu_%s.md %s: 'No failing strike.' and the failure list disagree" % (corner, name))
     # critical charges: a row per storage node, minima equal to the figures beside them
+    import campaign
+    table1 = campaign.read_table1()
     rows = verify.parse_qcrit(txt)
     for name, c in cells.items():
         if rep.get(name, {}).get("notstruck"):
@@ -166,6 +195,12 @@ def seu_problems(corner, txt, cells):
             if row is None:
                 bad.append("seu_%s.md %s %s: no critical-charge row" % (corner, name, node))
                 continue
+            if row["latch"] != c.latch_of(node):
+                bad.append("seu_%s.md %s %s: latch %s, the storage-node list gives %s" % (
+                    corner, name, node, row["latch"], c.latch_of(node)))
+            if row["paper"] != table1.get(name, ""):
+                bad.append("seu_%s.md %s %s: paper column %r, tests/fixtures/hrlpff_table1.tsv gives %r" % (
+                    corner, name, node, row["paper"], table1.get(name, "")))
             for crit, col in (("fail", "min_fail"), ("flip", "min_flip")):
                 vals = [verify.figure(row[(crit, v)]) for v in (0, 1)]
                 fl = [x for x in vals if isinstance(x, float)]
@@ -174,6 +209,61 @@ def seu_problems(corner, txt, cells):
                     bad.append("seu_%s.md %s %s: minimum %s %s, the figures beside it give %s" % (
                         corner, name, node, crit, row[col], want))
     return bad
+
+
+def strike_problems(corner, txt, cells, oc):
+    """Every strike of the campaign, re-run by seu/verify.py (each cell alone in a bench), against
+    the report: the failures it lists (exactly), its longest Q glitches (GLITCH_TOL), the nodes left
+    wrong by surviving strikes (WRONG_TOL), the injected charge it prints (CHARGE_TOL)."""
+    import verify
+    bad = []
+    rep = parse_seu(txt)
+    plan = [x for c in cells.values() for x in verify.strike_plan(c)]
+    got = oc.get([], strikes=plan)
+    for name, c in cells.items():
+        r = rep.get(name)
+        if r is None or r["notstruck"]:
+            continue                                  # seu_problems: a missing row is a problem
+        res = {(ph, nodes, v): got[verify.skey(name, ph, nodes, v)] for _, ph, nodes, v in verify.strike_plan(c)}
+        fails, gf, gs, wrong = verify.strike_figures(name, res)
+        listed = {(canon(c, f[0]), f[1], f[2]) for f in r["fails"]}
+        sim = {(canon(c, n), ph, v) for n, ph, v in fails}
+        for what, xs in (("listed as failing, survives", listed - sim), ("fails, not listed", sim - listed)):
+            for nodes, ph, v in sorted(xs):
+                bad.append("seu_%s.md %s: %s (%s holds) stored %d %s in the re-run of every strike" % (
+                    corner, name, "<%s>" % ", ".join(nodes), verify.PHASE_LATCH[ph], v, what))
+        row = r["row"]
+        for col, rep_v, sim_v in ((7, row[7], gf), (8, row[8], gs)):
+            if sim_v is None:
+                if rep_v != "-":
+                    bad.append("seu_%s.md %s: longest glitch of a failing strike %s ps, no strike fails" % (corner, name, rep_v))
+                continue
+            try:
+                x = float(rep_v)
+            except ValueError:
+                bad.append("seu_%s.md %s: longest glitch %r, the re-run gives %.0f ps" % (corner, name, rep_v, sim_v))
+                continue
+            if not within_tol(x, sim_v, GLITCH_TOL):
+                bad.append("seu_%s.md %s: longest Q glitch of a %s strike %.0f ps, the re-run gives %.0f ps" % (
+                    corner, name, "failing" if col == 7 else "surviving", x, sim_v))
+        for nd in sorted(set(wrong) | set(r.get("wrong", {})), key=lambda n: c.nodes().index(n) if n in c.nodes() else 1e9):
+            x, y = r.get("wrong", {}).get(nd, 0), wrong.get(nd, 0)
+            if not within_tol(x, y, WRONG_TOL):
+                bad.append("seu_%s.md %s: node %s left wrong by %d surviving strikes, the re-run gives %d" % (
+                    corner, name, nd, x, y))
+    m = re.search(r"injected charge measured ([\d.]+) / ([\d.]+) fC", txt)
+    q = oc.data.get("charge")
+    if not m or not q:
+        bad.append("seu_%s.md: no injected charge to compare" % corner)
+    elif any(not within_tol(float(x), y, (CHARGE_TOL, 0.0)) for x, y in zip(m.groups(), q)):
+        bad.append("seu_%s.md: injected charge %s / %s fC, the re-run measures %s fC" % (
+            corner, m.group(1), m.group(2), " / ".join("%.3f" % y for y in q)))
+    return bad
+
+
+def within_tol(x, sim, tol):
+    """|x - sim| within max(relative x |sim|, absolute)."""
+    return abs(x - sim) <= max(tol[0] * abs(sim), tol[1]) * (1 + 1e-9)
 
 
 def accept_problems(corner, txt, cells, strikes):
@@ -224,7 +314,7 @@ SLOPE_OF = {"supply vs delay": ("vdd", "delay", 1.0), "supply vs power": ("vdd",
 
 def sens_problems(txt, ffs, ends):
     slopes, samples = sens_tables(txt)
-    return sens_check(slopes, samples, ffs, ends)
+    return sens_check(slopes, samples, ffs, ends, ("slopes", "ends", "power"))
 
 
 def sens_check(slopes, samples, ffs, ends, parts=("slopes", "ends")):
@@ -244,18 +334,104 @@ def sens_check(slopes, samples, ffs, ends, parts=("slopes", "ends")):
             if abs(slopes[c][col] - want) > SLOPE_TOL[col]:
                 bad.append("sensitivity.md %s: %s slope %g, Eq. 5 of its samples gives %.4f" % (c, col, slopes[c][col], want))
         e = ends.get(c)
-        if "ends" not in parts:
+        if "ends" not in parts and "power" not in parts:
             continue
-        if e is None:
+        if e is None or "power" not in e:
             bad.append("sensitivity.md %s: no independent simulation of its end samples" % c)
             continue
         for key in ("vdd", "temp"):
             xs = samples[c].get((key, "delay"))
-            for k, got in ((0, xs[0]), (1, xs[-1])):
+            for k, got in (((0, xs[0]), (1, xs[-1])) if "ends" in parts else ()):
                 sim = e[key][k]
                 if abs(got - sim) > ENDS_TOL * sim:
                     bad.append("sensitivity.md %s: %s delay sample %.1f ps, the independent simulation %.1f ps (%+.2f %%)" % (
                         c, "first" if k == 0 else "last", got, sim, 100 * (got - sim) / sim))
+            ps = samples[c].get((key, "power"))
+            pts = [(0, ps[0], e["power"][key][0]["power"]), (-1, ps[-1], e["power"][key][1]["power"])]
+            if key == "vdd":                     # the 1.80 V sample: the nominal point
+                pts.append((VDD_NOM_INDEX, ps[VDD_NOM_INDEX], e["power"]["nom"][0]["power"]))
+            for k, got, sim in (pts if "power" in parts else ()):
+                if not within_tol(got, sim, (POWER_TOL, 0.0)):
+                    bad.append("sensitivity.md %s: %s power sample %.3f uW (%s), the independent simulation %.3f uW (%+.2f %%)" % (
+                        c, key, got, "first" if k == 0 else "last" if k == -1 else "1.80 V", sim, 100 * (got - sim) / sim))
+    return bad
+
+
+def rounding(x):
+    """Half a unit of the last printed digit of the number x (a string)."""
+    return 0.5 * 10 ** -(len(x.split(".")[1]) if "." in x else 0)
+
+
+def derived_ok(printed, fn, args):
+    """The printed figure equals fn of the printed args within what printing rounds: fn over every
+    corner of the args' rounding boxes, and the figure's own rounding (fn monotonic in each arg)."""
+    vals = [float(a) for a in args]
+    hs = [rounding(a) for a in args]
+    outs = [fn(*[v + s * h for v, h, s in zip(vals, hs, signs)])
+            for signs in itertools.product((-1, 1), repeat=len(vals))]
+    h = rounding(printed)
+    return min(outs) - h - 1e-9 <= float(printed) <= max(outs) + h + 1e-9
+
+
+def timing_problems(texts, cells, ends):
+    """reports/timing.md beyond its CLK->Q and Liberty columns (char/timing.py --check holds those
+    against its bench): each derived column equal to the columns it comes from (|rise - fall|,
+    Eq. 2, power = (dynamic + static) / 2, PDAP = Eq. 2 x power x area, Liberty vs bench), the area
+    equal to reports/cells.md, the dynamic and static power within POWER_TOL / STATIC_TOL of the
+    independent bench (char/sensitivity.py --check: tt at 1.80 V 25 C, ss at its corner), the
+    acceptance lines and verdicts equal to the table."""
+    bad = []
+    areas = {r[0]: r[2] for r in table_rows(texts["cells.md"], r"\| cell \| width")[1]}
+    areas[KIT_DFF] = "%.2f" % flow.DFXTP_AREA
+    tab = {}
+    for k, point in (("tt", "nom"), ("ss", "ss")):
+        m = re.search(r"^## %s \(.*?$(.*?)(?=^## |\Z)" % k, texts["timing.md"], re.M | re.S)
+        rows = {r[0]: r for r in table_rows(m.group(1) if m else "", r"\| cell \| edge")[1]}
+        tab[k] = rows
+        for c in cells:
+            r = rows.get(c)
+            if r is None or len(r) != 13:
+                bad.append("timing.md %s: no row of 13 columns for %s" % (k, c))
+                continue
+            try:
+                for col, what, fn, args in (
+                        (4, "abs(rise - fall)", lambda a, b: abs(a - b), r[2:4]),
+                        (5, "Eq. 2 delay", lambda a, b: (a + b) / 2, r[2:4]),
+                        (8, "power", lambda d, st: (d + st / 1000) / 2, r[6:8]),
+                        (10, "PDAP", lambda dl, pw, ar: dl * pw * ar, [r[5], r[8], r[9]])):
+                    if not derived_ok(r[col], fn, args):
+                        bad.append("timing.md %s %s: %s %s, the columns it comes from give otherwise" % (k, c, what, r[col]))
+                if c != KIT_DFF:
+                    lv = re.findall(r"-?\d+\.\d+", r[11])
+                    pct = r[12].rstrip(" %")
+                    if len(lv) != 2 or not derived_ok(pct, lambda lr, lf, br, bf: 100 * max(abs(lr - br) / br, abs(lf - bf) / bf),
+                                                      [lv[0], lv[1], r[2], r[3]]):
+                        bad.append("timing.md %s %s: Liberty vs bench %s, its Liberty and bench columns give otherwise" % (k, c, r[12]))
+                if r[9] != areas.get(c):
+                    bad.append("timing.md %s %s: area %s, reports/cells.md gives %s" % (k, c, r[9], areas.get(c)))
+                e = ends.get(c, {}).get("power", {}).get(point)
+                if not e:
+                    bad.append("timing.md %s %s: no independent power simulation" % (k, c))
+                    continue
+                if not within_tol(float(r[6]), e[0]["dynamic"], (POWER_TOL, 0.0)):
+                    bad.append("timing.md %s %s: dynamic power %s uW, the independent bench %.3f uW" % (k, c, r[6], e[0]["dynamic"]))
+                if not within_tol(float(r[7]), e[0]["static"], STATIC_TOL):
+                    bad.append("timing.md %s %s: static power %s nW, the independent bench %.4f nW" % (k, c, r[7], e[0]["static"]))
+            except ValueError as ex:
+                bad.append("timing.md %s %s: unreadable figure (%s)" % (k, c, ex))
+    acc = re.findall(r"^- (tt|ss): \|rise - fall\| (\S+) ([\d.]+) ps, (\S+) ([\d.]+) ps: (PASS|FAIL)$", texts["timing.md"], re.M)
+    if sorted(a[0] for a in acc) != ["ss", "tt"]:
+        bad.append("timing.md: the acceptance lines for tt and ss are not both there")
+    for k, c1, x1, c2, x2, verdict in acc:
+        r1, r2 = tab.get(k, {}).get(c1), tab.get(k, {}).get(c2)
+        if not r1 or not r2 or (r1[4], r2[4]) != (x1, x2):
+            bad.append("timing.md %s acceptance: %s %s ps, %s %s ps, the table gives otherwise" % (k, c1, x1, c2, x2))
+        elif verdict != ("PASS" if float(x1) < float(x2) else "FAIL"):
+            bad.append("timing.md %s acceptance: %s for %s < %s ps" % (k, verdict, x1, x2))
+    m = re.search(r"^Liberty agreement \(within (\d+) %\): (PASS|FAIL)$", texts["timing.md"], re.M)
+    worst = [float(r[12].rstrip(" %")) for k in tab for c, r in tab[k].items() if len(r) == 13 and r[12] != "-"]
+    if not m or not worst or m.group(2) != ("PASS" if max(worst) <= float(m.group(1)) else "FAIL"):
+        bad.append("timing.md: the Liberty agreement verdict does not follow its column")
     return bad
 
 
@@ -370,7 +546,7 @@ class Sim:
         flow.need_file(p, what="end samples of the sweeps (char/sensitivity.py --check)")
         self.ends = json.load(open(p))
         import verify
-        self.oc = verify.Outcomes("tt", list(self.cells))
+        self.oc = {k: verify.Outcomes(k, list(self.cells)) for k in CORNERS}
 
 
 def problems(texts, readme, sim):
@@ -381,13 +557,18 @@ def problems(texts, readme, sim):
         bad += seu_problems(k, texts["seu_%s.md" % k], sim.cells)
     b, n = accept_problems("tt", texts["seu_tt.md"], sim.cells, sim.strikes)
     bad += b
-    figs, fb = verify.figures(texts["seu_tt.md"], list(sim.cells))
-    bad += fb
-    got = sim.oc.get([(c, nd, v, q) for c, nd, l, cr, v, t, F in figs for q, w in verify.needs(F)])
-    bad += verify.judge(figs, got)
+    nfig = 0
+    for k in CORNERS:
+        figs, fb = verify.figures(texts["seu_%s.md" % k], list(sim.cells))
+        bad += ["seu_%s.md %s" % (k, b) for b in fb]
+        got = sim.oc[k].get([(c, nd, v, q) for c, nd, l, cr, v, t, F in figs for q, w in verify.needs(F)])
+        bad += ["seu_%s.md %s" % (k, b) for b in verify.judge(figs, got)]
+        bad += strike_problems(k, texts["seu_%s.md" % k], sim.cells, sim.oc[k])
+        nfig += len(figs)
     ffs = [c for c in sim.cells]
     bad += sens_problems(texts["sensitivity.md"], ffs, sim.ends)
-    return bad, n, len(figs)
+    bad += timing_problems(texts, ffs, sim.ends)
+    return bad, n, nfig
 
 
 # ---------------------------------------------------------------- edits in words (a checker's case)
@@ -486,6 +667,105 @@ def run_case(path, sim):
 
 
 # ---------------------------------------------------------------- damaged copies and gates
+def set_col(r, col, val):
+    r = list(r)
+    r[col] = val
+    return r
+
+
+def edit_timing(txt, corner, cell, fn):
+    """timing.md with the row of cell in the corner's table replaced by fn(row cells)."""
+    m = re.search(r"^## %s \(.*?$" % corner, txt, re.M)
+    rm = re.compile(r"^\| %s \|.*$" % re.escape(cell), re.M).search(txt, m.end())
+    r = [x.strip() for x in rm.group(0).strip().strip("|").split("|")]
+    return txt[:rm.start()] + "| %s |" % " | ".join(fn(r)) + txt[rm.end():]
+
+
+def with_power(r, dyn, st):
+    """A timing row with its dynamic (uW) or static (nW) power set, and the power and PDAP that
+    follow from them written to match (so only the comparison with the bench can see it)."""
+    r = list(r)
+    if dyn is not None:
+        r[6] = "%.3f" % dyn
+    if st is not None:
+        r[7] = "%.5f" % st
+    pw = (float(r[6]) + float(r[7]) / 1000) / 2
+    r[8] = "%.6f" % pw
+    r[10] = "%.0f" % (float(r[5]) * pw * float(r[9]))
+    return r
+
+
+def set_row(txt, cell, col, val):
+    """The upset summary row of cell with column col (0 = cell) set to val."""
+    m = re.search(r"^\| %s \|.*$" % re.escape(cell), txt, re.M)
+    f = m.group(0).split("|")
+    f[col + 1] = " %s " % val
+    return txt[:m.start()] + "|".join(f) + txt[m.end():]
+
+
+def strike_damages(k, texts, readme, sim):
+    import campaign
+    import verify
+    name = "seu_%s.md" % k
+    txt = texts[name]
+    rep = parse_seu(txt)
+    out = []
+    campaign.set_timeline(k)
+    # a failure dropped: the last item of the first failure line of the first cell that fails, the
+    # summary counts lowered with it
+    c = next(x for x in rep if rep[x]["fails"])
+    m = re.search(r"^### %s\n.*?^Failures \(phase, stored value\):\n(- [^\n]*)$" % re.escape(c), txt, re.M | re.S)
+    line = m.group(1)
+    head, items = line.split(": ", 1)
+    items = items.split(", CLK=")
+    new = head + ": " + ", CLK=".join(items[:-1]) if len(items) > 1 else None
+    t = txt[:m.start(1)] + (new if new else "") + txt[m.end(1) + (0 if new else 1):]
+    row = rep[c]["row"]
+    single = "<" not in head
+    t = set_row(t, c, 4, int(row[4]) - 1)
+    t = set_row(t, c, 5 if single else 6, int(row[5 if single else 6]) - 1)
+    out.append(("%s: a failure of %s dropped, its counts lowered with it" % (name, c), readme, {name: ("strikes", k, t)}, True))
+    # a surviving single-node strike listed as failing (a line of its own), the counts raised
+    cc = sim.cells[c]
+    got = sim.oc[k].get([], strikes=verify.strike_plan(cc))
+    surv = next((nodes, ph, v) for (_, ph, nodes, v) in verify.strike_plan(cc) if len(nodes) == 1
+                and not got[verify.skey(c, ph, nodes, v)][0])
+    t0 = campaign.T_A if surv[1] == "A" else campaign.T_B
+    t = txt[:m.start(1)] + "- %s: %s stored %d\n" % (surv[0][0], campaign.phase_long(cc, t0), surv[2]) + txt[m.start(1):]
+    t = set_row(set_row(t, c, 4, int(row[4]) + 1), c, 5, int(row[5]) + 1)
+    out.append(("%s: a surviving strike of %s listed as failing, its counts raised with it" % (name, c), readme, {name: ("strikes", k, t)}, True))
+    # the longest glitch of a failing strike: 1.1 and 0.9 x its tolerance off the re-run, up and down
+    res = {(ph, nodes, v): got[verify.skey(c, ph, nodes, v)] for _, ph, nodes, v in verify.strike_plan(cc)}
+    fails, gf, gs, wrong = verify.strike_figures(c, res)
+    tol = max(GLITCH_TOL[0] * gf, GLITCH_TOL[1])
+    for sign in (1, -1):
+        for f, bad in ((1.1, True), (0.9, False)):
+            out.append(("%s: %s's longest failing glitch %+.1f x its tolerance off the re-run" % (name, c, sign * f),
+                        readme, {name: ("strikes", k, set_row(txt, c, 7, "%.0f" % (gf + sign * f * tol)))}, bad))
+    # the nodes left wrong: the first node of a cell that has some, just past and just inside
+    c2 = next(x for x in rep if rep[x].get("wrong"))
+    cc2 = sim.cells[c2]
+    got2 = sim.oc[k].get([], strikes=verify.strike_plan(cc2))
+    w2 = verify.strike_figures(c2, {(ph, nodes, v): got2[verify.skey(c2, ph, nodes, v)]
+                                    for _, ph, nodes, v in verify.strike_plan(cc2)})[3]
+    nd = next(iter(rep[c2]["wrong"]))
+    n = w2.get(nd, 0)
+    lim = int(max(WRONG_TOL[0] * n, WRONG_TOL[1]))
+    for x, bad in ((n + lim + 1, True), (n + lim, False), (n - lim - 1, True), (n - lim, False)):
+        if x < 0:
+            continue
+        t = re.sub(r"(^### %s\n(?:(?!^### ).)*?^Surviving strikes that left [^\n]*?[:,] %s: )(\d+)" % (re.escape(c2), re.escape(nd)),
+                   lambda mm: mm.group(1) + str(x), txt, count=1, flags=re.M | re.S)
+        out.append(("%s: %s's node %s left wrong %d times (re-run %d)" % (name, c2, nd, x, n), readme, {name: ("strikes", k, t)}, bad))
+    # the injected charge the report prints
+    q = sim.oc[k].data["charge"][0]
+    for f, bad in ((1.1, True), (0.9, False), (-1.1, True), (-0.9, False)):
+        t = re.sub(r"(injected charge measured )([\d.]+)", lambda mm: mm.group(1) + "%.4f" % (q * (1 + f * CHARGE_TOL)),
+                   txt, count=1)
+        out.append(("%s: injected charge %+.1f x its tolerance off the re-run" % (name, f), readme, {name: ("strikes", k, t)}, bad))
+    return out
+
+
 def damaged(texts, readme, sim):
     """Copies that must be caught (and copies just inside each tolerance that must pass)."""
     out = []
@@ -499,6 +779,11 @@ def damaged(texts, readme, sim):
         t = re.sub(r"^(\| %s \|(?:[^|]*\|){4}) (\d+) \|" % re.escape(c),
                    lambda m: "%s %d |" % (m.group(1), int(m.group(2)) + 1), texts["seu_%s.md" % k], count=1, flags=re.M)
         out.append(("seu_%s.md: %s's failing strikes + 1" % (k, c), readme, {"seu_%s.md" % k: t}, True))
+    # every corner: the re-run of every campaign strike catches a failure dropped from a report (or a
+    # surviving strike listed as failing) with the counts kept consistent; each tolerance of the
+    # strike figures just past and just inside (glitch, nodes left wrong, injected charge)
+    for k in CORNERS:
+        out += strike_damages(k, texts, readme, sim)
     # a critical charge of tt multiplied by 1.25 (beyond the 10 % bracket)
     t = re.sub(r"^(\| %s \| \S+ \| \w+ \|(?: [^|]* \|){3}) (\d+\.\d+) \|" % re.escape(KIT_DFF),
                lambda m: "%s %.2f |" % (m.group(1), float(m.group(2)) * 1.25), texts["seu_tt.md"], count=1, flags=re.M)
@@ -512,6 +797,36 @@ def damaged(texts, readme, sim):
                 v = want + sign * f * SLOPE_TOL[col]
                 out.append(("sensitivity.md: %s %s slope %+.1f x its tolerance from Eq. 5" % (last_ff, col, sign * f),
                             readme, {"sensitivity.md": ("slope", last_ff, col, v)}, bad))
+    # power samples (ends of both sweeps): 10 % of the tolerance beyond and within
+    for key in ("vdd", "temp"):
+        for k in (0, 1):
+            sim_v = sim.ends[last_ff]["power"][key][k]["power"]
+            for sign in (1, -1):
+                for f, bad in ((1.1, True), (0.9, False)):
+                    out.append(("sensitivity.md: %s %s %s power sample %+.1f x its tolerance from the simulation" % (
+                        last_ff, key, "first" if k == 0 else "last", sign * f), readme,
+                        {"sensitivity.md": ("pend", last_ff, key, k, sim_v * (1 + sign * f * POWER_TOL))}, bad))
+    # timing.md: derived columns, area, verdicts; dynamic and static power just past and within
+    tt = texts["timing.md"]
+    for what, fn, bad in (
+            ("PDAP doubled", lambda r: set_col(r, 10, "%.0f" % (2 * float(r[10]))), True),
+            ("power doubled", lambda r: set_col(r, 8, "%.3f" % (2 * float(r[8]))), True),
+            ("area + 0.46 um2", lambda r: set_col(r, 9, "%.2f" % (float(r[9]) + 0.46)), True),
+            ("Eq. 2 delay + 1 ps", lambda r: set_col(r, 5, "%.1f" % (float(r[5]) + 1)), True)):
+        out.append(("timing.md tt: %s's %s" % (last_ff, what), readme, {"timing.md": ("timing", edit_timing(tt, "tt", last_ff, fn))}, bad))
+    out.append(("timing.md: the tt acceptance verdict flipped", readme,
+                {"timing.md": ("timing", re.sub(r"(?m)^(- tt: .*: )(PASS|FAIL)$", lambda m: m.group(1) + (
+                    "FAIL" if m.group(2) == "PASS" else "PASS"), tt))}, True))
+    for k, point in (("tt", "nom"), ("ss", "ss")):
+        e = sim.ends[last_ff]["power"][point][0]
+        for sign in (1, -1):
+            for f, bad in ((1.1, True), (0.9, False)):
+                dyn = e["dynamic"] * (1 + sign * f * POWER_TOL)
+                out.append(("timing.md %s: %s's dynamic power %+.1f x its tolerance off the independent bench" % (k, last_ff, sign * f),
+                            readme, {"timing.md": ("timing", edit_timing(tt, k, last_ff, lambda r: with_power(r, dyn, None)))}, bad))
+                st = e["static"] + sign * f * max(STATIC_TOL[0] * e["static"], STATIC_TOL[1])
+                out.append(("timing.md %s: %s's static power %+.1f x its tolerance off the independent bench" % (k, last_ff, sign * f),
+                            readme, {"timing.md": ("timing", edit_timing(tt, k, last_ff, lambda r: with_power(r, None, st)))}, bad))
     for key in ("vdd", "temp"):
         for k in (0, 1):
             sim_v = sim.ends[last_ff][key][k]
@@ -532,12 +847,22 @@ def check(sim):
         raise FlowError("REPORT FIGURES FAIL: %d problems" % len(bad))
     print("REPORT FIGURES PASS: README results blocks equal the reports; seu_tt/ss/ff.md consistent with the "
           "storage-node lists and themselves; %d acceptance strikes agree with seu_tt.md; %d critical charges of "
-          "seu_tt.md bracketed by strikes; sensitivity.md slopes equal Eq. 5 of its samples, end samples within "
-          "%g %% of the independent simulation" % (n_acc, n_fig, 100 * ENDS_TOL))
+          "seu_tt/ss/ff.md bracketed by strikes; every campaign strike of seu_tt/ss/ff.md re-run: failures, "
+          "glitches, nodes left wrong, injected charge agree; sensitivity.md slopes equal Eq. 5 of its samples, "
+          "end samples within %g %% of the independent simulation" % (n_acc, n_fig, 100 * ENDS_TOL))
     n = 0
     for what, r2, t2, must_fail in damaged(texts, readme, sim):
         tx = dict(texts)
-        if t2 and isinstance(list(t2.values())[0], tuple):
+        if t2 and isinstance(list(t2.values())[0], tuple) and list(t2.values())[0][0] == "strikes":
+            # the re-run of every campaign strike alone on the copy (the README's counts would see
+            # some of these copies too: this shows the re-run does)
+            _, k, t = list(t2.values())[0]
+            got = bool(strike_problems(k, t, sim.cells, sim.oc[k]))
+        elif t2 and isinstance(list(t2.values())[0], tuple) and list(t2.values())[0][0] == "timing":
+            # the timing report's own checks on the copy
+            tx["timing.md"] = list(t2.values())[0][1]
+            got = bool(timing_problems(tx, list(sim.cells), sim.ends))
+        elif t2 and isinstance(list(t2.values())[0], tuple):
             # a sensitivity number set to a value that the printed text cannot hold: the same check
             # (sens_check) on the report's parsed numbers with that one changed
             spec = list(t2.values())[0]
@@ -546,13 +871,18 @@ def check(sim):
             samples = {c: dict(v) for c, v in samples.items()}
             if spec[0] == "slope":
                 slopes[spec[1]][spec[2]] = spec[3]
+            elif spec[0] == "pend":
+                _, c, key, k, v = spec
+                xs = list(samples[c][(key, "power")])
+                xs[-1 if k else 0] = v
+                samples[c][(key, "power")] = xs
             else:
                 _, c, key, k, v = spec
                 xs = list(samples[c][(key, "delay")])
                 xs[-1 if k else 0] = v
                 samples[c][(key, "delay")] = xs
             got = bool(sens_check(slopes, samples, list(sim.cells), sim.ends,
-                                  ("slopes",) if spec[0] == "slope" else ("ends",)))
+                                  {"slope": ("slopes",), "pend": ("power",)}.get(spec[0], ("ends",))))
         else:
             if t2:
                 tx.update(t2)

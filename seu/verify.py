@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The critical charges of an upset report against new strikes (make test: reports/seu_tt.md).
+"""An upset report against new strikes (make test: reports/seu_tt.md, seu_ss.md, seu_ff.md).
 
 Every critical charge of the report's table, for every cell, node and stored value, both criteria
 (Q fails; the struck node flips), is bracketed by strikes of its own in a bench of that cell alone
@@ -14,9 +14,16 @@ limit of the bracket (T / (1 - M), T / (1 + M)) must fail, one 10 % of the margi
 
 usage: verify.py qcrit CORNER [REPORT]     (REPORT: default reports/seu_CORNER.md; a damaged copy
                                            gets the strikes its changed figures need)
+       verify.py strikes CORNER [REPORT]   every strike of the campaign (every storage node singly
+                                           and every pair within a latch, both phases and stored
+                                           values, 20 fC), each cell alone in a bench, against the
+                                           report: the failures it lists, exactly; its longest Q
+                                           glitches; the nodes left wrong by surviving strikes;
+                                           the injected charge (scripts/reports.py strike_problems)
 Outcomes are kept in build/seu/verify_CORNER.json, keyed by the netlists and the campaign code.
 """
 import hashlib
+import itertools
 import json
 import multiprocessing
 import os
@@ -32,6 +39,7 @@ from flow import FlowError, ROOT  # noqa: E402
 
 MARGIN = 0.10
 MARGIN_FC = 0.1
+CHUNK = 48                       # items of one bench (a process)
 QMAX = campaign.QMAX_FC
 COLS = {4: ("fail", 0), 5: ("fail", 1), 6: ("flip", 0), 7: ("flip", 1)}   # table columns of the figures
 
@@ -51,7 +59,7 @@ def parse_qcrit(txt):
         f = [x.strip() for x in line.strip().strip("|").split("|")]
         if len(f) != 10 or f[0] in ("cell", "---") or not line.startswith("|"):
             continue
-        row = {"latch": f[2], "min_fail": f[3], "min_flip": f[8]}
+        row = {"latch": f[2], "min_fail": f[3], "min_flip": f[8], "paper": f[9]}
         for k, key in COLS.items():
             row[key] = f[k]
         out[(f[0], f[1])] = row
@@ -78,6 +86,14 @@ def needs(F):
 
 def key(cell, node, v, q):
     return "%s|%s|%d|%.4f" % (cell, node, v, q)
+
+
+PHASE_LATCH = {"A": "master", "B": "slave"}
+
+
+def skey(cell, ph, nodes, v):
+    """A campaign strike (20 fC, phase A: master holds, B: slave holds)."""
+    return "S|%s|%s|%s|%d" % (cell, ph, "+".join(nodes), v)
 
 
 def netlist_of(name):
@@ -115,8 +131,19 @@ def _bench(args):
                                 % (name, node, v, q, r["status"]))
             out[key(name, node, v, q)] = [bool(r["fail"]), node in camp.wrong_nodes(0, v, r, t0)]
 
+        def campaign_strike(ph, nodes, v):
+            t0 = campaign.T_A if ph == "A" else campaign.T_B
+            r = yield (t0, [(nd, campaign.Q_FC, camp.direction(0, v, nd, t0)) for nd in nodes], v)
+            if r["fail"] is None:
+                raise FlowError("%s %s stored %d (%s holds): the transient did not finish (%s)"
+                                % (name, "+".join(nodes), v, PHASE_LATCH[ph], r["status"]))
+            out[skey(name, ph, nodes, v)] = [bool(r["fail"]), r["glitch"], camp.wrong_nodes(0, v, r, t0)]
+
         def prog():
             for item in todo:
+                if item[0] == "strike":
+                    yield from campaign_strike(*item[1:])
+                    continue
                 if item[0] == "bisect":
                     _, node, v, k, lo, hi, res = item
                     while hi - lo > res:
@@ -130,11 +157,17 @@ def _bench(args):
                 else:
                     yield from strike(*item)
         camp.drive({0: prog()})
+        out["charge"] = [round(q, 6) for q in camp.qcheck]      # injected charge of the strike command, fC
         n = camp.bench.runs
         camp.bench.close()
         return out, found, n, time.process_time() - c0, None
     except (FlowError, campaign.NgSpiceError) as e:
         return None, None, 0, 0.0, str(e)
+
+
+def canon_pair(c, nodes):
+    """A strike's nodes in the order of the campaign's plan (strike_plan)."""
+    return tuple(sorted(nodes, key=c.nodes().index))
 
 
 class Outcomes:
@@ -152,22 +185,32 @@ class Outcomes:
         self.runs = 0
         self.cpu = 0.0
 
-    def get(self, wanted, bisections=()):
+    def get(self, wanted, bisections=(), strikes=()):
         """wanted: [(cell, node, v, q)]; runs what is missing (and the bisections: (cell, node, v,
-        k, lo, hi, res)). Returns {key: [fail, flip]} (and {bisection: T} when asked)."""
+        k, lo, hi, res); and the campaign strikes: (cell, phase A/B, nodes, v)). Returns {key:
+        [fail, flip]} (and {bisection: T} when asked; {skey: [fail, glitch s, wrong nodes]} with
+        strikes)."""
         todo = {}
         for c, n, v, q in wanted:
             if key(c, n, v, q) not in self.data:
                 todo.setdefault(c, [])
                 if (n, v, q) not in todo[c]:
                     todo[c].append((n, v, q))
+        for c, ph, nodes, v in strikes:
+            if skey(c, ph, nodes, v) not in self.data:
+                todo.setdefault(c, [])
+                if ("strike", ph, tuple(nodes), v) not in todo[c]:
+                    todo[c].append(("strike", ph, tuple(nodes), v))
         for b in bisections:
             todo.setdefault(b[0], []).append(("bisect",) + tuple(b[1:]))
         found = {}
         if todo:
             d = os.path.join(flow.BUILD, "seu", "verify_" + self.corner)
-            args = [(self.corner, c, t, os.path.join(d, c)) for c, t in
-                    sorted(todo.items(), key=lambda x: -len(x[1]) * os.path.getsize(netlist_of(x[0])))]
+            # a cell's work in pieces of at most CHUNK items, each a bench of its own, largest first
+            # (the cores stay busy to the end; a piece pays one model load, about 2 s)
+            pieces = [(c, t[k:k + CHUNK]) for c, t in todo.items() for k in range(0, len(t), CHUNK)]
+            args = [(self.corner, c, t, os.path.join(d, "%s_%d" % (c, k))) for k, (c, t) in
+                    enumerate(sorted(pieces, key=lambda x: -len(x[1]) * os.path.getsize(netlist_of(x[0]))))]
             jobs = max(1, min(int(os.environ.get("JOBS", "2")), len(args)))
             with multiprocessing.get_context("fork").Pool(jobs, maxtasksperchild=1) as pool:
                 for (corner, c, t, _), (out, fnd, n, cpu, err) in zip(args, pool.imap(_bench, args)):
@@ -181,6 +224,8 @@ class Outcomes:
             os.makedirs(os.path.dirname(self.path), exist_ok=True)
             json.dump({"stamp": self.stamp, "outcomes": self.data}, open(self.path, "w"))
         got = {key(*w): self.data[key(*w)] for w in wanted}
+        if strikes:
+            return {skey(*w): self.data[skey(*w)] for w in strikes}
         return (got, found) if bisections else got
 
 
@@ -231,6 +276,31 @@ def check(corner, report, cells, oc=None):
     return bad + judge(figs, got), figs, oc
 
 
+def strike_plan(c):
+    """The campaign's strikes of a cell (a campaign.Cell; campaign_full): every storage node singly
+    and every pair within a latch, both phases, both stored values: [(cell, phase, nodes, v)]."""
+    name = c.name
+    sets = [(n,) for n in c.nodes()]
+    for latch, nodes in c.latches.items():
+        sets += [canon_pair(c, p) for p in itertools.combinations(nodes, 2)]
+    return [(name, ph, tuple(ns), v) for ns in sets for ph in ("A", "B") for v in (0, 1)]
+
+
+def strike_figures(name, res):
+    """What the report writes of a cell from its strike results {(phase, nodes, v): [fail, glitch,
+    wrong]}: failures {(nodes, phase, v)}, the longest glitch of a failing and of a surviving
+    strike (ps; None: no failing strike), {node: surviving strikes that left it wrong}."""
+    fails = {(nodes, ph, v) for (ph, nodes, v), r in res.items() if r[0]}
+    gf = max((r[1] for r in res.values() if r[0]), default=None)
+    gs = max((r[1] for r in res.values() if not r[0]), default=0.0)
+    wrong = {}
+    for r in res.values():
+        if not r[0]:
+            for nd in r[2]:
+                wrong[nd] = wrong.get(nd, 0) + 1
+    return fails, None if gf is None else gf * 1e12, gs * 1e12, wrong
+
+
 def gates(corner, cells, figs, oc):
     """Just past and just inside the bracket's limits, both criteria, on the kit flip-flop's figure."""
     cases, picks = [], []
@@ -272,8 +342,25 @@ def gates(corner, cells, figs, oc):
     return bad, len(cases)
 
 
+def strikes_main(corner, report, cells):
+    """Every campaign strike of the report's cells re-run, compared with the report
+    (scripts/reports.py strike_problems)."""
+    sys.path.insert(0, os.path.join(ROOT, "scripts"))
+    import reports
+    cs = {n: campaign.cell_of(n) for n in cells}
+    oc = Outcomes(corner, cells)
+    bad = reports.strike_problems(corner, open(report).read(), cs, oc)
+    n = sum(len(strike_plan(c)) for c in cs.values())
+    if bad:
+        print("\n".join("SEU STRIKES FAIL " + b for b in bad[:30]))
+        raise FlowError("SEU REPORT STRIKES FAIL: %d problems of %s" % (len(bad), os.path.relpath(report, ROOT)))
+    print("SEU REPORT STRIKES PASS: %d strikes of %s re-run (each cell alone): the failures it lists, its "
+          "longest Q glitches, the nodes left wrong and the injected charge agree (%d runs, %.0f s of CPU)"
+          % (n, os.path.relpath(report, ROOT), oc.runs, oc.cpu))
+
+
 def main(argv):
-    if len(argv) < 3 or argv[1] != "qcrit" or argv[2] not in flow.CORNERS:
+    if len(argv) < 3 or argv[1] not in ("qcrit", "strikes") or argv[2] not in flow.CORNERS:
         print(__doc__)
         return 2
     t0 = time.time()
@@ -284,6 +371,10 @@ def main(argv):
         report = os.path.abspath(argv[3]) if len(argv) > 3 else os.path.join(ROOT, "reports", "seu_%s.md" % corner)
         flow.need_file(report, what="upset report")
         cells = campaign.campaign_cells()
+        if argv[1] == "strikes":
+            strikes_main(corner, report, cells)
+            print("[time] seu verify strikes %s: %.1f s" % (corner, time.time() - t0))
+            return 0
         bad, figs, oc = check(corner, report, cells)
         if bad:
             print("\n".join("SEU QCRIT FAIL " + b for b in bad[:30]))

@@ -20,7 +20,7 @@ A missing tool or kit file stops with one `ERROR:` line.
 | target | what |
 |---|---|
 | `make` / `make report` | build every cell (build/cells/<cell>/), write `reports/cells.md` (area, sites, transistors, ratio to dfxtp_1) |
-| `make test` | rebuild every cell from source; per cell: Magic drc(full) between two kit tap cells and the kit KLayout deck `sky130A_mr.drc` (feol, beol, offgrid) on the same GDS, both 0; netgen LVS of the Magic extraction of the cell's GDS (written by Magic, read back by `gds read` in a fresh session) against `cells/<cell>/<cell>.spice` (pass only on "Circuits match uniquely", no property errors, equivalent pins); ngspice on the R+C extraction (of the same GDS) at tt 25 C 1.8 V and ss 100 C 1.6 V against iverilog on `<cell>.v` with one stimulus (`tests/cases/<cell>.stim`), outputs within 10 % of a rail; then the abutment array and the damaged copies; the known limits (`tests/cases/known_limits.txt`: stimuli on which the same sim check must report exactly the problems the README states); the upset acceptance rules at tt; the HRLPFF keeper; LEF and pin access; the characterization views, **every cell of `cells/` required in each** (a cell missing from a view stops the check, never passes unchecked): OpenSTA reads the tt, ss and ff Liberty, specify numbers equal the tt Liberty (every statement of each specify block is read, `$setup`/`$hold` with a notifier too; each number moved 1 ps in a copy must be caught), the Liberty logic (function, ff, statetable) equals the Verilog model on the stimulus plus a 300-row random walk (`char/libfunc.py`), **every entry of every cell re-simulated at tt, ss and ff by a bench that shares no code with the characterization** (`char/check_arc.py`: delay and transition tables, internal energy of the output arcs and the input pins, pin capacitances, every leakage state and the cell's mean within 10 % (or a small absolute floor); every setup/hold entry and both minimum pulses by a bracket: the cell must meet the criterion at L + d and miss it at L - d, d = max(10 %, 10 ps); a table the check does not know stops it), the committed Liberty equal to its regenerated subset at every corner (`liberty.py compare`; text equal, numbers within 1e-3 of their size, since Magic's extraction of one GDS is not bit-identical from run to run: `char/README.md`), flip-flop CLK->Q within 2 % of the flip-flop bench at tt and ss (`timing.py --check`), and the committed `reports/timing.md` (CLK->Q rise and fall at tt and ss, its Liberty column) and the 1.8 V delays of `reports/sensitivity.md` equal to that bench (0.1 ps), `reports/cells.md` equal to its regeneration and every flip-flop named in the timing, sensitivity and upset reports (`flow.py report --check`); the reports' figures (`scripts/reports.py check`: the README's results blocks equal the reports; each upset report consistent with the storage-node lists and with itself, counts equal to the failures it lists; every acceptance strike as `reports/seu_tt.md` says; every critical charge of `reports/seu_tt.md` bracketed by strikes of its own, `seu/verify.py`; the Eq. 5 slopes equal to Eq. 5 of the printed samples, the sweeps' end samples within 5 % of an independent bench, `char/sensitivity.py --check`); damaged Liberty/LEF copies and the gates just past and just inside every limit (below); the routed block with every cell; the kit-copy XOR; the checker's cases in `../shared/cases` (`tests/cases/shared_cases.txt`: a case folder not listed there stops the run). Prints wall time per stage and `N passed, 0 failed` |
+| `make test` | rebuild every cell from source; per cell: Magic drc(full) between two kit tap cells and the kit KLayout deck `sky130A_mr.drc` (feol, beol, offgrid) on the same GDS, both 0; netgen LVS of the Magic extraction of the cell's GDS (written by Magic, read back by `gds read` in a fresh session) against `cells/<cell>/<cell>.spice` (pass only on "Circuits match uniquely", no property errors, equivalent pins); ngspice on the R+C extraction (of the same GDS) at tt 25 C 1.8 V and ss 100 C 1.6 V against iverilog on `<cell>.v` with one stimulus (`tests/cases/<cell>.stim`), outputs within 10 % of a rail; then the abutment array and the damaged copies; the known limits (`tests/cases/known_limits.txt`: stimuli on which the same sim check must report exactly the problems the README states); the upset acceptance rules at tt; the HRLPFF keeper; LEF and pin access; the characterization views, **every cell of `cells/` required in each** (a cell missing from a view stops the check, never passes unchecked): OpenSTA reads the tt, ss and ff Liberty, specify numbers equal the tt Liberty (every statement of each specify block is read, `$setup`/`$hold` with a notifier too; each number moved 1 ps in a copy must be caught), the Liberty logic (function, ff, statetable) equals the Verilog model on the stimulus plus a 300-row random walk (`char/libfunc.py`), **every entry of every cell re-simulated at tt, ss and ff by a bench that shares no code with the characterization** (`char/check_arc.py`: delay and transition tables, internal energy of the output arcs and the input pins, pin capacitances, every leakage state and the cell's mean within 10 % (or a small absolute floor); every setup/hold entry and both minimum pulses by a bracket: the cell must meet the criterion at L + d and miss it at L - d, d = max(10 %, 10 ps); a table the check does not know stops it), the committed Liberty equal to its regenerated subset at every corner (`liberty.py compare`; text equal, numbers within 1e-3 of their size, since Magic's extraction of one GDS is not bit-identical from run to run: `char/README.md`), flip-flop CLK->Q within 2 % of the flip-flop bench at tt and ss (`timing.py --check`), and the committed `reports/timing.md` (CLK->Q rise and fall at tt and ss, its Liberty column) and the 1.8 V delays of `reports/sensitivity.md` equal to that bench (0.1 ps), `reports/cells.md` equal to its regeneration and every flip-flop named in the timing, sensitivity and upset reports (`flow.py report --check`); every datasheet's text equal to the one written from the committed Liberty, the reports and the cell sources (`char/datasheet.py --check`); the reports' figures (`scripts/reports.py check`: the README's results blocks equal the reports; each upset report consistent with the storage-node lists and with itself, counts equal to the failures it lists; every acceptance strike as `reports/seu_tt.md` says; in `reports/seu_tt.md`, `seu_ss.md` and `seu_ff.md` every critical charge bracketed by strikes of its own and **every campaign strike run again** (each cell alone in a bench, `seu/verify.py`): the failures listed exactly the failing strikes, the longest Q glitches within 10 % (at least 50 ps, the campaign's largest solver step), the nodes left wrong by surviving strikes within 10 % (at least 1 strike), the injected charge within 0.1 %; the Eq. 5 slopes equal to Eq. 5 of the printed samples, the sweeps' end samples (delay and power) and the 1.80 V power within 5 % of an independent bench, `char/sensitivity.py --check`; `reports/timing.md`'s dynamic and static power within 5 % and 10 % of that bench (tt and ss), its |rise - fall|, Eq. 2, power, PDAP and Liberty-vs-bench columns equal to the columns they come from, its areas to `reports/cells.md`, its verdicts to its table); damaged Liberty/LEF copies and the gates just past and just inside every limit (below); the routed block with every cell; the kit-copy XOR; the checker's cases in `../shared/cases` (`tests/cases/shared_cases.txt`: a case folder not listed there stops the run). Prints wall time per stage and `N passed, 0 failed` |
 | `make cells` | build only |
 | `make seu` | upset campaign on the R+C extractions of every flip-flop and the kit's dfxtp_1 netlist: Eq. 1 of the HRLPFF paper (20 fC, 0.1/3 ps), every storage node singly and every node pair of a latch, both clock phases (1 ns phases at tt and ff, 2.4 ns at ss), both stored values; two critical charges per node by bisection to 0.05 fC (Q fails; the struck node flips); one ngspice session (libngspice) per corner, tt, ss and ff in parallel, after `seu/campaign.py selftest`; writes `reports/seu_tt.md`, `reports/seu_ss.md`, `reports/seu_ff.md`. Storage nodes per cell are written by hand in `tests/cases/<cell>.seu`; a name missing from the extraction stops the run. See "Upset campaign" below |
 | `make keeper` (`python3 seu/keeper.py tt`, `ss`) | keeper / high-impedance hold check of the HRLPFF slave (CE6 inputs forced apart, Q within 10 % of its rail for 1 ms); tt also in `make test` |
@@ -100,6 +100,12 @@ both phases and stored values: 144 runs each); the copies with inner node N11 cu
 pair with Q (14 strikes, 56 runs) and must fail some (a failing strike-free bench does not count as
 the expected failure). A strike named by several rules runs once. Every acceptance strike that is
 also a campaign strike must fail or survive as `reports/seu_tt.md` says (`scripts/reports.py`).
+Beyond the rules, `seu/verify.py` runs every campaign strike of each upset report again (tt, ss and
+ff: 984 strikes each, every cell alone in a bench, 20 fC) and brackets every critical charge with
+strikes of its own: the failures a report lists must be exactly the failing strikes, its longest Q
+glitches and its counts of nodes left wrong must agree (10 %, at least 50 ps / 1 strike), its
+injected charge within 0.1 %. A report from `make seu` whose figures the re-run does not give stops
+`make test`.
 
 ## The checks can fail
 `make test` builds damaged copies listed in `tests/cases/damaged.txt` and requires each check to
@@ -117,7 +123,12 @@ bisected to 0.2 %), the Eq. 5 slopes and the sweeps' end samples, the keeper's b
 either way), the simulation's swing band (each rail), the injected charge and the settling bands;
 the li1 spacing rule with two new rectangles 0.16 um apart (both decks must fail) and 0.17 um apart
 (both must pass); a LEF pin rectangle one 0.005 um grid step off its li1 (must fail) and one step
-that keeps it on its li1 (must pass).
+that keeps it on its li1 (must pass). The upset reports' re-run: at every corner a failure dropped
+from a report and a surviving strike listed as failing, each with the counts kept consistent (so
+only the re-run can see it), and the glitch, nodes-left-wrong and injected-charge limits just past
+and just inside; the power samples, `reports/timing.md`'s dynamic and static power (just past and
+inside), its PDAP, power, area and Eq. 2 columns moved and its acceptance verdict flipped; every
+datasheet with one figure moved by one digit.
 
 ## Results (measured; regenerated by the make targets)
 Cells (`reports/cells.md`), all DRC 0 (Magic full and KLayout), LVS unique match, extracted R+C
@@ -199,14 +210,27 @@ flattened, no pin-list exception) "Circuits match uniquely", gate-level sim 37 c
 - What `make test` holds against a simulation of its own, and what it does not (the rest takes
   hours: `make seu`, `make sensitivity`, `make lib`): every Liberty entry at tt, ss and ff (within its
   limit above) but not every digit (the regenerated subset is compared to 1e-3; `liberty.py compare
-  --full` compares the rest); in `reports/seu_tt.md` every critical charge and the strikes of the
-  acceptance rules (404 of its 984 strikes), but not the other strikes, the glitch widths, nor any
-  figure of `seu_ss.md` and `seu_ff.md` (there only the consistency of each report with the
-  storage-node lists and with itself, and the README with the reports); in
-  `reports/sensitivity.md` the 1.8 V delays (to 0.1 ps, the report's own bench) and the end samples
-  of both sweeps (within 5 %, an independent bench), but not the interior samples (only through
-  the slopes, which must equal Eq. 5 of the printed samples) nor any power sample; in
-  `reports/timing.md` CLK->Q and the Liberty column, not the power columns.
+  --full` compares the rest). Those limits have floors, so an entry smaller than twice its floor can
+  be halved without being caught: per corner 38-66 of the 1090 internal-energy entries (under 2 fJ,
+  floor 1 fJ), 13-18 of the 216 setup/hold entries (within 20 ps of 0, bracket at least 10 ps), 6-9
+  of the 84 leakage states (under 2 pW, floor 1 pW); no delay, transition, capacitance or pulse entry.
+  In `reports/seu_tt.md`, `seu_ss.md` and `seu_ff.md` every figure but the run statistics (times,
+  run counts: a record of the run, not of the cells): every critical charge and every one of the 984
+  campaign strikes per corner, run again in make test (each cell alone in a bench; the reports' own
+  runs had every cell in one bench); a glitch within 50 ps, or a count of nodes left wrong within 1
+  strike, of the re-run is not told from it. In `reports/sensitivity.md` the 1.8 V delays (to 0.1 ps,
+  the report's own bench), the delay and power samples at both ends of both sweeps and the 1.80 V
+  power (within 5 %, an independent bench), but not the interior samples (only through the slopes,
+  which must equal Eq. 5 of the printed samples: a sample moved while the sweep stays monotonic
+  leaves the slope as it is). In `reports/timing.md` every figure (CLK->Q and the Liberty column to
+  0.1 ps, dynamic and static power within 5 % and 10 % of the independent bench, the rest from them).
+  The static power was measured in one run through all eight states, which the independent bench
+  found up to 50 % off each state's own run (drrhff_1 at ss 0.026 vs 0.052 nW); `char/ffbench.py`
+  now runs each state alone after both values were captured and timing.md's static column was
+  written again (`make timing`; every other figure stayed, but the last digit of two ss PDAPs). The
+  power samples of `reports/sensitivity.md` were written before, with the old static; the static is
+  under 1e-3 of every sample (at most 3.2 nW against 5.9 uW, drrhff_1 at 125 C), so they can differ
+  from a new `make sensitivity` by one or two units of their last digit.
 - stoicell__drrhff_1 has a node whose value at the start of a run comes from the operating point:
   ngspice starts an operating point from its last solution, and before every run of the
   characterization, the independent check and the flip-flop bench was reset (now), drrhff_1's
@@ -217,6 +241,12 @@ flattened, no pin-list exception) "Circuits match uniquely", gate-level sim 37 c
   ps), also fresh (the operating point itself moves with temperature). The upset campaign's runs
   (`make seu`) are not reset between strikes; the acceptance strikes of `make test`, in benches of
   their own, agree with `reports/seu_tt.md` on every strike they share (404).
+- The HRLPFF copies with inner node N11 cut (CE6's N11 gate floats) fail their acceptance strikes
+  in the bench make test gives them, each beside its intact cell (hrlpff_1's 8 of 56, hrlpffb_1's 7
+  of 56 at tt). Struck alone, hrlpffb_1's copy survived all 56 (hrlpff_1's still failed 8): the
+  floating gate takes its value from the operating point and the runs before, so that the check
+  catches this damage of hrlpffb_1 is a property of the bench as much as of the cut (found while
+  moving the intact cells' acceptance strikes into benches of their own; left as it was).
 - Row template: one row of gate pads between the nfet and pfet rows, li1 and met1 only; nfet width
   at most 0.605 um, pfet 0.755 um (pfets are hvt as in the kit). Large flip-flops are limited by
   routing, not devices (see each cell's README).

@@ -50,7 +50,7 @@ See [README.md](README.md).
 | arc | delay rise tt / ss (ps) | delay fall tt / ss (ps) | transition rise tt / ss (ps) | transition fall tt / ss (ps) | internal energy rise / fall tt (fJ) |
 |---|---|---|---|---|---|
 | A -> Y (positive_unate) | 241.6 / 374.7 | 362.5 / 552.7 | 128.4 / 182.1 | 94.2 / 140.0 | 16.60 / 27.10 |
-| B -> Y (positive_unate) | 250.4 / 387.6 | 374.7 / 573.7 | 128.4 / 182.1 | 94.2 / 140.0 | 19.23 / 25.82 |
+| B -> Y (positive_unate) | 250.4 / 387.6 | 374.7 / 573.7 | 128.4 / 182.1 | 94.2 / 140.0 | 19.22 / 25.82 |
 
 Leakage over 6 reachable states: tt 3.2 .. 6.7 pW, ss 7.7 .. 10.8 pW.
 For scale: sky130_fd_sc_hd__dfxtp_1 is 20.02 um2.

@@ -102,8 +102,8 @@ cell is used with its clock pair connected either way round (CLK/NCK or NCK/CLK)
 
 | arc | delay rise tt / ss (ps) | delay fall tt / ss (ps) | transition rise tt / ss (ps) | transition fall tt / ss (ps) | internal energy rise / fall tt (fJ) |
 |---|---|---|---|---|---|
-| A -> Y (negative_unate) | 308.8 / 448.1 | 139.5 / 247.2 | 314.2 / 453.4 | 129.7 / 234.3 | 8.63 / 2.79 |
-| B -> Y (negative_unate) | 324.2 / 470.9 | 147.2 / 260.1 | 314.2 / 453.4 | 129.7 / 234.3 | 8.37 / 4.35 |
+| A -> Y (negative_unate) | 308.8 / 448.1 | 139.5 / 247.2 | 314.2 / 453.4 | 129.7 / 234.3 | 8.64 / 2.79 |
+| B -> Y (negative_unate) | 324.2 / 470.9 | 147.2 / 260.1 | 314.2 / 453.4 | 129.7 / 234.4 | 8.37 / 4.35 |
 | CK -> Y (non_unate) | 260.6 / 375.3 | 113.0 / 199.9 | 314.3 / 453.5 | 129.4 / 234.3 | 5.16 / 2.27 |
 | CKN -> Y (non_unate) | 260.6 / 375.3 | 113.0 / 199.9 | 314.3 / 453.5 | 129.4 / 234.3 | - / - |
 

@@ -104,7 +104,7 @@ pulled low by the ring (the stack form avoids any such ratio).
 | min pulse, inactive level, clock slew 0.01 ns (ps) | 549.9 | 934.2 | 208.2 | 454.3 |
 | Q rise internal energy at the clock edge (fJ) | 98.34 | 83.74 | 25.98 | 21.14 |
 | Q fall internal energy at the clock edge (fJ) | 104.37 | 87.33 | 13.02 | 10.77 |
-| leakage, mean of the 8 states (pW) | 19.2 | 52.1 | 8.4 | 14652.0 |
+| leakage, mean of the 8 states (pW) | 20.7 | 52.5 | 8.4 | 14652.0 |
 | area (um2) | 52.55 | 52.55 | 20.02 | 20.02 |
 
 Setup and hold: the Liberty's 3 x 3 tables (CLK slew x D slew 0.01, 0.15, 1.0 ns) read at 0.05 ns / 0.05 ns as OpenSTA reads them; the kit's at the same point. The kit's internal energy and leakage follow its own characterization's definitions.

@@ -78,7 +78,7 @@ See [README.md](README.md).
 | min pulse, inactive level, clock slew 0.01 ns (ps) | 207.7 | 332.1 | 208.2 | 454.3 |
 | Q rise internal energy at the clock edge (fJ) | 46.96 | 37.11 | 25.98 | 21.14 |
 | Q fall internal energy at the clock edge (fJ) | 31.87 | 25.27 | 13.02 | 10.77 |
-| leakage, mean of the 8 states (pW) | 25.0 | 25.9 | 8.4 | 14652.0 |
+| leakage, mean of the 8 states (pW) | 35.0 | 51.8 | 8.4 | 14652.0 |
 | area (um2) | 50.05 | 50.05 | 20.02 | 20.02 |
 
 Setup and hold: the Liberty's 3 x 3 tables (CLK slew x D slew 0.01, 0.15, 1.0 ns) read at 0.05 ns / 0.05 ns as OpenSTA reads them; the kit's at the same point. The kit's internal energy and leakage follow its own characterization's definitions.

@@ -123,9 +123,9 @@ nodes of stoicell__hrlpff_1.spice; the campaign's storage-node list is tests/cas
 | hold, worse of D rise/fall (ps) | 165.5 | 185.6 | -31.7 | -70.5 |
 | min pulse, active level, clock slew 0.01 ns (ps) | 150.1 | 280.0 | 208.2 | 454.3 |
 | min pulse, inactive level, clock slew 0.01 ns (ps) | 139.4 | 239.7 | 168.7 | 375.2 |
-| Q rise internal energy at the clock edge (fJ) | 65.90 | 55.02 | 25.98 | 21.14 |
+| Q rise internal energy at the clock edge (fJ) | 65.91 | 55.02 | 25.98 | 21.14 |
 | Q fall internal energy at the clock edge (fJ) | 77.60 | 60.10 | 13.02 | 10.77 |
-| leakage, mean of the 8 states (pW) | 41.9 | 51.2 | 8.4 | 14652.0 |
+| leakage, mean of the 8 states (pW) | 51.8 | 58.7 | 8.4 | 14652.0 |
 | area (um2) | 80.08 | 80.08 | 20.02 | 20.02 |
 
 Setup and hold: the Liberty's 3 x 3 tables (CLK slew x D slew 0.01, 0.15, 1.0 ns) read at 0.05 ns / 0.05 ns as OpenSTA reads them; the kit's at the same point. The kit's internal energy and leakage follow its own characterization's definitions.

@@ -112,7 +112,7 @@ See [README.md](README.md).
 | min pulse, inactive level, clock slew 0.01 ns (ps) | 93.6 | 161.6 | 168.7 | 375.2 |
 | Q rise internal energy at the clock edge (fJ) | 53.69 | 43.41 | 25.98 | 21.14 |
 | Q fall internal energy at the clock edge (fJ) | 70.98 | 55.18 | 13.02 | 10.77 |
-| leakage, mean of the 8 states (pW) | 43.1 | 56.2 | 8.4 | 14652.0 |
+| leakage, mean of the 8 states (pW) | 53.0 | 74.1 | 8.4 | 14652.0 |
 | area (um2) | 80.08 | 80.08 | 20.02 | 20.02 |
 
 Setup and hold: the Liberty's 3 x 3 tables (CLK slew x D slew 0.01, 0.15, 1.0 ns) read at 0.05 ns / 0.05 ns as OpenSTA reads them; the kit's at the same point. The kit's internal energy and leakage follow its own characterization's definitions.

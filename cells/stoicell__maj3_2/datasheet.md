@@ -56,9 +56,9 @@ the output drive of maj3_1 with the same voter (the voter only sees twice the in
 |---|---|---|---|---|---|
 | A -> X (positive_unate) | 207.1 / 328.7 | 351.4 / 537.9 | 71.0 / 103.6 | 70.7 / 102.3 | 18.28 / 27.61 |
 | B -> X (positive_unate) | 203.9 / 324.6 | 341.3 / 523.1 | 74.3 / 108.7 | 71.8 / 107.7 | 18.96 / 26.37 |
-| C -> X (positive_unate) | 192.7 / 301.4 | 303.2 / 466.2 | 74.9 / 110.3 | 72.7 / 109.8 | 14.24 / 23.62 |
+| C -> X (positive_unate) | 192.7 / 301.4 | 303.2 / 466.2 | 74.9 / 110.3 | 72.7 / 109.8 | 14.23 / 23.62 |
 
-Leakage over 8 reachable states: tt 3.0 .. 5.5 pW, ss 7.6 .. 11.6 pW.
+Leakage over 8 reachable states: tt 3.0 .. 5.5 pW, ss 7.7 .. 11.6 pW.
 For scale: sky130_fd_sc_hd__dfxtp_1 is 20.02 um2.
 
 Full tables: char/lib/stoicell__tt_025C_1v80.lib, stoicell__ss_100C_1v60.lib, stoicell__ff_n40C_1v95.lib.

@@ -11,7 +11,7 @@ D flip-flop, Q takes D at the rising edge of CLK (Liberty `ff`, clocked_on `CLK`
 | pin | direction | capacitance tt (fF) rise / fall | dfxtp_1 tt (kit Liberty) |
 |---|---|---|---|
 | D | input | 6.59 / 6.57 | 1.67 / 1.68 |
-| CLK | input | 1.97 / 1.97 | 1.88 / 1.71 |
+| CLK | input | 1.98 / 1.98 | 1.88 / 1.71 |
 | Q | output | max load 30 fF | max load 162 fF |
 | VPWR, VGND, VPB, VNB | supply | as the sky130_fd_sc_hd cells | |
 

@@ -142,7 +142,7 @@ capture on the falling edge; this cell captures on the rising edge, like stoicel
 | min pulse, inactive level, clock slew 0.01 ns (ps) | 389.8 | 611.7 | 208.2 | 454.3 |
 | Q rise internal energy at the clock edge (fJ) | 146.82 | 116.02 | 25.98 | 21.14 |
 | Q fall internal energy at the clock edge (fJ) | 127.30 | 101.92 | 13.02 | 10.77 |
-| leakage, mean of the 8 states (pW) | 83.1 | 84.1 | 8.4 | 14652.0 |
+| leakage, mean of the 8 states (pW) | 84.7 | 84.1 | 8.4 | 14652.0 |
 | area (um2) | 80.08 | 80.08 | 20.02 | 20.02 |
 
 Setup and hold: the Liberty's 3 x 3 tables (CLK slew x D slew 0.01, 0.15, 1.0 ns) read at 0.05 ns / 0.05 ns as OpenSTA reads them; the kit's at the same point. The kit's internal energy and leakage follow its own characterization's definitions.
