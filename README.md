@@ -24,7 +24,7 @@ A missing tool or kit file stops with one `ERROR:` line.
 | `make cells` | build only |
 | `make seu` | upset campaign on the R+C extractions of every flip-flop and the kit's dfxtp_1 netlist: Eq. 1 of the HRLPFF paper (20 fC, 0.1/3 ps), every storage node singly and every node pair of a latch, both clock phases (1 ns phases at tt and ff, 2.4 ns at ss), both stored values; two critical charges per node by bisection to 0.05 fC (Q fails; the struck node flips); one ngspice session (libngspice) per corner, tt, ss and ff in parallel, after `seu/campaign.py selftest`; writes `reports/seu_tt.md`, `reports/seu_ss.md`, `reports/seu_ff.md`. Storage nodes per cell are written by hand in `tests/cases/<cell>.seu`; a name missing from the extraction stops the run. See "Upset campaign" below |
 | `make keeper` (`python3 seu/keeper.py tt`, `ss`) | keeper / high-impedance hold check of the HRLPFF slave (CE6 inputs forced apart, Q within 10 % of its rail for 1 ms); tt also in `make test` |
-| `make lib` (`python3 char/liberty.py gen`), `make views` (`char/lef.py gen`, datasheets), `make timing` (`char/timing.py`), `make sensitivity` (`char/sensitivity.py`) | characterization views (`char/README.md`): Liberty per corner in `char/lib/` (every cell, tt, ss, ff), LEF per cell, `reports/timing.md` (use case 2 acceptance), `reports/sensitivity.md` (Eq. 5) |
+| `make lib` (`python3 char/liberty.py gen`), `make views` (`char/lef.py gen`, datasheets from the committed Liberty and reports), `make timing` (`char/timing.py`), `make sensitivity` (`char/sensitivity.py`) | characterization views (`char/README.md`): Liberty per corner in `char/lib/` (every cell, tt, ss, ff), LEF per cell, `reports/timing.md` (use case 2 acceptance), `reports/sensitivity.md` (Eq. 5) |
 | `make block` (`python3 block/run.py flow|checks|all`) | the routed block (issue 6, `block/README.md`): ORFS sky130hd shift chain in build/block, instance counts per stage, Magic+KLayout DRC, LVS, OpenSTA, gate-level sim; also in `make test` |
 | `make xor` | kit-copy XOR (diff, poly, li1, met1) of every cell against every kit hd cell of the same size; also in `make test` |
 | `python3 scripts/flow.py pinaccess` | OpenROAD's pin access (DRT-0073) on every cell, as drawn and flipped; also run by `make test`, with a damaged LEF that must fail |
@@ -33,7 +33,8 @@ A missing tool or kit file stops with one `ERROR:` line.
 | `make clean` | remove build/ |
 | `python3 scripts/flow.py build|drc|lvs CELL`, `sim CELL tt|ss [--stim FILE]`, `array`, `damaged`, `limits`, `report` | single steps |
 | `python3 scripts/reports.py check`, `readme`, `case FILE` | the reports' figures (in `make test`); `readme` writes the README's results blocks from the reports; `case` runs a checker's edits |
-| `python3 seu/verify.py qcrit tt [REPORT]` | every critical charge of an upset report bracketed by strikes (in `make test` at tt) |
+| `python3 seu/verify.py qcrit CORNER [REPORT]`, `strikes CORNER [REPORT]` | every critical charge of an upset report bracketed by strikes; every campaign strike of it run again and compared (both in `make test` at tt, ss and ff) |
+| `python3 char/datasheet.py --check` | every datasheet equal to the one written from the committed Liberty and reports (in `make test`) |
 | `python3 char/check_arc.py [--lib FILE --corner C] [CELLS]` | every Liberty entry against the independent bench (in `make test`; `--lib`: a damaged copy) |
 | `scripts/check_cell.sh CELL` | developer loop: build, DRC, KLayout, LVS of one cell into build/dev/ |
 

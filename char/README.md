@@ -16,8 +16,8 @@ ngspice runs on their **Magic R+C extraction** (`flow.rc_extract`), never the ha
 | `libfunc.py` | the Liberty logic of every cell against its Verilog model (below) |
 | `damaged.py` | damaged Liberty/LEF copies (`tests/cases/char_damaged.txt`, and the checker's cases), each must be caught |
 | `ffbench.py`, `timing.py` | all flip-flops + the kit's dfxtp_1 in one bench; `reports/timing.md`; `timing.py --check` (make test): CLK->Q of the bench within 2 % of the Liberty, hrlpffb_1 better balanced than hrlpff_1 |
-| `sensitivity.py` | Eq. 5 average slope over supply and temperature; `reports/sensitivity.md`; `selftest` on Table IV |
-| `datasheet.py` | `cells/<cell>/datasheet.md` with `layout.png` (KLayout) and `waveform.png` |
+| `sensitivity.py` | Eq. 5 average slope over supply and temperature; `reports/sensitivity.md`; `selftest` on Table IV; `--check` (make test): Eq. 2 delay and power at the sweeps' ends, power at 1.80 V and at ss, from check_arc.py's bench (for `scripts/reports.py`) |
+| `datasheet.py` | `cells/<cell>/datasheet.md` (figures from the committed Liberty and reports) with `layout.png` (KLayout) and `waveform.png`; `--check` (make test): every datasheet's text equal to the one written now |
 | `libparse.py` | a small Liberty reader (our files, one cell of the kit's) |
 | `lib/` | the committed Liberty files (`stoicell__tt_025C_1v80.lib`, `..._ss_100C_1v60`, `..._ff_n40C_1v95`) |
 
