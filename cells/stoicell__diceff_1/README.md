@@ -172,7 +172,7 @@ ring pair GX2/GX4 | li1 vertical V1 | ring pair GX3/GX1 | li1 vertical V2.
   1.1705 ns at ss; 0.396875 / 0.488875 ns at ff. Hold: negative at tt, ss and ff (tt -0.083104 /
   -0.184083 ns for D rising / falling).
 * Power (`reports/timing.md`, tt, 100 MHz clock, D toggling every cycle): dynamic 29.146 uW,
-  static 0.019 nW, power (dynamic + static) / 2 = 14.573 uW; kit dfxtp_1 in the same bench:
+  static 0.021 nW, power (dynamic + static) / 2 = 14.573 uW; kit dfxtp_1 in the same bench:
   dynamic 4.750 uW, power 2.375 uW. (An earlier scratch bench with a 4 ns clock measured the clock
   alone at 3.7 uW.) The write is a fight of the stacks against the hvt ring
   pfets until the ring flips, and the storage nodes carry 5-9 fF of wiring (MX nodes run from the
