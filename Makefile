@@ -76,8 +76,8 @@ build/test/cases.ok: build/test/char.ok build/test/block.ok build/test/limits.ok
 
 # the figures of the reports and the README's results (scripts/reports.py): README blocks equal the
 # reports, upset reports consistent, seu_tt.md against the acceptance strikes; every upset report
-# (tt, ss, ff) against strikes that bracket every critical charge and against every campaign strike
-# re-run, each cell alone (seu/verify.py); Eq. 5 slopes against their samples and the sweeps'
+# (tt, ss, ff) against strikes that bracket every critical charge and against the campaign's strikes
+# re-run, each cell alone (seu/verify.py: at tt every strike, at ss and ff the failing ones); Eq. 5 slopes against their samples and the sweeps'
 # end samples against an independent bench (char/sensitivity.py --check)
 build/test/seuverify_%.ok: $(foreach c,$(CELLS),build/test/$(c).ok)
 	@$(PY) seu/verify.py qcrit $*

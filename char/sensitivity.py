@@ -61,7 +61,9 @@ def selftest():
 
 
 ENDS = {"vdd": [(VDDS[0], 25), (VDDS[-1], 25)], "temp": [(1.8, TEMPS[0]), (1.8, TEMPS[-1])]}
-POWER_PERIOD, POWER_CYCLES, POWER_TMAX = 10e-9, 4, 10e-12     # the reports' power: a 100 MHz clock
+KIT = "sky130_fd_sc_hd__dfxtp_1"
+POWER_PERIOD, POWER_CYCLES = 10e-9, 4       # the reports' power: a 100 MHz clock (largest step: check_arc's
+                                            # TIGHT_TMAX, 50 ps, with tightened control: within 0.3 % of 10 ps)
 
 
 def dynamic_power(f, A):
@@ -73,7 +75,7 @@ def dynamic_power(f, A):
     for k in range(POWER_CYCLES + 1):
         clk += [(T * (k + 0.5), a, A.CAP_SLEW), (T * (k + 1), 1 - a, A.CAP_SLEW)]
         dev.append((T * (k + 0.25), (k + 1) % 2, A.CAP_SLEW))
-    r = f._run(clk, 0, dev, A.CAP_LOAD, T * (POWER_CYCLES + 1.05), POWER_TMAX, True)
+    r = f._run(clk, 0, dev, A.CAP_LOAD, T * (POWER_CYCLES + 1.05), A.TIGHT_TMAX, True)
     for k in range(1, POWER_CYCLES + 1):
         if (A.at(r, "Q", T * (k + 0.95)) > f.vdd / 2) != bool((k + 1) % 2):
             raise FlowError("Q does not follow D in the power run")
@@ -113,18 +115,20 @@ def _ends(args):
                     if m is None:
                         raise FlowError("no CLK->Q edge at %g V %g C" % (vdd, temp))
                     out[key].append((m["rise"]["delay"] + m["fall"]["delay"]) / 2 * 1e12)
-                # static: at the nominal point (reports/timing.md's column); at the sweeps' ends it is
-                # not simulated (8 runs of 20 us each; at most 3.2 nW, drrhff_1 at 125 C, against
-                # 5.9 uW of power there: under 1e-3 of the power) and the power is dynamic / 2
+                # static: simulated only for the kit's flip-flop at the nominal point and at ss (our
+                # cells': the Liberty's cell_leakage_power, the same definition, which check_arc.py
+                # holds against its own runs); at the sweeps' ends it is under 1e-3 of the power (at
+                # most 3.2 nW, drrhff_1 at 125 C, against 5.9 uW) and the power is dynamic / 2
                 dyn = dynamic_power(f, A)
-                st = static_power(f) if key == "nom" else None
+                st = static_power(f) if key == "nom" and name == KIT else None
                 out["power"][key].append({"dynamic": dyn * 1e6, "static": st and st * 1e9,
                                           "power": (dyn + (st or 0.0)) / 2 * 1e6})
         dut.close()
         dut = A.Dut(name, net, "ss", ["CLK", "D"], ["Q"], d)
         f = A.FFRuns(dut, edge)
-        dyn, st = dynamic_power(f, A), static_power(f)
-        out["power"]["ss"] = [{"dynamic": dyn * 1e6, "static": st * 1e9, "power": (dyn + st) / 2 * 1e6}]
+        dyn = dynamic_power(f, A)
+        st = static_power(f) if name == KIT else None
+        out["power"]["ss"] = [{"dynamic": dyn * 1e6, "static": st and st * 1e9, "power": (dyn + (st or 0.0)) / 2 * 1e6}]
         dut.close()
         return name, out, None
     except FlowError as e:

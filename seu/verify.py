@@ -14,12 +14,15 @@ limit of the bracket (T / (1 - M), T / (1 + M)) must fail, one 10 % of the margi
 
 usage: verify.py qcrit CORNER [REPORT]     (REPORT: default reports/seu_CORNER.md; a damaged copy
                                            gets the strikes its changed figures need)
-       verify.py strikes CORNER [REPORT]   every strike of the campaign (every storage node singly
-                                           and every pair within a latch, both phases and stored
-                                           values, 20 fC), each cell alone in a bench, against the
-                                           report: the failures it lists, exactly; its longest Q
-                                           glitches; the nodes left wrong by surviving strikes;
-                                           the injected charge (scripts/reports.py strike_problems)
+       verify.py strikes CORNER [--all] [REPORT]
+                                           the campaign's strikes, each cell alone in a bench, against
+                                           the report (scripts/reports.py strike_problems): at tt
+                                           every strike (every storage node singly and every pair
+                                           within a latch, both phases and stored values, 20 fC):
+                                           the failures it lists, exactly; its longest Q glitches;
+                                           the nodes left wrong by surviving strikes; at ss and ff
+                                           the strikes it lists as failing (--all: every strike,
+                                           as at tt); the injected charge
 Outcomes are kept in build/seu/verify_CORNER.json, keyed by the netlists and the campaign code.
 """
 import hashlib
@@ -342,21 +345,27 @@ def gates(corner, cells, figs, oc):
     return bad, len(cases)
 
 
-def strikes_main(corner, report, cells):
+def strikes_main(corner, report, cells, every=False):
     """Every campaign strike of the report's cells re-run, compared with the report
     (scripts/reports.py strike_problems)."""
     sys.path.insert(0, os.path.join(ROOT, "scripts"))
     import reports
     cs = {n: campaign.cell_of(n) for n in cells}
     oc = Outcomes(corner, cells)
-    bad = reports.strike_problems(corner, open(report).read(), cs, oc)
-    n = sum(len(strike_plan(c)) for c in cs.values())
+    txt = open(report).read()
+    full = every or corner in reports.FULL_STRIKES
+    bad = reports.strike_problems(corner, txt, cs, oc, full)
     if bad:
         print("\n".join("SEU STRIKES FAIL " + b for b in bad[:30]))
         raise FlowError("SEU REPORT STRIKES FAIL: %d problems of %s" % (len(bad), os.path.relpath(report, ROOT)))
-    print("SEU REPORT STRIKES PASS: %d strikes of %s re-run (each cell alone): the failures it lists, its "
-          "longest Q glitches, the nodes left wrong and the injected charge agree (%d runs, %.0f s of CPU)"
-          % (n, os.path.relpath(report, ROOT), oc.runs, oc.cpu))
+    if full:
+        what = ("every one of its %d campaign strikes re-run (each cell alone): the failures it lists, its longest Q "
+                "glitches, the nodes left wrong and the injected charge agree" % sum(len(strike_plan(c)) for c in cs.values()))
+    else:
+        rep = reports.parse_seu(txt)
+        what = ("the %d strikes it lists as failing re-run (each cell alone), each fails; the injected charge agrees "
+                "(its other strikes are not run again at this corner)" % sum(len(rep[n]["fails"]) for n in cs if n in rep))
+    print("SEU REPORT STRIKES PASS: %s: %s (%d runs, %.0f s of CPU)" % (os.path.relpath(report, ROOT), what, oc.runs, oc.cpu))
 
 
 def main(argv):
@@ -368,11 +377,13 @@ def main(argv):
         flow.need_env()
         corner = argv[2]
         campaign.set_timeline(corner)
+        every = "--all" in argv
+        argv = [a for a in argv if a != "--all"]
         report = os.path.abspath(argv[3]) if len(argv) > 3 else os.path.join(ROOT, "reports", "seu_%s.md" % corner)
         flow.need_file(report, what="upset report")
         cells = campaign.campaign_cells()
         if argv[1] == "strikes":
-            strikes_main(corner, report, cells)
+            strikes_main(corner, report, cells, every)
             print("[time] seu verify strikes %s: %.1f s" % (corner, time.time() - t0))
             return 0
         bad, figs, oc = check(corner, report, cells)
