@@ -195,10 +195,10 @@ supply 1.60-2.00 V at 25 C, temperature -40-125 C at 1.80 V):
 ## Routed block (`make block`, `block/README.md`)
 OpenROAD-flow-scripts sky130hd, our LEF/Liberty/GDS built from source, die 90 x 90 um. Measured in
 a clean-clone `make test` (2 cores): all 10 Stoicell cells, one instance each, between kit dfxtp_1
-stages, none swapped at any stage; clock 10 ns, setup slack 3.667 ns, hold slack 0.260 ns (tt;
+stages, none swapped at any stage; clock 10 ns, setup slack 3.664 ns, hold slack 0.260 ns (tt;
 hrlpff_1 and hrlpffb_1 capture at the falling edge); Magic DRC 0, KLayout DRC 0, LVS (our cells
 flattened, no pin-list exception) "Circuits match uniquely", gate-level sim 37 cycles 0 mismatches;
-347 s. The kit-copy XOR finds no cell equal to a kit cell (closest: 28 % of the area differs).
+244 s and 371 s in two clean-clone runs. The kit-copy XOR finds no cell equal to a kit cell (closest: 28 % of the area differs).
 
 ## Known limits
 - stoicell__cgcelem2_1 is dynamic (the bare Fig. 1(b) element, no keeper): a held Y shares its

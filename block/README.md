@@ -62,12 +62,12 @@ compared one by one in the block; each cell's own GDS is also LVS-checked before
 - Cells in the block: every cell of `cells/`: celem2_1, cgcelem2_1, diceff_1, drrhff_1, hrlpff_1,
   hrlpffb_1, maj3_1, maj3_2, tgff_1, tmrff_1 (10 Stoicell instances, 10 masters, in every stage
   1_synth .. 6_final; none swapped), with kit dfxtp_1, conb_1, inv_1 and CTS/IO buffers; die 90 x 90 um.
-- Clock 10 ns: setup slack 3.667 ns, hold slack 0.260 ns (tt 25 C 1.8 V, routed parasitics);
+- Clock 10 ns: setup slack 3.664 ns, hold slack 0.260 ns (tt 25 C 1.8 V, routed parasitics);
   hrlpff_1 and hrlpffb_1 capture at the falling edge (st7, st10), every other stage at the rising one.
 - Taps: 77 in 29 rows, widest gap in a row 29.90 um. DRC: Magic drc(full) 0 (LU rules included),
   KLayout 0. LVS (flattened, strict): Circuits match uniquely, every pin list equivalent.
   Gate-level: 37 cycles, 0 mismatches.
-- Wall time: 347 s (ORFS 305 s) on 2 cores shared with the rest of `make test`.
+- Wall time: 244 s and 371 s (ORFS 216 s and 322 s) in two clean-clone `make test` runs on 2 cores shared with the rest of `make test` (3.664 ns in both; an earlier run read 3.667 ns).
 
 ## Found here and fixed: stoicell__tgff_1's GDS
 The GDS of tgff_1 had no licon in the shared source strip of its two clock-inverter nfets (widths
