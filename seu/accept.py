@@ -33,6 +33,7 @@ def _bench(args):
         campaign.set_timeline(corner)
         c0 = time.process_time()
         camp = campaign.Campaign(cells, corner, d, tolerate={k for k, b in enumerate(broken) if b})
+        camp.bench.retry = True
         out = [[] for _ in cells]
         camp.drive({k: camp.strike_prog(k, plans[k], out[k]) for k in range(len(cells))})
         golden = [bool(camp.golden_fail.get(k)) for k in range(len(cells))]

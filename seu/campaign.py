@@ -74,7 +74,7 @@ SETTLE_REF = 0.02                # every run: within 2 % of VDD of the strike-fr
 def set_timeline(corner):
     """The strike, sampling and stop times of the bench at this corner (module globals: every
     bench of one process runs at one corner)."""
-    global PH, T_STORE, T_A, T_B, T_STRIKE, T_SAMPLE, T_NODE, T_AFTER, T_STOP, TRAN
+    global PH, T_STORE, T_A, T_B, T_STRIKE, T_SAMPLE, T_NODE, T_AFTER, T_STOP, TRAN, TRAN_RETRY
     PH = PHASE[corner]
     T_STORE = 2 * PH
     T_A = T_STORE + 0.5 * PH
@@ -85,6 +85,7 @@ def set_timeline(corner):
     T_AFTER = T_STORE + 3.0 * PH
     T_STOP = T_AFTER + 0.1e-9
     TRAN = "tran 2p %.4g 0 50p" % T_STOP
+    TRAN_RETRY = "tran 1p %.4g 0 50p" % T_STOP
 
 
 set_timeline("tt")
@@ -328,6 +329,8 @@ class Bench:
         self.cpu_sim = 0.0
         self.charges = None
         self.cpu_limit = CPU_LIMIT_FIRST
+        self.retry = False                # a halted strike run again once with TRAN_RETRY (seu/verify.py)
+        self.retried = 0
         # damaged copies (an alias) that may fail with no strike need not settle either
         self.tolerate = {i for i in tolerate if cells[i].alias != cells[i].name}
         self.ref = {}                     # (cell, v): storage-node voltages of the strike-free run
@@ -436,6 +439,13 @@ class Bench:
             set_check(self.ng)
         t = time.time()
         status = self.ng.run(TRAN, self.cpu_limit)
+        if status == "timeout" and self.retry and jobs and not check_charge:
+            # the solver's step collapsed at the strike (seen: hrlpffb_1's Qb struck with 40 fC at ss,
+            # over 60 s of CPU at one extraction, 2 s at another): the same run with another first
+            # step; halted again, it stays unresolved
+            self.ng.cmd("destroy all")
+            self.retried += 1
+            status = self.ng.run(TRAN_RETRY, self.cpu_limit)
         self.t_sim += time.time() - t
         self.cpu_sim += self.ng.last_cpu
         self.runs += 1
@@ -1046,18 +1056,28 @@ def load_selftest(d):
         busy.start()
         time.sleep(0.2)
         c_ref = b.cpu_sim / max(b.runs, 1)                # CPU time of a strike-free run, no load
-        b.cpu_limit = 1.5 * c_ref
+        # a first run on the shared core measures its CPU and wall time there; the limit of the second
+        # is half-way between them: over the CPU time that run needs (it must finish), under its wall
+        # time (a wall-clock limit of that size would have halted it). (A limit of 1.5 x the CPU time
+        # measured without the load halted the run once on a busy machine: the loaded run's own CPU
+        # time was 1.5 x that reference.)
+        b.cpu_limit = CPU_LIMIT_FIRST
+        w0, c0 = b.t_sim, b.cpu_sim
+        b.run({0: (T_A, [], 0)})
+        wall1, cpu1 = b.t_sim - w0, b.cpu_sim - c0
+        b.cpu_limit = 0.5 * (cpu1 + wall1)
         w0, c0 = b.t_sim, b.cpu_sim
         r = b.run({0: (T_A, [], 0)})
         wall, cpu_used = b.t_sim - w0, b.cpu_sim - c0
-        loaded = wall > 1.3 * cpu_used
+        loaded = wall1 > 1.3 * cpu1
         print("%-6s CPU-time limit under load: a run of %.2f s CPU took %.2f s wall on a shared core; "
-              "limit %.2f s CPU: %s" % ("PASS" if r[0]["fail"] is False else "FAIL", cpu_used, wall, b.cpu_limit,
-                                        "finished" if r[0]["fail"] is not None else "halted"))
+              "limit %.2f s CPU (between the CPU %.2f s and the wall %.2f s of the run before): %s" % (
+                  "PASS" if r[0]["fail"] is False else "FAIL", cpu_used, wall, b.cpu_limit, cpu1, wall1,
+                  "finished" if r[0]["fail"] is not None else "halted"))
         if r[0]["fail"] is not False:
             bad.append("a run slowed only by the load was halted or failed (CPU-time limit)")
         if not loaded:
-            print("NOTE   the competing process did not slow the run (wall %.2f s, CPU %.2f s)" % (wall, cpu_used))
+            print("NOTE   the competing process did not slow the run (wall %.2f s, CPU %.2f s)" % (wall1, cpu1))
         b.cpu_limit = 0.2 * c_ref
         r = b.run({0: (T_B, [(camp.cells[0].nodes()[0], Q_FC, "down")], 0)})
         print("%-6s a run over its CPU-time limit (%.2f s) is halted and unresolved: %s" % (

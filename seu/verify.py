@@ -124,6 +124,7 @@ def _bench(args):
         c0 = time.process_time()
         cell = campaign.cell_of(name)
         camp = campaign.Campaign([cell], corner, d)
+        camp.bench.retry = True
         out, found = {}, {}
 
         def strike(node, v, q):

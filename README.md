@@ -80,7 +80,10 @@ kit's spice file.
   machine is busy uses the same CPU time, so the load decides nothing (a 30 s wall-clock limit
   stopped correct `make test` runs on busy machines). A halted strike is unresolved: never a pass
   (a `survive` rule fails on it), never a product failure; a strike-free run that does not finish
-  stops the run.
+  stops the run. In make test's benches (the acceptance rules, `seu/verify.py`) a halted strike is
+  run once more with another first step (`tran 1p` for `tran 2p`): at one extraction the solver's
+  step collapsed at hrlpffb_1's Qb struck with 40 fC at ss (over 60 s of CPU; 2 s at another
+  extraction, and with the other first step); halted again, it stays unresolved.
 - `seu/campaign.py selftest` (run by `make seu` and before the acceptance rules): the charge check
   must pass Eq. 1 and stop a wrong amplitude (Q/tau2, and 1.02 x), and stop amplitudes 1.1 x its
   1 % limit off 20 fC either way while passing 0.9 x; the settling bands likewise (1.1 x each band
