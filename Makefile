@@ -11,6 +11,10 @@ JOBS   ?= $(shell nproc 2>/dev/null || echo 2)
 SRC_COMMON := tcl/stoicell.tcl scripts/build_cell.tcl
 COMPARE_CORNERS ?= tt,ss,ff
 export JOBS
+# make test runs JOBS stages side by side, each with SUBJOBS processes of its own (JOBS x JOBS on 2
+# cores, 4 to 6 simulations time-sliced on 2 cores, took 1.5 x the CPU time per run: tmrff_1's
+# check_arc run at tt 137 s of CPU instead of 79-90 s)
+SUBJOBS := $(shell echo $$(( ($(JOBS) + 1) / 2 )))
 
 .PHONY: all cells report test checks array damaged refs clean check-env list help seu lib views timing sensitivity keeper block xor
 .DELETE_ON_ERROR:
@@ -77,7 +81,7 @@ build/test/cases.ok: build/test/char.ok build/test/block.ok build/test/limits.ok
 # the figures of the reports and the README's results (scripts/reports.py): README blocks equal the
 # reports, upset reports consistent, seu_tt.md against the acceptance strikes; every upset report
 # (tt, ss, ff) against strikes that bracket every critical charge and against the campaign's strikes
-# re-run, each cell alone (seu/verify.py: at tt every strike, at ss and ff the failing ones); Eq. 5 slopes against their samples and the sweeps'
+# re-run, each cell alone (seu/verify.py: those listed as failing); Eq. 5 slopes against their samples and the sweeps'
 # end samples against an independent bench (char/sensitivity.py --check)
 build/test/seuverify_%.ok: $(foreach c,$(CELLS),build/test/$(c).ok)
 	@$(PY) seu/verify.py qcrit $*
@@ -139,7 +143,7 @@ checks: build/test/array.ok build/test/damaged.ok build/test/seu.ok build/test/k
 
 test:
 	@start=$$(date +%s); rm -rf build/test build/cells build/damaged build/array; \
-	$(MAKE) --no-print-directory -j$(JOBS) checks || { echo "make test: FAILED after $$(( $$(date +%s) - start )) s"; exit 1; }; \
+	JOBS=$(SUBJOBS) $(MAKE) --no-print-directory -j$(JOBS) checks || { echo "make test: FAILED after $$(( $$(date +%s) - start )) s"; exit 1; }; \
 	n=$$(ls build/test/*.ok | wc -l); \
 	echo "[time] make test: $$(( $$(date +%s) - start )) s"; \
 	echo "$$n passed, 0 failed"

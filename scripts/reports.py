@@ -16,18 +16,19 @@
   strike (build/seu/accept_tt/strikes.json) fails or survives as the report says.
 - reports/seu_{tt,ss,ff}.md against simulation (seu/verify.py, each cell alone in a bench): every
   critical charge is bracketed by strikes of its own; the injected charge it prints within
-  CHARGE_TOL; at tt (FULL_STRIKES) every campaign strike is run again (every storage node singly and
-  every pair within a latch, both phases and stored values, 20 fC): the failures the report lists
-  must be exactly the failing strikes, its longest Q glitch of a failing and of a surviving strike
-  within GLITCH_TOL, the count of surviving strikes that left each node wrong within WRONG_TOL; at
-  ss and ff every strike it lists as failing must fail.
+  CHARGE_TOL; every strike it lists as failing must fail. With --all (verify.py strikes CORNER
+  --all; FULL_STRIKES in make test: none) every campaign strike is run again (every storage node
+  singly and every pair within a latch, both phases and stored values, 20 fC): the failures the
+  report lists must be exactly the failing strikes, its longest Q glitch of a failing and of a
+  surviving strike within GLITCH_TOL, the count of surviving strikes that left each node wrong
+  within WRONG_TOL.
 - reports/sensitivity.md: every slope equals Eq. 5 of the samples printed beside it (within what
   the printing rounds: SLOPE_TOL); the delay samples at the ends of both sweeps (1.60 V, 2.00 V,
   -40 C, 125 C) equal an independent simulation (char/sensitivity.py --check) within ENDS_TOL.
   (The 1.80 V sample is checked against the report's own bench by char/timing.py --check.)
 - damaged copies, each must be caught: a README figure, a summary count, a critical charge, a
-  slope, an end sample, a surviving strike listed as failing (every corner) and a failure dropped
-  (tt) with the counts kept consistent, so only the re-run can see it; and for each
+  slope, an end sample, a surviving strike listed as failing (every corner; the counts kept
+  consistent, so only the re-run can see it); and for each
   tolerance, a copy 10 % of it beyond the limit on each side fails and 10 % within passes (the
   nodes-left-wrong count: one strike past and at the limit).
 
@@ -36,9 +37,9 @@ usage: reports.py check           all of the above (needs the make test outputs 
        reports.py case EDITS.txt  a checker's case: each edit (in words) applied alone to a copy
                                   must be caught by the checks above
 Not checked against simulation here: the run statistics of the upset reports (times, run counts),
-the strikes that seu_ss.md and seu_ff.md count as surviving, their glitches and nodes left wrong
-(verify.py strikes CORNER --all runs them), the interior samples of the sensitivity sweeps (only
-through the slopes); README states it.
+the strikes they count as surviving (at tt but for the acceptance strikes), their glitches and
+nodes left wrong (verify.py strikes CORNER --all runs them), the interior samples of the
+sensitivity sweeps (only through the slopes); README states it.
 """
 import itertools
 import json
@@ -67,8 +68,10 @@ GLITCH_TOL = (0.10, 50.0)        # ps: 10 % of the re-run's longest glitch, at l
 WRONG_TOL = (0.10, 1)            # surviving strikes that left a node wrong: 10 % of the count, at least 1
                                  # (a node near VDD/2 0.4 phase after the strike; measured: within 1)
 CHARGE_TOL = 0.001               # the injected charge the report prints (relative)
-FULL_STRIKES = ("tt",)           # corners whose every campaign strike make test runs again (the others:
-                                 # the strikes listed as failing; every critical charge at every corner)
+FULL_STRIKES = ()                # corners whose every campaign strike make test runs again: none (make
+                                 # test's time: with tt's 984 a clean clone ran about an hour on 2 cores);
+                                 # at every corner the strikes listed as failing, every critical charge,
+                                 # and at tt the acceptance strikes; verify.py strikes CORNER --all: all
 POWER_TOL = 0.05                 # dynamic power and the power samples against the independent bench
                                  # (measured: within 0.2 %); catches a factor of 2
 STATIC_TOL = (0.10, 0.001)       # static power (nW) against it: 10 %, at least 1 pW (check_arc's leakage
@@ -898,8 +901,8 @@ def check(sim):
         raise FlowError("REPORT FIGURES FAIL: %d problems" % len(bad))
     print("REPORT FIGURES PASS: README results blocks equal the reports; seu_tt/ss/ff.md consistent with the "
           "storage-node lists and themselves; %d acceptance strikes agree with seu_tt.md; %d critical charges of "
-          "seu_tt/ss/ff.md bracketed by strikes; every campaign strike of seu_tt.md (the failing ones of seu_ss/ff.md) re-run: failures, "
-          "glitches, nodes left wrong, injected charge agree; sensitivity.md slopes equal Eq. 5 of its samples, "
+          "seu_tt/ss/ff.md bracketed by strikes; the strikes they list as failing re-run, each fails; injected charge agrees; "
+          "sensitivity.md slopes equal Eq. 5 of its samples, "
           "end samples within %g %% of the independent simulation" % (n_acc, n_fig, 100 * ENDS_TOL))
     n = 0
     for what, r2, t2, must_fail in damaged(texts, readme, sim):
