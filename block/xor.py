@@ -7,7 +7,8 @@ reported as "near" when the XOR area is under NEAR of the two cells' combined ar
 
 Self-test (the check must be able to fail): the kit cell sky130_fd_sc_hd__dfxtp_1 written under
 a Stoicell name, and its MX-flipped version, both into build/xor/damaged/ only (never committed),
-must each be flagged as equal to dfxtp_1.
+must each be flagged as equal to dfxtp_1; the same kit cell with a part cut away so that the XOR is
+0.9 x NEAR of the combined area must be flagged near, 1.1 x NEAR must pass as distinct.
 
 usage: xor.py [CELLS]      (default: every cell in cells/)
 """
@@ -147,6 +148,58 @@ def selftest(kit):
                 res[0][2] if res else 1))
         out.append("%s = %s %s" % (name, res[0][0], res[0][1]))
     print("XOR self-test CAUGHT: %s (built in build/xor/damaged only)" % "; ".join(out))
+    near_gate(kit, d)
+
+
+def near_gate(kit, d):
+    """The NEAR gate just past and just inside: the kit cell under a Stoicell name with its four
+    compared layers cut away left of x = X, X chosen (bisected) so that its XOR with the kit cell is
+    0.9 x NEAR of the combined area (must be flagged near) and 1.1 x NEAR (must pass as distinct)."""
+    import klayout.db as kdb
+    w, h = kit.sizes[COPY_SRC]
+    wd, hd = int(round(w / kit.dbu)), int(round(h / kit.dbu))
+    src = kit.lay.cell(COPY_SRC)
+    theirs = kit.regions(COPY_SRC)
+    K = sum(r.area() for r in theirs.values())
+
+    def frac(x):
+        cut = kdb.Region(kdb.Box(-10 * wd, -10 * hd, x, 10 * hd))
+        rem = sum((r & cut).area() for r in theirs.values())
+        return rem / (2.0 * K - rem)
+    for f, want in ((0.9, "near"), (1.1, "distinct")):
+        target = f * NEAR
+        lo, hi = 0, wd
+        for _ in range(40):
+            m = (lo + hi) // 2
+            if frac(m) < target:
+                lo = m
+            else:
+                hi = m
+            if hi - lo <= 1:
+                break
+        x = lo if abs(frac(lo) - target) < abs(frac(hi) - target) else hi
+        if abs(frac(x) / target - 1) > 0.01:
+            raise FlowError("XOR near gate: no cut gives %.4f of the area (%.4f at x = %d)" % (target, frac(x), x))
+        name = "stoicell__kitnear%02d_1" % int(round(100 * f))
+        lay = kdb.Layout()
+        lay.dbu = kit.dbu
+        top = lay.create_cell(name)
+        keep = kdb.Region(kdb.Box(x, -10 * hd, 10 * wd, 10 * hd))
+        compared = {kit.lay.find_layer(*LAYERS[k]) for k in LAYERS}
+        for li in kit.lay.layer_indexes():
+            r = kdb.Region(src.begin_shapes_rec(li))
+            if li in compared:
+                r = r & keep
+            top.shapes(lay.layer(kit.lay.get_info(li))).insert(r)
+        gds = os.path.join(d, name + ".gds")
+        lay.write(gds)
+        res = compare(kit, gds, name, w, h)
+        v = verdict(res)
+        if v != want:
+            raise FlowError("XOR near gate: %s (XOR %.4f of the combined area, NEAR %.2f) is %s, must be %s" % (
+                name, res[0][2] if res else 1, NEAR, v, want))
+        print("XOR near gate: %s (%s cut left of x = %.3f um, XOR %.2f %% of the combined area): %s as it must be"
+              % (name, COPY_SRC, x * kit.dbu, 100 * res[0][2], v))
 
 
 def main(argv):

@@ -19,6 +19,9 @@ Liberty under test. Every entry of every cell at tt, ss and ff is compared:
   leakage       leakage_power of every state, cell_leakage_power         mean supply power, 20 us dwell
   constraint    setup_* / hold_* rise/fall_constraint (every entry)      bracket: two runs, below
   pulse         min_pulse_width rise (high) and fall (low) constraint    bracket: two runs, below
+  edge, sense   timing_type and timing_sense of every output arc         the clock edge the flip-flop's
+                                                                         runs capture on; the input and
+                                                                         output edges of the arcs run
 
 Measured types pass when |Liberty - simulated| <= max(REL x |simulated|, ABS) (TOL). A constraint or
 pulse value L passes when the cell meets the Liberty's criterion at L + d and misses it at L - d,
@@ -942,6 +945,42 @@ def lib_cells(lib, cells, full):
     return out
 
 
+def arc_kind_problems(lc, spec):
+    """Each output timing group's edge and sense against the arcs the simulation runs: a flip-flop's
+    CLK->Q on the clock edge it is clocked on (its runs measure Q after that edge, and fail without
+    one); a combinational or state cell's timing_sense from the input and output edges of its arcs
+    (each run must end with the output settled at that edge: positive_unate when every arc's output
+    moves with its input, negative_unate when against it, else non_unate; a complementary partner
+    pin the inverse). A group for an arc the cell does not have is a problem too."""
+    bad = []
+    cell = lc.args[0]
+    if spec.kind == "ff":
+        want = {("Q", "CLK"): ("%s_edge" % spec.edge, "non_unate")}
+    else:
+        senses = {}
+        for a in cellspec.arcs(spec):
+            senses.setdefault((a["out"], a["pin"]), set()).add(a["in_rise"] == a["out_rise"])
+        want = {}
+        inv = {"positive_unate": "negative_unate", "negative_unate": "positive_unate", "non_unate": "non_unate"}
+        for (o, p), s in senses.items():
+            sense = "positive_unate" if s == {True} else "negative_unate" if s == {False} else "non_unate"
+            want[(o, p)] = ("combinational", sense)
+            if p in spec.pairs:
+                want[(o, spec.pairs[p])] = ("combinational", inv[sense])
+    for pin in lc.sub("pin"):
+        if pin.attrs.get("direction") != "output":
+            continue
+        for tg in pin.sub("timing"):
+            key = (pin.args[0], tg.attrs.get("related_pin"))
+            got = (tg.attrs.get("timing_type", "combinational"), tg.attrs.get("timing_sense"))
+            if key not in want:
+                bad.append("%s<-%s: a timing group for an arc the cell does not have" % key)
+            elif got != want[key]:
+                bad.append("%s<-%s: timing_type %s, timing_sense %s; the simulated arcs give %s, %s"
+                           % (key + got + want[key]))
+    return bad
+
+
 def prepare(libs, cells, nets, jobs):
     """Entries of every (corner, cell), simulated (what is missing, in parallel). Returns
     {(corner, cell): (entries, problems, sim, pairs)}."""
@@ -961,6 +1000,7 @@ def prepare(libs, cells, nets, jobs):
     out = {}
     for (k, c), (ents, probs, grid) in plan.items():
         spec = cellspec.read(c, os.path.join(WORK, "spec", k, c))
+        probs = probs + arc_kind_problems(libs[k][c], spec)
         out[(k, c)] = (ents, probs, load_sim(k, c, sim_key(nets[c], grid)), spec.pairs, grid)
     return out
 

@@ -112,6 +112,18 @@ def flip_edge(txt, cell):
     return txt[:a] + blk2 + txt[b:]
 
 
+def flip_sense(txt, cell):
+    """The first unate arc of the cell typed with the other sense."""
+    a, b = cell_block(txt, cell)
+    blk = txt[a:b]
+    m = re.search(r"timing_sense : (positive|negative)_unate;", blk)
+    if not m:
+        raise FlowError("%s: no unate arc to flip" % cell)
+    other = "negative" if m.group(1) == "positive" else "positive"
+    blk = blk[:m.start(1)] + other + blk[m.end(1):]
+    return txt[:a] + blk + txt[b:]
+
+
 def move_pin(txt, pin, dx, dy):
     m = re.search(r"  PIN %s\n.*?RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;" % re.escape(pin), txt, re.S)
     if not m:
@@ -157,7 +169,7 @@ def run(cmd):
     return p.returncode, p.stdout
 
 
-OPS = {"halve": halve, "flip_edge": flip_edge, "nudge": nudge, "scale3": scale3,
+OPS = {"halve": halve, "flip_edge": flip_edge, "flip_sense": flip_sense, "nudge": nudge, "scale3": scale3,
        "halve_tables": halve_tables, "function": set_function,
        "words": lambda txt, cell, *what: apply_words(txt, cell, " ".join(what))}
 LIB_CHECKS = ("sta", "func", "arc", "compare", "timing")

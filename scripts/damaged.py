@@ -25,7 +25,7 @@ def parse():
         name, cell, checks, ops = f
         checks = checks.split()
         for c in checks:
-            if c not in ("drc", "drc-clean", "edge", "lvs", "sim", "seu"):
+            if c not in ("drc", "drc-clean", "edge", "edge-clean", "lvs", "sim", "seu"):
                 raise FlowError("%s:%d: unknown check %s" % (p, n, c))
         out.append((name, cell, checks, [o.split() for o in ops.split(";")]))
     return out
@@ -80,6 +80,11 @@ def main():
                 bad = flow.edge_check(cell, d)
                 caught = bool(bad)
                 how = bad[0] if bad else "nothing past the edges"
+            elif c == "edge-clean":
+                # the other side of the edge gate: a shape that ends on the edge must pass
+                bad = flow.edge_check(cell, d)
+                caught = not bad
+                how = bad[0] if bad else "nothing past the edges, as it must be"
             elif c == "drc":
                 n, errs, cats = flow.drc_between_taps(cell, d)
                 caught = n > 0 and len(cats) > 0
@@ -101,7 +106,7 @@ def main():
                     caught = caught and bool(bad)
                     how.append("%s: %d problems" % (corner, len(bad)))
                 how = ", ".join(how)
-            print("%-8s %-22s %-4s %s (%s)" % (("CAUGHT" if c != "drc-clean" else "PASSED") if caught else "MISSED",
+            print("%-8s %-22s %-4s %s (%s)" % (("CAUGHT" if not c.endswith("-clean") else "PASSED") if caught else "MISSED",
                                               name, c, cell, how), flush=True)
             if not caught:
                 fails.append("%s/%s" % (name, c))

@@ -16,13 +16,13 @@ usage: verify.py qcrit CORNER [REPORT]     (REPORT: default reports/seu_CORNER.m
                                            gets the strikes its changed figures need)
        verify.py strikes CORNER [--all] [REPORT]
                                            the campaign's strikes, each cell alone in a bench, against
-                                           the report (scripts/reports.py strike_problems): at tt
-                                           every strike (every storage node singly and every pair
-                                           within a latch, both phases and stored values, 20 fC):
-                                           the failures it lists, exactly; its longest Q glitches;
-                                           the nodes left wrong by surviving strikes; at ss and ff
-                                           the strikes it lists as failing (--all: every strike,
-                                           as at tt); the injected charge
+                                           the report (scripts/reports.py strike_problems): the
+                                           strikes it lists as failing, each must fail (make test, at
+                                           every corner); the injected charge. With --all every
+                                           strike (every storage node singly and every pair within
+                                           a latch, both phases and stored values, 20 fC): the
+                                           failures it lists, exactly; its longest Q glitches; the
+                                           nodes left wrong by surviving strikes
 Outcomes are kept in build/seu/verify_CORNER.json, keyed by the netlists and the campaign code.
 """
 import hashlib
