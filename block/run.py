@@ -242,6 +242,17 @@ def widest_gap(rows):
     return max(gaps) if gaps else None
 
 
+def pitch_ok(g, want):
+    """The tap-pitch gate: the widest gap between neighbouring taps in a row within one site of the
+    pitch."""
+    return g is not None and abs(g - want) <= flow.SITE + 1e-6
+
+
+def scaled_rows(rows, f):
+    """The same rows with every tap's x scaled by f (every gap by f)."""
+    return {y: [(x * f, n) for x, n in v] for y, v in rows.items()}
+
+
 def tap_pitch():
     """Tap cells of the final block: the widest gap between neighbouring taps in a row (the last tap
     of a row may sit closer, at the row end) must be the pitch of block/tapcell.tcl (2 x -distance),
@@ -251,10 +262,20 @@ def tap_pitch():
     want = 2 * chain.TAP_DISTANCE
     rows = tap_rows("final")
     g = widest_gap(rows)
-    if g is None or abs(g - want) > flow.SITE + 1e-6:
+    if not pitch_ok(g, want):
         raise FlowError("widest tap gap in a row of 6_final.odb %s um, want %.2f um (block/tapcell.tcl)" % (g, want))
     print("TAPS PASS: %d tap cells in %d rows, widest gap in a row %.2f um (block/tapcell.tcl: -distance %g, "
           "pitch %.0f um)" % (sum(len(v) for v in rows.values()), len(rows), g, chain.TAP_DISTANCE, want))
+    # the gate just past and just inside its limit (one site), either side: the final rows with every
+    # gap scaled so that the widest is 1.1 and 0.9 sites off the pitch, wider and narrower
+    for off, must in ((1.1, False), (-1.1, False), (0.9, True), (-0.9, True)):
+        f = (want + off * flow.SITE) / g
+        g2 = widest_gap(scaled_rows(rows, f))
+        if pitch_ok(g2, want) != must:
+            raise FlowError("tap pitch gate: widest gap %.3f um (%+.1f sites off the pitch) %s" % (
+                g2, off, "failed, must pass" if must else "passed, must fail"))
+    print("TAPS gate: the final rows scaled to a widest gap 1.1 sites off the pitch (wider, narrower) fail, "
+          "0.9 sites off pass")
     # damaged: the same database with a tap in the middle of a row removed
     # (in a row of full pitch: the rows at the core's top and bottom carry taps at half pitch)
     mid = [v[len(v) // 2][1] for v in rows.values()
@@ -263,7 +284,7 @@ def tap_pitch():
         raise FlowError("no row with three taps to damage")
     pre = "set blk [ord::get_db_block]\nodb::dbInst_destroy [$blk findInst %s]\n" % mid[0]
     g2 = widest_gap(tap_rows("damaged", pre))
-    if g2 is not None and abs(g2 - want) <= flow.SITE + 1e-6:
+    if pitch_ok(g2, want):
         raise FlowError("tap pitch check missed tap %s removed (widest gap %.2f um)" % (mid[0], g2))
     print("TAPS damaged copy (tap %s removed from 6_final.odb) CAUGHT: widest gap %.2f um" % (mid[0], g2))
     stamp("tap pitch", t0)
@@ -313,20 +334,33 @@ def drc():
         print("\n".join(cats[:20]))
         raise FlowError("FAIL " + msg)
     print("PASS " + msg)
-    # damaged: a copy with a 0.10 x 0.10 um met1 square (met1 width 0.14) in the empty die corner
+    # damaged copies in the empty die corner, each alone: a 0.10 x 0.10 um met1 square (met1 width
+    # 0.14, area 0.083), and the width rule just past and just inside: a met1 bar 0.135 um wide (must
+    # fail both decks) and one 0.14 um wide (must pass both), 0.70 um long (area within its rule)
     import klayout.db as kdb
-    lay = kdb.Layout()
-    lay.read(gds)
-    top = lay.cell("stoicell_chain")
-    top.shapes(lay.layer(68, 20)).insert(kdb.DBox(2.5, 2.5, 2.6, 2.6).to_itype(lay.dbu))
-    dd = os.path.join(B, "damaged", "drc")
-    os.makedirs(dd, exist_ok=True)
-    dg = os.path.join(dd, "stoicell_chain.gds")
-    lay.write(dg)
-    n2, cats2, _ = drc_count(dg, dd)
-    if n2 == 0 or not cats2:
-        raise FlowError("block DRC missed a 0.10 um met1 square (Magic %d, KLayout %d)" % (n2, len(cats2)))
-    print("DRC damaged copy (0.10 um met1 square) CAUGHT: Magic %d, KLayout %s" % (n2, ", ".join(cats2[:3])))
+    for tag, box, must in (("square", (2.5, 2.5, 2.6, 2.6), False),
+                           ("w0135", (2.5, 2.5, 2.635, 3.2), False),
+                           ("w0140", (2.5, 2.5, 2.64, 3.2), True)):
+        lay = kdb.Layout()
+        lay.read(gds)
+        top = lay.cell("stoicell_chain")
+        top.shapes(lay.layer(68, 20)).insert(kdb.DBox(*box).to_itype(lay.dbu))
+        dd = os.path.join(B, "damaged", "drc_" + tag)
+        shutil.rmtree(dd, ignore_errors=True)
+        os.makedirs(dd)
+        dg = os.path.join(dd, "stoicell_chain.gds")
+        lay.write(dg)
+        n2, cats2, _ = drc_count(dg, dd)
+        what = "met1 %.3f x %.3f um at (%.2f, %.2f)" % (box[2] - box[0], box[3] - box[1], box[0], box[1])
+        if must:
+            if n2 or cats2:
+                raise FlowError("block DRC flagged a %s, within the rules (Magic %d, KLayout %s)" % (
+                    what, n2, ", ".join(cats2[:3])))
+            print("DRC copy just inside the met1 width rule (%s) PASSED: Magic 0, KLayout 0" % what)
+        else:
+            if n2 == 0 or not cats2:
+                raise FlowError("block DRC missed a %s (Magic %d, KLayout %d)" % (what, n2, len(cats2)))
+            print("DRC damaged copy (%s) CAUGHT: Magic %d, KLayout %s" % (what, n2, ", ".join(cats2[:3])))
     stamp("DRC", t0)
 
 
@@ -494,6 +528,14 @@ foreach k {%s} { report_checks -path_delay max -to [get_pins st$k/D] -digits 3 }
     return float(m1.group(1)), float(m2.group(1)), float(m3.group(1)), warn, txt
 
 
+STA_GATE = 0.01          # ns: the slack gate's cases just past and just inside 0
+
+
+def sta_ok(wns, whs, warn):
+    """The block's timing gate: no setup or hold violation, no OpenSTA warning."""
+    return wns >= 0 and whs >= 0 and not warn
+
+
 def sta():
     t0 = time.time()
     d = os.path.join(B, "sta")
@@ -511,10 +553,24 @@ def sta():
         raise FlowError("block STA edge check missed a flipped stage list")
     print("block STA: every flip-flop stage's capturing edge as in the chain (%d: %s); a flipped stage list "
           "is caught" % (len(flipped), ", ".join("st%d %s" % ke for ke in ff_stages())))
-    if wns < 0 or whs < 0 or warn:
+    if not sta_ok(wns, whs, warn):
         print("\n".join(warn[:10]))
         raise FlowError("FAIL " + msg)
     print("PASS " + msg)
+    # the gate just past and just inside its limit (slack 0), setup and hold: the same constraints
+    # with a clock uncertainty that leaves the worst slack at -/+ STA_GATE
+    t = open(sdc).read()
+    for kind, u0 in (("setup", wns), ("hold", whs)):
+        for s, must in ((-STA_GATE, False), (STA_GATE, True)):
+            gsdc = os.path.join(d, "gate_%s_%s.sdc" % (kind, "past" if s < 0 else "within"))
+            open(gsdc, "w").write(t + "set_clock_uncertainty -%s %.4f [get_clocks clk]\n" % (kind, u0 - s))
+            w2, h2, _, warn2, _ = sta_run(gsdc, d, os.path.basename(gsdc)[:-4])
+            got = w2 if kind == "setup" else h2
+            if abs(got - s) > 0.0015 or sta_ok(w2, h2, warn2) != must:
+                raise FlowError("block STA gate: %s slack %.4f ns with a %s uncertainty of %.4f ns (want %.4f): "
+                                "%s" % (kind, got, kind, u0 - s, s, "must pass" if must else "must fail"))
+    print("block STA gate: setup and hold slack %.0f ps past 0 fail, %.0f ps within pass (clock uncertainty)"
+          % (1e3 * STA_GATE, 1e3 * STA_GATE))
     # damaged: the same constraints at a 0.3 ns clock must show a setup violation
     dsdc = os.path.join(d, "damaged.sdc")
     t = open(sdc).read()
@@ -588,7 +644,8 @@ def main(argv):
         if what in ("flow", "all"):
             orfs()
         if what in ("checks", "all"):
-            shutil.rmtree(os.path.join(B, "damaged", "drc"), ignore_errors=True)
+            for x in glob.glob(os.path.join(B, "damaged", "drc*")):
+                shutil.rmtree(x, ignore_errors=True)
             counts()
             tap_pitch()
             drc()

@@ -41,13 +41,13 @@ Magic's full DRC of 6_final.gds, which is 0 (below). `block/chain.py` reads the 
 | check | pass | damaged copy that must fail |
 |---|---|---|
 | cell GDS LVS (gate) | Magic extraction of the cell GDS vs `<c>.spice`: unique match, equal pins | celem2_1 GDS with its leftmost strip's licon cuts removed |
-| tap pitch | widest gap between neighbouring taps in a row of 6_final.odb = 2 x `-distance` of block/tapcell.tcl (30 um, +/- one site) | 6_final.odb with a mid-row tap removed |
+| tap pitch | widest gap between neighbouring taps in a row of 6_final.odb = 2 x `-distance` of block/tapcell.tcl (30 um, +/- one site) | 6_final.odb with a mid-row tap removed; the final rows scaled to a widest gap 1.1 sites off the pitch (wider, narrower) must fail, 0.9 sites must pass |
 | instance counts | Stoicell instances per master in 1_synth ... 6_final .odb equal the chain's | 6_final.odb with `st3` (maj3_1) swapped for `sky130_fd_sc_hd__maj3_1` |
-| DRC | Magic `drc(full)` 0 and KLayout `sky130A_mr.drc` (feol, beol, offgrid) 0 on 6_final.gds | a 0.10 um met1 square added |
+| DRC | Magic `drc(full)` 0 and KLayout `sky130A_mr.drc` (feol, beol, offgrid) 0 on 6_final.gds | a 0.10 um met1 square added; a met1 bar 0.135 um wide (width rule 0.14) must fail both decks, one 0.14 um wide must pass both |
 | LVS | Magic extraction of 6_final.gds (our cells flattened) vs OpenROAD's powered netlist + kit spice + our spice (our cells flattened): "Circuits match uniquely", no property errors, every pin list equivalent (the cell-level verdict, no exception) | st0's D and Q swapped in the powered netlist; the hierarchical extraction (our cells' pin lists "altered to match") must be rejected |
-| STA | OpenSTA, our tt Liberty + kit tt Liberty, routed SPEF: setup and hold slack >= 0, no warning | the same SDC at a 0.3 ns clock |
+| STA | OpenSTA, our tt Liberty + kit tt Liberty, routed SPEF: setup and hold slack >= 0, no warning | the same SDC at a 0.3 ns clock; a setup (hold) clock uncertainty that leaves the slack 10 ps below 0 must fail, 10 ps above must pass |
 | gate-level sim | iverilog on 6_final.v with kit and Stoicell Verilog models vs a behavioural reference | st0 bypassed |
-| kit-copy XOR | diff, poly, li1, met1 XOR against every kit hd cell of the same width and height, 4 orientations: never empty (nor under 5 % of the area) | dfxtp_1's GDS under a Stoicell name, as is and MX-flipped (build/xor/damaged only) |
+| kit-copy XOR | diff, poly, li1, met1 XOR against every kit hd cell of the same width and height, 4 orientations: never empty (nor under 5 % of the area) | dfxtp_1's GDS under a Stoicell name, as is and MX-flipped (build/xor/damaged only); dfxtp_1 cut to an XOR of 4.5 % of the area must be flagged, 5.5 % must pass |
 
 Block LVS is strict: the verdict is the cell-level one (`flow.lvs_verdict`: unique match, no
 property errors, every "Cell pin lists" line "are equivalent"), with no pin-list exception. Magic's
