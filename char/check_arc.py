@@ -22,6 +22,9 @@ Liberty under test. Every entry of every cell at tt, ss and ff is compared:
   edge, sense   timing_type and timing_sense of every output arc         the clock edge the flip-flop's
                                                                          runs capture on; the input and
                                                                          output edges of the arcs run
+  reading       units, thresholds, operating conditions, voltage_map,    this check's conventions and
+                the axes of every table's template, max_transition,      corner; the grid it simulated;
+                max_capacitance, default_max_transition, area            the cell built from source
 
 Measured types pass when |Liberty - simulated| <= max(REL x |simulated|, ABS) (TOL). A constraint or
 pulse value L passes when the cell meets the Liberty's criterion at L + d and misses it at L - d,
@@ -929,9 +932,117 @@ def run_jobs(todo, jobs):
     return bad
 
 
-def lib_cells(lib, cells, full):
+# the conventions this check reads every Liberty with (and measures in): a file that states others
+# would be read by a tool otherwise than this check reads it
+HEADER = dict([("time_unit", "1ns"), ("voltage_unit", "1V"), ("current_unit", "1mA"),
+               ("leakage_power_unit", "1nW"), ("slew_derate_from_library", "1")] +
+              [("%s_threshold_pct_%s" % (w, e), "50") for w in ("input", "output") for e in ("rise", "fall")] +
+              [("slew_%s_threshold_pct_%s" % (w, e), v) for w, v in (("lower", "20"), ("upper", "80"))
+               for e in ("rise", "fall")])
+TEMPLATE_VARS = {"delay": ["input_net_transition", "total_output_net_capacitance"],
+                 "energy": ["input_transition_time", "total_output_net_capacitance"],
+                 "pin_energy": ["input_transition_time"],
+                 "constraint": ["related_pin_transition", "constrained_pin_transition"]}
+lib_head = {}        # corner -> (problems of its Liberty's header, {template: [variables]})
+cell_area = {}       # cell -> width x height of the cell built from source (um2)
+
+
+def same(a, b):
+    try:
+        return abs(float(a) - float(b)) <= 1e-6 * max(1.0, abs(float(b)))
+    except (TypeError, ValueError):
+        return False
+
+
+def header_problems(lib, corner):
+    """The library's units, thresholds, operating conditions and supply voltages against the
+    conventions of this check and the corner it simulates."""
+    txt = open(lib).read()
+    i = txt.find("\n    cell (")
+    head = txt if i < 0 else txt[:i]
+    bad = []
+    for k, v in HEADER.items():
+        got = re.findall(r"^\s*%s\s*:\s*\"?([^\";]*?)\"?\s*;" % k, head, re.M)
+        if len(got) != 1 or (got[0] != v and not same(got[0], v)):
+            bad.append("library %s %s, this check reads and measures %s" % (k, got or "missing", v))
+    got = re.findall(r'capacitive_load_unit\s*\(\s*([\d.]+)\s*,\s*"?(\w+)"?\s*\)', head)
+    if len(got) != 1 or not same(got[0][0], 1) or got[0][1].lower() != "pf":
+        bad.append("library capacitive_load_unit %s, this check reads 1 pf" % (got or "missing"))
+    cfg = flow.CORNERS[corner]
+    name = CORNER_NAME[corner]
+    oc = re.findall(r'operating_conditions\s*\(\s*"?([\w]+)"?\s*\)\s*\{(.*?)\}', head, re.S)
+    if len(oc) != 1 or oc[0][0] != name:
+        bad.append("library operating_conditions %s, want one named %s" % ([o[0] for o in oc], name))
+    else:
+        for k, v in (("voltage", cfg["vdd"]), ("temperature", cfg["temp"])):
+            got = re.findall(r"\b%s\s*:\s*([-\d.]+)\s*;" % k, oc[0][1])
+            if len(got) != 1 or not same(got[0], v):
+                bad.append("library operating_conditions %s %s, this check simulates %s" % (k, got, v))
+    for k, v in (("default_operating_conditions", name), ("nom_voltage", cfg["vdd"]), ("nom_temperature", cfg["temp"])):
+        got = re.findall(r"^\s*%s\s*:\s*\"?([^\";]*?)\"?\s*;" % k, head, re.M)
+        if len(got) != 1 or (got[0] != str(v) and not same(got[0], v)):
+            bad.append("library %s %s, this check simulates %s" % (k, got or "missing", v))
+    vm = {}
+    for n, v in re.findall(r'voltage_map\s*\(\s*"?(\w+)"?\s*,\s*([-\d.]+)\s*\)', head):
+        vm.setdefault(n, []).append(v)
+    for n, v in (("VPWR", cfg["vdd"]), ("VPB", cfg["vdd"]), ("VGND", 0), ("VNB", 0)):
+        if len(vm.get(n, [])) != 1 or not same(vm[n][0], v):
+            bad.append("library voltage_map %s %s, this check simulates %s V" % (n, vm.get(n, "missing"), v))
+    return bad
+
+
+def view_problems(lc, corner, grid):
+    """The cell's templates (the variables of every table's axes), range (max_transition,
+    max_capacitance) and area against the tables this check simulated and the cell built from
+    source; with the library header's problems."""
+    heads, templates, dmt = lib_head[corner]
+    bad = list(heads)
+    cell = lc.args[0]
+    top_s = max(grid["slews"] or [0]) * NS
+    if not same(dmt, top_s):
+        bad.append("library default_max_transition %s, the largest slew simulated is %g" % (dmt, top_s))
+    if cell in cell_area and not same(lc.attrs.get("area"), cell_area[cell]):
+        bad.append("area %s, the cell built from source is %.6f um2" % (lc.attrs.get("area"), cell_area[cell]))
+    top_c = max(grid["loads"] or [0]) * PF
+    for pin in lc.sub("pin"):
+        p, dirn = pin.args[0], pin.attrs.get("direction")
+        if "max_transition" in pin.attrs and not same(pin.attrs["max_transition"], top_s):
+            bad.append("pin %s max_transition %s, the largest slew simulated is %g" % (p, pin.attrs["max_transition"], top_s))
+        if dirn == "output":
+            if not same(pin.attrs.get("max_capacitance"), top_c):
+                bad.append("pin %s max_capacitance %s, the largest load simulated is %g" % (
+                    p, pin.attrs.get("max_capacitance", "missing"), top_c))
+        for g in pin.sub("timing") + pin.sub("internal_power"):
+            for tb in g.groups:
+                if not tb.kind.endswith(("_constraint", "_transition", "_power")) and not tb.kind.startswith("cell_"):
+                    continue
+                tpl = tb.args[0] if tb.args else None
+                if g.kind == "timing" and g.attrs.get("timing_type") == "min_pulse_width":
+                    want = None
+                elif tb.kind.endswith("_constraint"):
+                    want = TEMPLATE_VARS["constraint"]
+                elif tb.kind.endswith("_power"):
+                    want = TEMPLATE_VARS["energy" if dirn == "output" else "pin_energy"]
+                else:
+                    want = TEMPLATE_VARS["delay"]
+                if want is None:
+                    if tpl != "scalar":
+                        bad.append("pin %s min_pulse_width %s on template %s, want scalar" % (p, tb.kind, tpl))
+                    continue
+                got = templates.get(tpl)
+                if got != want:
+                    bad.append("pin %s %s %s on template %s with variables %s, this check simulated %s" % (
+                        p, g.kind, tb.kind, tpl, got, want))
+    return bad
+
+
+def lib_cells(lib, cells, full, corner):
     flow.need_file(lib, what="Liberty")
     L = libparse.read(lib)
+    templates = {}
+    for g in L.sub("lu_table_template") + L.sub("power_lut_template"):
+        templates[g.args[0]] = [g.attrs[v] for v in ("variable_1", "variable_2", "variable_3") if v in g.attrs]
+    lib_head[corner] = (header_problems(lib, corner), templates, L.attrs.get("default_max_transition"))
     if full:
         extra = sorted(set(c.args[0] for c in L.sub("cell")) - set(cells))
         if extra:
@@ -1000,7 +1111,7 @@ def prepare(libs, cells, nets, jobs):
     out = {}
     for (k, c), (ents, probs, grid) in plan.items():
         spec = cellspec.read(c, os.path.join(WORK, "spec", k, c))
-        probs = probs + arc_kind_problems(libs[k][c], spec)
+        probs = probs + arc_kind_problems(libs[k][c], spec) + view_problems(libs[k][c], k, grid)
         out[(k, c)] = (ents, probs, load_sim(k, c, sim_key(nets[c], grid)), spec.pairs, grid)
     return out
 
@@ -1188,12 +1299,14 @@ def main(argv):
             bd = os.path.join(WORK, "cells", c)
             flow.build(c, out=bd)
             nets_of[c] = canonical(flow.rc_extract(c, bd))
+            b = flow.mag_bbox(os.path.join(bd, c + ".mag"))
+            cell_area[c] = (b[2] - b[0]) / 200.0 * (b[3] - b[1]) / 200.0
         record = os.path.join(WORK, "passed.txt")      # the cells and corners of the last full pass
         full = not names and not lib
         if full and os.path.exists(record):          # a damaged copy's run leaves it alone
             os.remove(record)
         libs = {k: lib_cells(lib or os.path.join(HERE, "lib", "stoicell__%s.lib" % CORNER_NAME[k]), cells,
-                             not names) for k in corners}
+                             not names, k) for k in corners}
         prep = prepare(libs, cells, nets_of, jobs)
         bad, count = compare(prep)
         if bad:

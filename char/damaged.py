@@ -124,6 +124,32 @@ def flip_sense(txt, cell):
     return txt[:a] + blk + txt[b:]
 
 
+def lib_attr(txt, cell, name, value):
+    """A simple attribute of the library header (before the first cell) set to value."""
+    a = txt.index("\n    cell (")
+    m = re.search(r"^(\s*%s\s*:\s*)([^;]*)(;)" % re.escape(name), txt[:a], re.M)
+    if not m:
+        raise FlowError("no library attribute %s" % name)
+    return txt[:m.start(2)] + value + txt[m.end(2):]
+
+
+def cell_attr(txt, cell, name, value):
+    """The first simple attribute `name` of the cell's block set to value."""
+    a, b = cell_block(txt, cell)
+    m = re.search(r"^(\s*%s\s*:\s*)([^;]*)(;)" % re.escape(name), txt[a:b], re.M)
+    if not m:
+        raise FlowError("%s: no attribute %s" % (cell, name))
+    return txt[:a + m.start(2)] + value + txt[a + m.end(2):]
+
+
+def swap_template_vars(txt, cell, name):
+    """variable_1 and variable_2 of a table template swapped (the axes read the other way round)."""
+    m = re.search(r'_template \("%s"\) \{\s*variable_1 : (\w+);\s*variable_2 : (\w+);' % re.escape(name), txt)
+    if not m:
+        raise FlowError("no two-variable template %s" % name)
+    return txt[:m.start(1)] + m.group(2) + txt[m.end(1):m.start(2)] + m.group(1) + txt[m.end(2):]
+
+
 def move_pin(txt, pin, dx, dy):
     m = re.search(r"  PIN %s\n.*?RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;" % re.escape(pin), txt, re.S)
     if not m:
@@ -169,7 +195,8 @@ def run(cmd):
     return p.returncode, p.stdout
 
 
-OPS = {"halve": halve, "flip_edge": flip_edge, "flip_sense": flip_sense, "nudge": nudge, "scale3": scale3,
+OPS = {"halve": halve, "flip_edge": flip_edge, "flip_sense": flip_sense, "lib_attr": lib_attr,
+       "cell_attr": cell_attr, "swap_template_vars": swap_template_vars, "nudge": nudge, "scale3": scale3,
        "halve_tables": halve_tables, "function": set_function,
        "words": lambda txt, cell, *what: apply_words(txt, cell, " ".join(what))}
 LIB_CHECKS = ("sta", "func", "arc", "compare", "timing")

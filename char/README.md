@@ -123,6 +123,7 @@ and compares **every entry of every table of every cell at tt, ss and ff**:
 | leakage | every leakage_power state, cell_leakage_power | 10 % (at least 1 pW) |
 | constraint | setup/hold rise/fall_constraint: every (CLK slew, D slew) | bracket: the cell meets the criterion at L + d and misses it at L - d, d = max(10 % of L, 10 ps) |
 | pulse | min_pulse_width high and low | bracket, the same d |
+| reading | the library's units, slew and delay thresholds, operating conditions, nominal voltage and temperature, voltage_map; the variables of every table's template; max_transition, default_max_transition, max_capacitance; area | equal to the check's own conventions (ns, pF, nW, V; 50 %, 20-80 %) and corner, the largest slew and load it simulated, the cell built from source (a file read otherwise by a tool than by the check fails) |
 | edge, sense | timing_type, timing_sense of every output arc | equal: a flip-flop's CLK->Q on the edge its runs capture on; a combinational or state arc's sense from the input and output edges of the arcs the runs switch (each run must end with the output settled at that edge); a partner pin of a complementary pair the inverse |
 
 The conventions are the Liberty's own, stated above (slews 20-80 %, delays 50 %, the energy
@@ -204,7 +205,9 @@ tables halved at ss, a voter's delays halved at ff (caught by the re-simulated a
 rectangle moved off its li1 (caught by the geometric check; the text compare catches any change),
 a flip-flop's Q arc typed with the other edge (OpenSTA reads it silently; caught by our
 report_checks test, and by the independent check), a voter's and a C-element's arc typed with the
-other sense (caught by the independent check), a flip-flop's Q function inverted, a voter's function changed, a C-element's
+other sense, the time unit, a slew threshold, the operating voltage, the nominal temperature, a
+template's axes, a max_capacitance, a max_transition, the default_max_transition and a cell area
+changed (caught by the independent check), a flip-flop's Q function inverted, a voter's function changed, a C-element's
 state_function inverted (caught by `libfunc.py`), one subset entry moved 1 ps (caught by the
 regenerated subset), a flip-flop's cell_rise 3 % slow (caught by the 2 % bench check). Each must be
 caught by its check and for the damaged cell only. `char/damaged.py CASE.txt` reads a checker's case
