@@ -142,6 +142,14 @@ def cell_attr(txt, cell, name, value):
     return txt[:a + m.start(2)] + value + txt[a + m.end(2):]
 
 
+def voltage_map(txt, cell, name, value):
+    """The library's voltage_map of one supply set to value."""
+    m = re.search(r'voltage_map \("%s", ([-\d.]+)\);' % re.escape(name), txt)
+    if not m:
+        raise FlowError("no voltage_map %s" % name)
+    return txt[:m.start(1)] + value + txt[m.end(1):]
+
+
 def swap_template_vars(txt, cell, name):
     """variable_1 and variable_2 of a table template swapped (the axes read the other way round)."""
     m = re.search(r'_template \("%s"\) \{\s*variable_1 : (\w+);\s*variable_2 : (\w+);' % re.escape(name), txt)
@@ -196,7 +204,7 @@ def run(cmd):
 
 
 OPS = {"halve": halve, "flip_edge": flip_edge, "flip_sense": flip_sense, "lib_attr": lib_attr,
-       "cell_attr": cell_attr, "swap_template_vars": swap_template_vars, "nudge": nudge, "scale3": scale3,
+       "cell_attr": cell_attr, "swap_template_vars": swap_template_vars, "voltage_map": voltage_map, "nudge": nudge, "scale3": scale3,
        "halve_tables": halve_tables, "function": set_function,
        "words": lambda txt, cell, *what: apply_words(txt, cell, " ".join(what))}
 LIB_CHECKS = ("sta", "func", "arc", "compare", "timing")

@@ -205,7 +205,8 @@ tables halved at ss, a voter's delays halved at ff (caught by the re-simulated a
 rectangle moved off its li1 (caught by the geometric check; the text compare catches any change),
 a flip-flop's Q arc typed with the other edge (OpenSTA reads it silently; caught by our
 report_checks test, and by the independent check), a voter's and a C-element's arc typed with the
-other sense, the time unit, a slew threshold, the operating voltage, the nominal temperature, a
+other sense, the time unit, a slew threshold, the operating voltage, the nominal temperature, a supply of the
+voltage_map, a
 template's axes, a max_capacitance, a max_transition, the default_max_transition and a cell area
 changed (caught by the independent check), a flip-flop's Q function inverted, a voter's function changed, a C-element's
 state_function inverted (caught by `libfunc.py`), one subset entry moved 1 ps (caught by the
