@@ -138,7 +138,11 @@ build/test/block.ok: | check-env
 build/test/xor.ok: | check-env
 	@$(PY) block/xor.py && touch $@
 
-checks: build/test/array.ok build/test/damaged.ok build/test/seu.ok build/test/keeper.ok build/test/views.ok build/test/char.ok build/test/block.ok build/test/xor.ok build/test/limits.ok build/test/reports.ok build/test/cases.ok
+# the routed block's figures in README.md and block/README.md against the run above
+build/test/blockfigs.ok: build/test/block.ok build/test/xor.ok
+	@$(PY) block/figures.py && touch $@
+
+checks: build/test/array.ok build/test/damaged.ok build/test/seu.ok build/test/keeper.ok build/test/views.ok build/test/char.ok build/test/block.ok build/test/xor.ok build/test/blockfigs.ok build/test/limits.ok build/test/reports.ok build/test/cases.ok
 	@$(FLOW) report --check
 
 test:

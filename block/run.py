@@ -11,6 +11,7 @@ FLOW_HOME), then the checks on its results:
 usage: run.py [flow|checks|all]
 """
 import glob
+import json
 import os
 import re
 import shutil
@@ -288,6 +289,7 @@ def tap_pitch():
         raise FlowError("tap pitch check missed tap %s removed (widest gap %.2f um)" % (mid[0], g2))
     print("TAPS damaged copy (tap %s removed from 6_final.odb) CAUGHT: widest gap %.2f um" % (mid[0], g2))
     stamp("tap pitch", t0)
+    return {"taps": sum(len(v) for v in rows.values()), "tap_rows": len(rows), "tap_gap_um": g}
 
 
 def drc_count(gds, d):
@@ -362,6 +364,7 @@ def drc():
                 raise FlowError("block DRC missed a %s (Magic %d, KLayout %d)" % (what, n2, len(cats2)))
             print("DRC damaged copy (%s) CAUGHT: Magic %d, KLayout %s" % (what, n2, ", ".join(cats2[:3])))
     stamp("DRC", t0)
+    return {"drc_magic": n, "drc_klayout": len(cats)}
 
 
 def lvs_run(ext, pv, d, tag, flat=True):
@@ -632,6 +635,7 @@ def gls():
         raise FlowError("gate-level simulation missed st0 bypassed (%s)" % dn)
     print("GLS damaged copy (st0 bypassed) CAUGHT: %d of %d cycles mismatched" % (err2, n2))
     stamp("gate-level simulation", t0)
+    return {"gls_cycles": n, "gls_mismatches": err}
 
 
 def main(argv):
@@ -646,12 +650,20 @@ def main(argv):
         if what in ("checks", "all"):
             for x in glob.glob(os.path.join(B, "damaged", "drc*")):
                 shutil.rmtree(x, ignore_errors=True)
+            res = os.path.join(B, "results.json")
+            if os.path.exists(res):
+                os.remove(res)
             counts()
-            tap_pitch()
-            drc()
+            fig = tap_pitch()
+            fig.update(drc())
             lvs()
-            sta()
-            gls()
+            wns, whs = sta()
+            fig.update({"setup_slack_ns": wns, "hold_slack_ns": whs})
+            fig.update(gls())
+            # the figures of a passing run, for block/figures.py (the READMEs' results)
+            with open(res + ".tmp", "w") as f:
+                json.dump(fig, f, indent=1, sort_keys=True)
+            os.replace(res + ".tmp", res)
             print("BLOCK PASS")
     except Exception as e:
         if type(e).__name__ != "FlowError":

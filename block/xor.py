@@ -210,6 +210,7 @@ def main(argv):
         kit = Kit()
         selftest(kit)
         bad = []
+        closest = []
         for c in cl:
             d = os.path.join(W, "cells", c)
             flow.build(c, out=d)
@@ -220,14 +221,24 @@ def main(argv):
                 print("XOR %s (%.2f x %.2f): no kit hd cell of this size" % (c, w, h))
                 continue
             k, o, frac, _ = res[0]
+            closest.append((frac, c, k, o))
             print("XOR %s (%.2f x %.2f): %d kit cells of this size x 4 orientations; closest %s %s, "
                   "XOR %.1f %% of the combined area: %s" % (c, w, h, len(res) // 4, k, o, 100 * frac, v))
             if v != "distinct":
                 bad.append("%s is %s to %s (%s)" % (c, v, k, o))
+        res = os.path.join(W, "results.json")
+        if os.path.exists(res):
+            os.remove(res)
         if bad:
             raise FlowError("XOR FAIL: " + "; ".join(bad))
         print("XOR PASS: %d Stoicell cells, none equal or near (< %.0f %%) to a kit hd cell of the same size"
               % (len(cl), 100 * NEAR))
+        if not argv[1:] and closest:          # the figures of a full passing run, for block/figures.py
+            f, c, k, o = min(closest)
+            import json
+            with open(res + ".tmp", "w") as fh:
+                json.dump({"closest_pct": 100 * f, "cell": c, "kit": k, "orientation": o}, fh, indent=1)
+            os.replace(res + ".tmp", res)
     except FlowError as e:
         flow.die(str(e))
     print("[time] xor: %.1f s" % (time.time() - t0), flush=True)

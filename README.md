@@ -23,12 +23,12 @@ A missing tool or kit file stops with one `ERROR:` line.
 | target | what |
 |---|---|
 | `make` / `make report` | build every cell (build/cells/<cell>/), write `reports/cells.md` (area, sites, transistors, ratio to dfxtp_1) |
-| `make test` | rebuild every cell from source; per cell: Magic drc(full) between two kit tap cells and the kit KLayout deck `sky130A_mr.drc` (feol, beol, offgrid) on the same GDS, both 0; netgen LVS of the Magic extraction of the cell's GDS (written by Magic, read back by `gds read` in a fresh session) against `cells/<cell>/<cell>.spice` (pass only on "Circuits match uniquely", no property errors, equivalent pins); ngspice on the R+C extraction (of the same GDS) at tt 25 C 1.8 V and ss 100 C 1.6 V against iverilog on `<cell>.v` with one stimulus (`tests/cases/<cell>.stim`), outputs within 10 % of a rail; then the abutment array and the damaged copies; the known limits (`tests/cases/known_limits.txt`: stimuli on which the same sim check must report exactly the problems the README states); the upset acceptance rules at tt; the HRLPFF keeper; LEF and pin access; the characterization views, **every cell of `cells/` required in each** (a cell missing from a view stops the check, never passes unchecked): OpenSTA reads the tt, ss and ff Liberty, specify numbers equal the tt Liberty (every statement of each specify block is read, `$setup`/`$hold` with a notifier too; each number moved 1 ps in a copy must be caught), the Liberty logic (function, ff, statetable) equals the Verilog model on the stimulus plus a 300-row random walk (`char/libfunc.py`), **every entry of every cell re-simulated at tt, ss and ff by a bench that shares no code with the characterization** (`char/check_arc.py`: delay and transition tables, internal energy of the output arcs and the input pins, pin capacitances, every leakage state and the cell's mean within 10 % (or a small absolute floor); every output arc's `timing_type` and `timing_sense` equal to the clock edge the flip-flop's runs capture on and to the edges of the arcs the runs switch; the units, thresholds, operating conditions, table axes, max_transition/max_capacitance and area the check reads the file with equal to its own conventions, corner, simulated grid and the built cell; every setup/hold entry and both minimum pulses by a bracket: the cell must meet the criterion at L + d and miss it at L - d, d = max(10 %, 10 ps); a table the check does not know stops it), the committed Liberty equal to its regenerated subset at every corner (`liberty.py compare`; text equal, numbers within 1e-3 of their size, since Magic's extraction of one GDS is not bit-identical from run to run: `char/README.md`), flip-flop CLK->Q within 2 % of the flip-flop bench at tt and ss (`timing.py --check`), and the committed `reports/timing.md` (CLK->Q rise and fall at tt and ss, its Liberty column) and the 1.8 V delays of `reports/sensitivity.md` equal to that bench (0.1 ps), `reports/cells.md` equal to its regeneration and every flip-flop named in the timing, sensitivity and upset reports (`flow.py report --check`); every datasheet's text equal to the one written from the committed Liberty, the reports and the cell sources (`char/datasheet.py --check`); the reports' figures (`scripts/reports.py check`: the README's results blocks equal the reports; each upset report consistent with the storage-node lists and with itself, counts equal to the failures it lists; every acceptance strike as `reports/seu_tt.md` says; in `reports/seu_tt.md`, `seu_ss.md` and `seu_ff.md` every critical charge bracketed by strikes of its own, the injected charge within 0.1 %, and every strike listed as failing run again (each cell alone in a bench, `seu/verify.py`); the Eq. 5 slopes equal to Eq. 5 of the printed samples, the sweeps' end samples (delay and power) and the 1.80 V power within 5 % of an independent bench, `char/sensitivity.py --check`; `reports/timing.md`'s dynamic and static power within 5 % and 10 % of that bench (tt and ss), its |rise - fall|, Eq. 2, power, PDAP and Liberty-vs-bench columns equal to the columns they come from, its areas to `reports/cells.md`, its verdicts to its table); damaged Liberty/LEF copies and the gates just past and just inside every limit (below); the routed block with every cell; the kit-copy XOR; the checker's cases in `../shared/cases` (`tests/cases/shared_cases.txt`: a case folder not listed there stops the run). Prints wall time per stage and `N passed, 0 failed` |
+| `make test` | rebuild every cell from source; per cell: Magic drc(full) between two kit tap cells and the kit KLayout deck `sky130A_mr.drc` (feol, beol, offgrid) on the same GDS, both 0; netgen LVS of the Magic extraction of the cell's GDS (written by Magic, read back by `gds read` in a fresh session) against `cells/<cell>/<cell>.spice` (pass only on "Circuits match uniquely", no property errors, equivalent pins); ngspice on the R+C extraction (of the same GDS) at tt 25 C 1.8 V and ss 100 C 1.6 V against iverilog on `<cell>.v` with one stimulus (`tests/cases/<cell>.stim`), outputs within 10 % of a rail; then the abutment array and the damaged copies; the known limits (`tests/cases/known_limits.txt`: stimuli on which the same sim check must report exactly the problems the README states); the upset acceptance rules at tt; the HRLPFF keeper; LEF and pin access; the characterization views, **every cell of `cells/` required in each** (a cell missing from a view stops the check, never passes unchecked): OpenSTA reads the tt, ss and ff Liberty, specify numbers equal the tt Liberty (every statement of each specify block is read, `$setup`/`$hold` with a notifier too; each number moved 1 ps in a copy must be caught), the Liberty logic (function, ff, statetable) equals the Verilog model on the stimulus plus a 300-row random walk (`char/libfunc.py`), **every entry of every cell re-simulated at tt, ss and ff by a bench that shares no code with the characterization** (`char/check_arc.py`: delay and transition tables, internal energy of the output arcs and the input pins, pin capacitances, every leakage state and the cell's mean within 10 % (or a small absolute floor); every output arc's `timing_type` and `timing_sense` equal to the clock edge the flip-flop's runs capture on and to the edges of the arcs the runs switch; the units, thresholds, operating conditions, table axes, max_transition/max_capacitance and area the check reads the file with equal to its own conventions, corner, simulated grid and the built cell; every setup/hold entry and both minimum pulses by a bracket: the cell must meet the criterion at L + d and miss it at L - d, d = max(10 %, 10 ps); a table the check does not know stops it), the committed Liberty equal to its regenerated subset at every corner (`liberty.py compare`; text equal, numbers within 1e-3 of their size, since Magic's extraction of one GDS is not bit-identical from run to run: `char/README.md`), flip-flop CLK->Q within 2 % of the flip-flop bench at tt and ss (`timing.py --check`), and the committed `reports/timing.md` (CLK->Q rise and fall at tt and ss, its Liberty column) and the 1.8 V delays of `reports/sensitivity.md` equal to that bench (0.1 ps), `reports/cells.md` equal to its regeneration and every flip-flop named in the timing, sensitivity and upset reports (`flow.py report --check`); every datasheet's text equal to the one written from the committed Liberty, the reports and the cell sources (`char/datasheet.py --check`); the reports' figures (`scripts/reports.py check`: the README's results blocks equal the reports; each upset report consistent with the storage-node lists and with itself, counts equal to the failures it lists; every acceptance strike as `reports/seu_tt.md` says; in `reports/seu_tt.md`, `seu_ss.md` and `seu_ff.md` every critical charge bracketed by strikes of its own, the injected charge within 0.1 %, and every strike listed as failing run again (each cell alone in a bench, `seu/verify.py`); the Eq. 5 slopes equal to Eq. 5 of the printed samples, the sweeps' end samples (delay and power) and the 1.80 V power within 5 % of an independent bench, `char/sensitivity.py --check`; `reports/timing.md`'s dynamic and static power within 5 % and 10 % of that bench (tt and ss), its |rise - fall|, Eq. 2, power, PDAP and Liberty-vs-bench columns equal to the columns they come from, its areas to `reports/cells.md`, its verdicts to its table); damaged Liberty/LEF copies and the gates just past and just inside every limit (below); the routed block with every cell; the kit-copy XOR; the routed block's figures in this README and `block/README.md` (slacks within 5 ps of the run, counts, tap gap and the XOR's closest share as printed: `block/figures.py`); the checker's cases in `../shared/cases` (`tests/cases/shared_cases.txt`: a case folder not listed there stops the run). Prints wall time per stage and `N passed, 0 failed` |
 | `make cells` | build only |
 | `make seu` | upset campaign on the R+C extractions of every flip-flop and the kit's dfxtp_1 netlist: Eq. 1 of the HRLPFF paper (20 fC, 0.1/3 ps), every storage node singly and every node pair of a latch, both clock phases (1 ns phases at tt and ff, 2.4 ns at ss), both stored values; two critical charges per node by bisection to 0.05 fC (Q fails; the struck node flips); one ngspice session (libngspice) per corner, tt, ss and ff in parallel, after `seu/campaign.py selftest`; writes `reports/seu_tt.md`, `reports/seu_ss.md`, `reports/seu_ff.md`. Storage nodes per cell are written by hand in `tests/cases/<cell>.seu`; a name missing from the extraction stops the run. See "Upset campaign" below |
 | `make keeper` (`python3 seu/keeper.py tt`, `ss`) | keeper / high-impedance hold check of the HRLPFF slave (CE6 inputs forced apart, Q within 10 % of its rail for 1 ms); tt also in `make test` |
 | `make lib` (`python3 char/liberty.py gen`), `make views` (`char/lef.py gen`, datasheets from the committed Liberty and reports), `make timing` (`char/timing.py`), `make sensitivity` (`char/sensitivity.py`) | characterization views (`char/README.md`): Liberty per corner in `char/lib/` (every cell, tt, ss, ff), LEF per cell, `reports/timing.md` (use case 2 acceptance), `reports/sensitivity.md` (Eq. 5) |
-| `make block` (`python3 block/run.py flow|checks|all`) | the routed block (issue 6, `block/README.md`): ORFS sky130hd shift chain in build/block, instance counts per stage, Magic+KLayout DRC, LVS, OpenSTA, gate-level sim; also in `make test` |
+| `make block` (`python3 block/run.py flow|checks|all`) | the routed block (issue 6, `block/README.md`): ORFS sky130hd shift chain in build/block, instance counts per stage, Magic+KLayout DRC, LVS, OpenSTA, gate-level sim; also in `make test`, where `block/figures.py` then holds the READMEs' block figures against the run |
 | `make xor` | kit-copy XOR (diff, poly, li1, met1) of every cell against every kit hd cell of the same size; also in `make test` |
 | `python3 scripts/flow.py pinaccess` | OpenROAD's pin access (DRT-0073) on every cell, as drawn and flipped; also run by `make test`, with a damaged LEF that must fail |
 | `make refs` | copy ../shared/references (papers, INDEX.md) into docs/references with cp |
@@ -139,7 +139,8 @@ fail) and one step that keeps it on its li1 (must pass); the routed block's setu
 met1 bar 0.135 um wide must fail both decks, 0.14 um must pass), its tap pitch (the final rows
 scaled to a widest gap 1.1 sites off the pitch, wider and narrower, must fail, 0.9 sites must
 pass); the kit-copy XOR's 5 % (the kit dfxtp_1 cut to an XOR of 4.5 % must be flagged, 5.5 % must
-pass). A Liberty arc typed with the other clock edge or the other sense, and a Liberty with another
+pass), the routed block's figures in the READMEs (each one printed unit off must fail; the slacks
+6 ps off must fail, 4 ps must pass). A Liberty arc typed with the other clock edge or the other sense, and a Liberty with another
 time unit, slew threshold, operating voltage, nominal temperature, template axes, range or area, must
 fail the independent check. The upset reports' re-run: at every corner a surviving strike
 listed as failing, with the counts kept consistent (so only the re-run can see it), and the

@@ -47,6 +47,7 @@ Magic's full DRC of 6_final.gds, which is 0 (below). `block/chain.py` reads the 
 | LVS | Magic extraction of 6_final.gds (our cells flattened) vs OpenROAD's powered netlist + kit spice + our spice (our cells flattened): "Circuits match uniquely", no property errors, every pin list equivalent (the cell-level verdict, no exception) | st0's D and Q swapped in the powered netlist; the hierarchical extraction (our cells' pin lists "altered to match") must be rejected |
 | STA | OpenSTA, our tt Liberty + kit tt Liberty, routed SPEF: setup and hold slack >= 0, no warning | the same SDC at a 0.3 ns clock; a setup (hold) clock uncertainty that leaves the slack 10 ps below 0 must fail, 10 ps above must pass |
 | gate-level sim | iverilog on 6_final.v with kit and Stoicell Verilog models vs a behavioural reference | st0 bypassed |
+| figures | `block/figures.py`: the slacks (within 5 ps), tap count, rows and gap, DRC counts, gate-level cycles and mismatches, XOR closest share in README.md and the results below equal the run's (build/block/results.json, build/xor/results.json) | each figure one printed unit off, up and down; the slacks 6 ps off (4 ps must pass) |
 | kit-copy XOR | diff, poly, li1, met1 XOR against every kit hd cell of the same width and height, 4 orientations: never empty (nor under 5 % of the area) | dfxtp_1's GDS under a Stoicell name, as is and MX-flipped (build/xor/damaged only); dfxtp_1 cut to an XOR of 4.5 % of the area must be flagged, 5.5 % must pass |
 
 Block LVS is strict: the verdict is the cell-level one (`flow.lvs_verdict`: unique match, no
@@ -67,7 +68,7 @@ compared one by one in the block; each cell's own GDS is also LVS-checked before
 - Taps: 77 in 29 rows, widest gap in a row 29.90 um. DRC: Magic drc(full) 0 (LU rules included),
   KLayout 0. LVS (flattened, strict): Circuits match uniquely, every pin list equivalent.
   Gate-level: 37 cycles, 0 mismatches.
-- Wall time: 244 s and 371 s (ORFS 216 s and 322 s) in two clean-clone `make test` runs on 2 cores shared with the rest of `make test` (3.664 ns in both; an earlier run read 3.667 ns).
+- Wall time: 244 s and 371 s (ORFS 216 s and 322 s) in two clean-clone `make test` runs on 2 cores shared with the rest of `make test` (the same slacks in both; `make test` holds the figures above against its own run: `block/figures.py`).
 
 ## Found here and fixed: stoicell__tgff_1's GDS
 The GDS of tgff_1 had no licon in the shared source strip of its two clock-inverter nfets (widths
