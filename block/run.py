@@ -11,7 +11,6 @@ FLOW_HOME), then the checks on its results:
 usage: run.py [flow|checks|all]
 """
 import glob
-import json
 import os
 import re
 import shutil
@@ -576,7 +575,6 @@ def sta():
           % (1e3 * STA_GATE, 1e3 * STA_GATE))
     # damaged: the same constraints at a 0.3 ns clock must show a setup violation
     dsdc = os.path.join(d, "damaged.sdc")
-    t = open(sdc).read()
     t2 = re.sub(r"set clk_period \S+", "set clk_period 0.3", t)
     if t2 == t:
         raise FlowError("no clk_period in %s" % sdc)
@@ -660,10 +658,7 @@ def main(argv):
             wns, whs = sta()
             fig.update({"setup_slack_ns": wns, "hold_slack_ns": whs})
             fig.update(gls())
-            # the figures of a passing run, for block/figures.py (the READMEs' results)
-            with open(res + ".tmp", "w") as f:
-                json.dump(fig, f, indent=1, sort_keys=True)
-            os.replace(res + ".tmp", res)
+            flow.write_json(res, fig)        # the figures of a passing run, for block/figures.py
             print("BLOCK PASS")
     except Exception as e:
         if type(e).__name__ != "FlowError":

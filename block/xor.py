@@ -120,26 +120,37 @@ def size_of_built(cell, d):
     return round((bb[2] - bb[0]) / 200.0, 3), round((bb[3] - bb[1]) / 200.0, 3)
 
 
+def kit_copy(kit, name, d, t=None, keep=None):
+    """COPY_SRC written under name into d (every layer; transformed by t; the compared layers cut
+    to the region keep). Returns the GDS path."""
+    import klayout.db as kdb
+    src = kit.lay.cell(COPY_SRC)
+    lay = kdb.Layout()
+    lay.dbu = kit.dbu
+    top = lay.create_cell(name)
+    compared = {kit.lay.find_layer(*LAYERS[k]) for k in LAYERS}
+    for li in kit.lay.layer_indexes():
+        r = kdb.Region(src.begin_shapes_rec(li))
+        if t is not None:
+            r = r.transformed(t)
+        if keep is not None and li in compared:
+            r = r & keep
+        top.shapes(lay.layer(kit.lay.get_info(li))).insert(r)
+    gds = os.path.join(d, name + ".gds")
+    lay.write(gds)
+    return gds
+
+
 def selftest(kit):
     """A kit cell under a Stoicell name (and flipped) must be flagged equal."""
-    import klayout.db as kdb
     d = os.path.join(W, "damaged")
     os.makedirs(d, exist_ok=True)
     w, h = kit.sizes[COPY_SRC]
-    src = kit.lay.cell(COPY_SRC)
     out = []
     for tag, o in (("copy", "R0"), ("copy_mx", "MX")):
         name = "stoicell__kit%s_1" % tag
-        lay = kdb.Layout()
-        lay.dbu = kit.dbu
-        top = lay.create_cell(name)
         t = orientations(int(round(w / kit.dbu)), int(round(h / kit.dbu)))[o]
-        for li in kit.lay.layer_indexes():
-            info = kit.lay.get_info(li)
-            dst = lay.layer(info)
-            top.shapes(dst).insert(kdb.Region(src.begin_shapes_rec(li)).transformed(t))
-        gds = os.path.join(d, name + ".gds")
-        lay.write(gds)
+        gds = kit_copy(kit, name, d, t=t)
         res = compare(kit, gds, name, w, h)
         v = verdict(res)
         if v != "equal" or res[0][0] != COPY_SRC:
@@ -158,7 +169,6 @@ def near_gate(kit, d):
     import klayout.db as kdb
     w, h = kit.sizes[COPY_SRC]
     wd, hd = int(round(w / kit.dbu)), int(round(h / kit.dbu))
-    src = kit.lay.cell(COPY_SRC)
     theirs = kit.regions(COPY_SRC)
     K = sum(r.area() for r in theirs.values())
 
@@ -181,18 +191,7 @@ def near_gate(kit, d):
         if abs(frac(x) / target - 1) > 0.01:
             raise FlowError("XOR near gate: no cut gives %.4f of the area (%.4f at x = %d)" % (target, frac(x), x))
         name = "stoicell__kitnear%02d_1" % int(round(100 * f))
-        lay = kdb.Layout()
-        lay.dbu = kit.dbu
-        top = lay.create_cell(name)
-        keep = kdb.Region(kdb.Box(x, -10 * hd, 10 * wd, 10 * hd))
-        compared = {kit.lay.find_layer(*LAYERS[k]) for k in LAYERS}
-        for li in kit.lay.layer_indexes():
-            r = kdb.Region(src.begin_shapes_rec(li))
-            if li in compared:
-                r = r & keep
-            top.shapes(lay.layer(kit.lay.get_info(li))).insert(r)
-        gds = os.path.join(d, name + ".gds")
-        lay.write(gds)
+        gds = kit_copy(kit, name, d, keep=kdb.Region(kdb.Box(x, -10 * hd, 10 * wd, 10 * hd)))
         res = compare(kit, gds, name, w, h)
         v = verdict(res)
         if v != want:
@@ -206,6 +205,9 @@ def main(argv):
     t0 = time.time()
     try:
         flow.need_env()
+        figs = os.path.join(W, "results.json")
+        if os.path.exists(figs):         # written again only by a full passing run
+            os.remove(figs)
         cl = argv[1:] or flow.cells()
         kit = Kit()
         selftest(kit)
@@ -226,19 +228,13 @@ def main(argv):
                   "XOR %.1f %% of the combined area: %s" % (c, w, h, len(res) // 4, k, o, 100 * frac, v))
             if v != "distinct":
                 bad.append("%s is %s to %s (%s)" % (c, v, k, o))
-        res = os.path.join(W, "results.json")
-        if os.path.exists(res):
-            os.remove(res)
         if bad:
             raise FlowError("XOR FAIL: " + "; ".join(bad))
         print("XOR PASS: %d Stoicell cells, none equal or near (< %.0f %%) to a kit hd cell of the same size"
               % (len(cl), 100 * NEAR))
         if not argv[1:] and closest:          # the figures of a full passing run, for block/figures.py
             f, c, k, o = min(closest)
-            import json
-            with open(res + ".tmp", "w") as fh:
-                json.dump({"closest_pct": 100 * f, "cell": c, "kit": k, "orientation": o}, fh, indent=1)
-            os.replace(res + ".tmp", res)
+            flow.write_json(figs, {"closest_pct": 100 * f, "cell": c, "kit": k, "orientation": o})
     except FlowError as e:
         flow.die(str(e))
     print("[time] xor: %.1f s" % (time.time() - t0), flush=True)

@@ -124,22 +124,23 @@ def flip_sense(txt, cell):
     return txt[:a] + blk + txt[b:]
 
 
+def set_attr(txt, a, b, name, value, where):
+    """The first simple attribute `name` in txt[a:b] set to value."""
+    m = re.search(r"^\s*%s\s*:\s*([^;]*);" % re.escape(name), txt[a:b], re.M)
+    if not m:
+        raise FlowError("no attribute %s in %s" % (name, where))
+    return txt[:a + m.start(1)] + value + txt[a + m.end(1):]
+
+
 def lib_attr(txt, cell, name, value):
     """A simple attribute of the library header (before the first cell) set to value."""
-    a = txt.index("\n    cell (")
-    m = re.search(r"^(\s*%s\s*:\s*)([^;]*)(;)" % re.escape(name), txt[:a], re.M)
-    if not m:
-        raise FlowError("no library attribute %s" % name)
-    return txt[:m.start(2)] + value + txt[m.end(2):]
+    return set_attr(txt, 0, txt.index("\n    cell ("), name, value, "the library header")
 
 
 def cell_attr(txt, cell, name, value):
     """The first simple attribute `name` of the cell's block set to value."""
     a, b = cell_block(txt, cell)
-    m = re.search(r"^(\s*%s\s*:\s*)([^;]*)(;)" % re.escape(name), txt[a:b], re.M)
-    if not m:
-        raise FlowError("%s: no attribute %s" % (cell, name))
-    return txt[:a + m.start(2)] + value + txt[a + m.end(2):]
+    return set_attr(txt, a, b, name, value, cell)
 
 
 def voltage_map(txt, cell, name, value):

@@ -10,6 +10,7 @@ usage: flow.py check-env
        flow.py array | damaged | report [--check] | cells | pinaccess [CELLS]
        flow.py limits         the known limits of tests/cases/known_limits.txt
 """
+import json
 import os
 import re
 import shutil
@@ -99,6 +100,14 @@ def run(cmd, cwd, log, env=None, timeout=1800, stdin=subprocess.DEVNULL):
 def magic(script, cwd, log, env):
     return run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC,
                 os.path.join(ROOT, "scripts", script)], cwd, log, env)
+
+
+def write_json(path, obj):
+    """obj as JSON at path, never half-written (a temporary file renamed)."""
+    tmp = "%s.tmp%d" % (path, os.getpid())
+    with open(tmp, "w") as f:
+        json.dump(obj, f, indent=1, sort_keys=True)
+    os.replace(tmp, path)
 
 
 def need_file(path, newer_than=None, what="output"):
