@@ -12,11 +12,12 @@ make          # main job: build every cell from source, write reports/cells.md
 make test     # full check (what .ci/run runs)
 ```
 Measured: `bash .ci/run` (= `make test`) on a clean clone with ../shared beside it, pinned to 2 cores
-(`taskset -c 0,1`, so `nproc` = 2 = JOBS) of this shared 8-core development machine: 4301 s,
-`30 passed, 0 failed` (commit 780e135; 4087 s and 29 passed at 988984f, before `block/figures.py`).
-The project's CI machine (2 cores) ran the commit before this session's additions (9a296f2) in
-1657 s (this session added about 2 minutes of checks: the block's and the XOR's gate cases, 13
-damaged Liberty copies, the block figures); no run of one commit on both machines was made.
+(`taskset -c 0,1`, so `nproc` = 2 = JOBS) of this shared 8-core development machine: 3384 s,
+`30 passed, 0 failed` (commit 63c5c14; user CPU 6132 s). Two earlier runs on the same cores read
+4087 s (988984f, 29 passed) and 4301 s (780e135, 30 passed; user CPU 7730 s) for nearly the same
+work: this machine's speed varies by a quarter. The project's CI machine (2 cores) ran 9a296f2,
+before this session's additions (gate cases, 13 damaged Liberty copies, the block figures: about
+2 minutes), in 1657 s.
 Needs on PATH: magic, netgen, ngspice, klayout, iverilog/vvp, python3; `PDK_ROOT` with sky130A.
 A missing tool or kit file stops with one `ERROR:` line.
 
